@@ -1,0 +1,37 @@
+# AGOLA build and test
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+
+.PHONY: all build netlists rtl test pattern-tt clean
+
+all: build pattern-tt
+
+build: netlists rtl
+
+netlists: $(NETLISTS)
+
+rtl: build/rtl/agola_startup.vvp
+
+build/rtl/agola_startup.vvp: rtl/agola_startup.sv rtl/code_table.txt
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/agola_startup.sv
+
+# xschem needs a writable HOME with a .xschem folder, and one undo buffer in memory
+# so that parallel runs do not trip over each other.
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/devices/*.sym)
+	@mkdir -p build/xschem build/home/.xschem
+	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl "append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem; set top_is_subckt 1; set undo_type memory" \
+	  -o $(CURDIR)/build/xschem -N $*.spice $<
+	@grep -q "^.subckt $* " $@ || { echo "xschem wrote no subcircuit $*"; rm -f $@; exit 1; }
+
+pattern-tt: netlists
+	signoff sim signoff/agola.toml pattern --corner tt
+
+test: build
+	bash tests/run_all.sh
+
+clean:
+	rm -rf build spec

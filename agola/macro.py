@@ -1,0 +1,70 @@
+"""Deck parts shared by the benches that run the whole macro."""
+import os
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+LEVELS = ["spice/array.spice", "spice/column.spice", "spice/agola.spice"]
+Q_WIRE = "10f"
+
+INPUTS = {"clk": "CLK", "rst_n": "RST_N", "rd": "RD", "wr": "WR", "pd": "PD",
+          "nbl_c0": "NBL_C0", "nbl_c1": "NBL_C1", "bst_c0": "BST_C0", "bst_c1": "BST_C1",
+          "readyi": "READYI", "ro_en": "RO_EN"}
+INPUTS |= {f"a{i}": f"A{i}" for i in range(6)} | {f"d{i}": f"D{i}" for i in range(4)}
+PORTS = ("VDD VSS CLK RST_N A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 RD WR PD Q0 Q1 Q2 Q3 READY "
+         "NBL_C0 NBL_C1 BST_C0 BST_C1 READYI RO_EN RO_N RO_P RSTL_N")
+
+
+def cell_node(row, column):
+    return f"xdut.xarr.xr{row}.xc{column}"
+
+
+def head(env, title, waves, cells):
+    """Models, netlists, supplies, input drivers, the macro, its loads and the initial state.
+    The macro's own supply is VDD, so its current is the macro's alone."""
+    vdd = env["vdd"]
+    lines = [f"* {title}, {env['corner']}, {vdd} V, {env['temp']} C",
+             f".include {env['header']}", f".include {env['netlist']}", f".include {STDCELLS}"]
+    lines += [f".include {ROOT / level}" for level in LEVELS]
+    lines += ["", "* supplies: the macro's own, and the bench drivers'", "VDD vdd 0 {vdd}", "VDRV vdrv 0 {vdd}", ""]
+    lines += waves.sources(INPUTS)
+    lines += ["", "Xdut " + PORTS.replace("VDD VSS", "vdd 0", 1) + " agola", "", "* next stages"]
+    for node in ["Q0", "Q1", "Q2", "Q3", "READY", "RO_N", "RO_P", "RSTL_N"]:
+        lines.append(f"Xload_{node} {node}_n {node} vdrv 0 sg13g2_inv_1")
+    for i in range(4):
+        lines.append(f"Xwire_q{i} Q{i} 0 cparasitic c={Q_WIRE}")
+    ic = [f"v({cell_node(r, c)}.q)={vdd * value:g} v({cell_node(r, c)}.qb)={vdd * (1 - value):g}"
+          for (r, c), value in sorted(cells.items())]
+    ic += [f"v(xdut.qi{b})=0" for b in range(4)]
+    ic += [f"v(xdut.vddp)={vdd:g} v(xdut.vdda)={vdd:g} v(xdut.nbl)=0"]
+    for name, node in INPUTS.items():
+        level = waves.points.get(name, [(0.0, 0)])[0][1]
+        ic.append(f"v(xdrv_{name}.net1)={vdd * (1 - level):g} v({node})={vdd * level:g}")
+    lines += ["", "* The run starts from these states with uic: an operating point with every cell held",
+              "* did not converge (see the design notes), and RST_N is low for the first cycles anyway.",
+              ".ic " + "\n+ ".join(ic), ""]
+    return lines
+
+
+def transient(stop):
+    """A 0.1 ns print step keeps ngspice's first step at 10 ps, which the uic start needs;
+    steps may grow to 5 ns between accesses."""
+    return f".tran 0.1n {stop:.4e} 0 5n uic"
+
+
+def cell_measures(at):
+    """Both storage nodes of every cell at one time; cell_levels() turns them into q - qb."""
+    lines = []
+    for r in range(16):
+        for c in range(16):
+            for node in ("q", "qb"):
+                lines.append(f".meas tran {node}{r}_{c} find v({cell_node(r, c)}.{node}) at={at:.4e}")
+    return lines
+
+
+def cell_names():
+    return [f"{node}{r}_{c}" for r in range(16) for c in range(16) for node in ("q", "qb")]
+
+
+def cell_levels(values):
+    return {(r, c): values[f"q{r}_{c}"] - values[f"qb{r}_{c}"] for r in range(16) for c in range(16)}

@@ -1,0 +1,105 @@
+"""The checkerboard pattern: its accesses, the expected data, and how a run is judged."""
+from dataclasses import dataclass
+
+ROWS, COLUMNS, BITS = 16, 16, 4
+WORDS = 16
+
+
+@dataclass(frozen=True)
+class Access:
+    write: bool
+    address: int
+    data: int      # written, or expected on a read
+
+    @property
+    def row(self):
+        return self.address >> 2
+
+    @property
+    def column(self):
+        return self.address & 3
+
+
+def addresses():
+    """16 words, one in each row, cycling through the four column selects."""
+    return [(row << 2) | (row & 3) for row in range(WORDS)]
+
+
+def checkerboard(address):
+    """0xA on even rows, 0x5 on odd rows: every bit flips from one word to the next."""
+    return 0xA if (address >> 2) % 2 == 0 else 0x5
+
+
+def accesses():
+    words = addresses()
+    first = [checkerboard(a) for a in words]
+    second = [d ^ 0xF for d in first]
+    return ([Access(True, a, d) for a, d in zip(words, first)]
+            + [Access(False, a, d) for a, d in zip(words, first)]
+            + [Access(True, a, d) for a, d in zip(words, second)]
+            + [Access(False, a, d) for a, d in zip(words, second)])
+
+
+def cell_of(address, bit):
+    """Physical (row, column) of one bit of one word."""
+    return address >> 2, 4 * bit + (address & 3)
+
+
+def initial_cells():
+    """Start state: pattern words hold the inverse of their first write, so every write flips its cell;
+    the other 48 words hold a fixed mix of both values."""
+    state = {}
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            state[row, column] = (row * 7 + column * 3) % 5 % 2
+    for address in addresses():
+        for bit in range(BITS):
+            state[cell_of(address, bit)] = 1 - (checkerboard(address) >> bit & 1)
+    return state
+
+
+def final_cells():
+    state = initial_cells()
+    for access in accesses():
+        if access.write:
+            for bit in range(BITS):
+                state[cell_of(access.address, bit)] = access.data >> bit & 1
+    return state
+
+
+def toggling_reads():
+    """Indices of reads whose every output bit differs from the read before, so Q must move."""
+    previous, found = None, []
+    for index, access in enumerate(accesses()):
+        if access.write:
+            continue
+        if previous is not None and access.data ^ previous == 0xF:
+            found.append(index)
+        previous = access.data
+    return found
+
+
+def fails(read_levels, cell_levels, vdd):
+    """Count wrong bits. read_levels[i][bit] is Q's voltage after read i; cell_levels[(row, column)]
+    is v(q) - v(qb) at the end. A missing entry raises."""
+    half, count = vdd / 2, 0
+    for index, access in enumerate(accesses()):
+        if access.write:
+            continue
+        for bit in range(BITS):
+            got = 1 if read_levels[index][bit] > half else 0
+            count += got != (access.data >> bit & 1)
+    expected = final_cells()
+    if set(cell_levels) != set(expected):
+        raise ValueError("cell levels do not cover the array")
+    for key, want in expected.items():
+        got = 1 if cell_levels[key] > 0 else 0
+        count += got != want
+    return count
+
+
+def worst_access(times):
+    """Largest access time of a dict {read index: seconds}; empty raises."""
+    if not times:
+        raise ValueError("no access time was measured")
+    return max(times.values())

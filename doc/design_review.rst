@@ -1,0 +1,90 @@
+AGOLA design review
+===================
+
+The plan was reviewed before any circuit existed, by readers who had only the AGOLA
+specification and the architecture. They worked concrete cases through it by hand and
+reported the faults they could show. A second reading of the plan added cases C1 to C3.
+The table keeps each case, what we changed, and the run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A write at sf_cold with NBL code 3 and cap bcs: once the clamp opens, the four cells
+       still fighting push 20 to 40 uA into the floating NBL line and take about half of the
+       coupled charge, and a high bitline behind an NMOS-only mux is read down too.
+     - high
+     - Transmission-gate write path drives the high bitline to VDD. The NBL bank is sized for
+       the loaded depth. The clamp stays on at code 0.
+     - Block bench nbl_fight (level at the flip, four cells fighting, sf_cold, every code);
+       pattern at sf_cold.
+   * - R2
+     - PD released after a long power-down at ff_hot: overrides drop while VDDP still ramps,
+       and nothing resets the VDDP domain, so READY, WLEN or BST_EN can power up high.
+     - high
+     - The always-on wake sequencer in the power block holds control and the start-up logic
+       in reset until VDDP is good. Clamps, the boost override and the Q and READY isolation
+       stay until READY rises.
+     - standby bench (PD in the middle of a write, wake, READY, every cell checked, words
+       read); logic bench cases for reset during calibration and after READY.
+   * - R3
+     - An SF die that wakes at 0.84 V counts like a TT die at 0.76 V and gets too little NBL.
+       Counters sized for 120 can wrap at the fastest point.
+     - high
+     - The code table reads skew from the count ratio and speed from the sum, and bins next
+       to a class boundary take the larger code of both neighbours. Counters saturate at 127.
+     - logic bench saturation cases; ring counts over 5 processes, 3 supplies and
+       3 temperatures in tests/cases/monitor_counts.csv. The run that calibrates at 0.84 V
+       and writes at 0.76 V is still to come, with the margin model.
+   * - R4
+     - The planned faults were too weak to move their rows.
+     - medium
+     - Faults chosen to be large at their judging corner, each simulated before it is listed.
+     - signoff's faults check (window_short, boost_code_inverted).
+   * - R5
+     - The codes cannot see the cap_cmim corner, and each MOS corner carries only one cap corner.
+     - medium
+     - The table is to take the cap corner that works against each use.
+     - Crossing runs outside CI, still to come.
+   * - R6
+     - A write-margin sweep that stops at VDD never flips an unwritable cell, the failed measure
+       keeps its old value, and the model would put Vmin below 0.76 V.
+     - high
+     - The wordline is swept to VDD + 0.4 V, so an unwritable cell reads a negative margin,
+       and a missing flip fails the run.
+     - Block bench wm, and its test on a cell that cannot be written.
+   * - R7
+     - The whole-macro pattern costs 20 to 37 CPU minutes a run; rings of 31 stages would make
+       the ready bench slow.
+     - medium
+     - Rings of 13 stages at most. The pattern keeps its edges to what carries information and
+       runs with minutes = 60. CI prints its own time.
+     - CI wall time; points a cycle and CPU minutes of one pattern run in the README.
+   * - C1
+     - The table gives a count pair the code that every die producing it needs, while the plan's
+       model gives each corner its least assist, so a correct design could fail reset_to_ready.
+     - high
+     - One rule: each count pair gets the code that covers every die sharing its counts, over
+       0.76 to 0.84 V and 0 to 85 C. The model will generate the table and the ready bench's
+       expected code from it, with the least-assist code as a lower bound only.
+     - Not built yet: reset_to_ready stays pending until the model generates the table.
+   * - C2
+     - PD or RST_N during an access can remove the boost while a wordline is still high.
+     - high
+     - Any reset clamps the wordlines at once and stops the access. The boost override and the
+       start-up logic's reset (which clears the codes) lag the clamp by two to three
+       long-channel stages.
+     - Still open: the bench that asserts PD and RST_N mid-access at fs_hot with a weak
+       half-selected cell is pending.
+   * - C3
+     - Codes are set at the wake-up temperature but must hold from 0 to 85 C afterwards.
+     - medium
+     - The table rule covers 0 to 85 C whatever the wake-up temperature. The model grid will
+       check calibration and operating temperatures independently.
+     - Not built yet: pending with the margin model.

@@ -1,0 +1,191 @@
+import csv
+import itertools
+import math
+import re
+
+import pytest
+
+from agola import codes
+from agola.codes import CodesError
+
+CASES = codes.ROOT / "tests" / "cases"
+
+
+@pytest.fixture(scope="module")
+def table():
+    return codes.read_table()
+
+
+# counts from ring frequencies
+
+def test_count_is_edges_in_the_window():
+    assert codes.count_from_frequency(60e6) == 61
+    assert codes.count_from_frequency(59.99e6) == 60
+    assert codes.count_from_frequency(30e6) == 31
+    assert codes.count_from_frequency(120e6) == 121
+
+
+def test_count_saturates_instead_of_wrapping():
+    assert codes.count_from_frequency(125.9e6) == 126
+    assert codes.count_from_frequency(126e6) == 127
+    assert codes.count_from_frequency(200e6) == 127
+    assert codes.count_from_frequency(1e12) == 127
+
+
+@pytest.mark.parametrize("frequency", [0, -50e6, math.nan, math.inf, None, "60e6"])
+def test_count_rejects_a_frequency_that_is_no_number(frequency):
+    with pytest.raises(CodesError):
+        codes.count_from_frequency(frequency)
+
+
+# table contents
+
+def test_table_holds_the_edges_it_documents(table):
+    assert table.skew_edges == (111, 116, 131, 139)
+    assert table.speed_edges == (99, 106, 140, 146)
+    assert len(table.grid) == 25
+
+
+def test_locked_corners_get_their_class_codes(table):
+    # counts of the tt, ss_cold, ff_hot, sf_cold and fs_hot ring runs
+    assert table.lookup(60, 61) == (1, 1)
+    assert table.lookup(35, 37) == (2, 0)
+    assert table.lookup(85, 91) == (0, 2)
+    assert table.lookup(49, 59) == (3, 0)
+    assert table.lookup(55, 48) == (0, 3)
+
+
+def test_order_of_the_counts_matters(table):
+    assert table.lookup(49, 59) == (3, 0)
+    assert table.lookup(59, 49) == (0, 3)
+    assert table.lookup(56, 61) == (1, 1)
+    assert table.lookup(61, 56) == (0, 3)
+
+
+@pytest.mark.parametrize("edge, below, above", [
+    (111, (3, 0), (3, 1)),
+    (116, (3, 1), (1, 1)),
+    (131, (1, 1), (1, 3)),
+    (139, (1, 3), (0, 3)),
+])
+def test_each_skew_edge_from_both_sides(table, edge, below, above):
+    # count_p = 64 puts the edge at count_n = edge / 2, inside the 106-139 speed bin
+    count_p = 64
+    count_n = math.ceil(edge * count_p / 128)
+    assert 128 * count_n >= edge * count_p > 128 * (count_n - 1)
+    assert table.lookup(count_n, count_p) == above
+    assert table.lookup(count_n - 1, count_p) == below
+
+
+@pytest.mark.parametrize("edge, below, above", [
+    (99, (2, 0), (2, 1)),
+    (106, (2, 1), (1, 1)),
+    (140, (1, 1), (1, 2)),
+    (146, (1, 2), (0, 2)),
+])
+def test_each_speed_edge_from_both_sides(table, edge, below, above):
+    # equal counts sit in the balanced skew bin
+    half = edge // 2
+    low, high = (half - 1, half) if edge % 2 == 0 else (half, half)
+    assert low + high == edge - 1
+    assert table.lookup(low, high) == below
+    assert table.lookup(half, edge - half) == above
+
+
+@pytest.mark.parametrize("count_n, count_p", [(-1, 50), (50, 128), (50.0, 50), (None, 50)])
+def test_lookup_rejects_counts_outside_the_counter(table, count_n, count_p):
+    with pytest.raises(CodesError):
+        table.lookup(count_n, count_p)
+
+
+CLASS_CODES = {"sf": (3, 0), "ss": (2, 0), "tt": (1, 1), "ff": (0, 2), "fs": (0, 3)}
+
+
+def test_every_simulated_die_gets_its_class_codes_within_one_count(table):
+    rows = list(csv.DictReader((CASES / "monitor_counts.csv").open()))
+    assert len(rows) == 45
+    for row in rows:
+        count_n, count_p = int(row["count_n"]), int(row["count_p"])
+        assert 30 <= count_n <= 120 and 30 <= count_p <= 120
+        assert table.lookup(count_n, count_p) == (int(row["nbl"]), int(row["bst"]))
+        need = CLASS_CODES[row["process"]]
+        for step_n, step_p in itertools.product((-1, 0, 1), repeat=2):
+            nbl, bst = table.lookup(count_n + step_n, count_p + step_p)
+            assert nbl >= need[0] and bst >= need[1], row
+
+
+# garbled tables
+
+def _variant(tmp_path, old, new, count=1):
+    text = codes.TABLE.read_text()
+    assert old in text
+    path = tmp_path / "table.txt"
+    path.write_text(text.replace(old, new, count))
+    return path
+
+
+@pytest.mark.parametrize("old, new", [
+    ("@1C                   03    03      03       03       03", "@1C 03 03 03 03"),
+    ("@04 63 6A 8C 92", "@04 63 6A 8C 9G"),
+    ("@04 63 6A 8C 92", "@04 63 6A 92 8C"),
+    ("@00 6F 74 83 8B", "@00 6F 74 83 8B 63"),
+    ("@08                   30", "@08                   34"),
+    ("@08                   30", "@08                   130"),
+])
+def test_garbled_table_raises(tmp_path, old, new):
+    with pytest.raises(CodesError):
+        codes.read_table(_variant(tmp_path, old, new))
+
+
+def test_missing_table_raises(tmp_path):
+    with pytest.raises(CodesError):
+        codes.read_table(tmp_path / "none.txt")
+
+
+def test_block_comments_are_skipped(tmp_path):
+    path = _variant(tmp_path, "@04 63 6A 8C 92", "/* 11 22 */ @04 63 6A 8C 92")
+    assert codes.read_table(path) == codes.read_table()
+
+
+# ngspice output
+
+def test_measures_of_a_ring_run():
+    spans = codes.parse_measures((CASES / "codes_rings_tt.log").read_text())
+    assert spans["span_n"] == pytest.approx(50.23e-9, rel=1e-3)
+    assert spans["span_p"] == pytest.approx(49.84e-9, rel=1e-3)
+    periods = codes.LAST_RISE - codes.FIRST_RISE
+    assert codes.count_from_frequency(periods / spans["span_n"]) == 60
+    assert codes.count_from_frequency(periods / spans["span_p"]) == 61
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: re.sub(r"^span_p.*$", "", text, flags=re.M),
+    lambda text: re.sub(r"^span_n\s*=\s*\S+", "span_n              =  failed", text, flags=re.M),
+    lambda text: text + "span_n = 7e-8\n",
+    lambda text: text + "doAnalyses: TRAN:  Timestep too small; trouble with node xmon.n3\n",
+    lambda text: text + "Error: measure  span_p  :failed!\n",
+    lambda text: re.sub(r"^span_p\s*=\s*\S+", "span_p = -6.6e-08", text, flags=re.M),
+    lambda text: "",
+])
+def test_broken_run_raises(edit):
+    text = (CASES / "codes_rings_tt.log").read_text()
+    with pytest.raises(CodesError):
+        codes.parse_measures(edit(text))
+
+
+def test_emulate_without_bench_environment_raises(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(CodesError):
+        codes.emulate(tmp_path)
+
+
+def test_emulate_with_a_missing_netlist_raises(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    with pytest.raises(CodesError):
+        codes.emulate(tmp_path)

@@ -1,0 +1,128 @@
+import pytest
+
+from agola import macro, ngspice, pattern
+from agola.stimulus import EDGE, Waves
+
+VDD = 0.76
+
+
+def clean_reads():
+    return {i: [VDD * (a.data >> b & 1) for b in range(4)] for i, a in enumerate(pattern.accesses()) if not a.write}
+
+
+def clean_cells():
+    return {key: (VDD if value else -VDD) for key, value in pattern.final_cells().items()}
+
+
+def test_pattern_covers_every_row_and_column_select():
+    words = pattern.addresses()
+    assert sorted(a >> 2 for a in words) == list(range(16))
+    assert {a & 3 for a in words} == {0, 1, 2, 3}
+
+
+def test_every_write_flips_its_cells():
+    state = pattern.initial_cells()
+    for access in pattern.accesses():
+        if access.write:
+            for bit in range(4):
+                cell = pattern.cell_of(access.address, bit)
+                assert state[cell] != access.data >> bit & 1
+                state[cell] = access.data >> bit & 1
+
+
+def test_cell_of_interleaves_bits_four_columns_apart():
+    assert pattern.cell_of(0b100110, 0) == (9, 2)
+    assert pattern.cell_of(0b100110, 3) == (9, 14)
+
+
+def test_clean_run_has_no_fails():
+    assert pattern.fails(clean_reads(), clean_cells(), VDD) == 0
+
+
+def test_one_wrong_read_bit_counts_once():
+    reads = clean_reads()
+    index = next(iter(reads))
+    reads[index][2] = VDD - reads[index][2]
+    assert pattern.fails(reads, clean_cells(), VDD) == 1
+
+
+def test_flipped_cell_counts_once_in_either_direction():
+    cells = clean_cells()
+    one = next(k for k, v in cells.items() if v > 0)
+    zero = next(k for k, v in cells.items() if v < 0)
+    cells[one] = -cells[one]
+    assert pattern.fails(clean_reads(), cells, VDD) == 1
+    cells[zero] = -cells[zero]
+    assert pattern.fails(clean_reads(), cells, VDD) == 2
+
+
+def test_read_threshold_is_half_the_supply():
+    reads = clean_reads()
+    index = next(iter(reads))
+    bit = next(b for b in range(4) if reads[index][b] > 0)
+    reads[index][bit] = 0.55 * VDD
+    assert pattern.fails(reads, clean_cells(), VDD) == 0
+    reads[index][bit] = 0.45 * VDD
+    assert pattern.fails(reads, clean_cells(), VDD) == 1
+
+
+def test_missing_cells_or_reads_raise():
+    cells = clean_cells()
+    cells.pop((3, 4))
+    with pytest.raises(ValueError):
+        pattern.fails(clean_reads(), cells, VDD)
+    reads = clean_reads()
+    reads.pop(next(iter(reads)))
+    with pytest.raises(KeyError):
+        pattern.fails(reads, clean_cells(), VDD)
+
+
+def test_toggling_reads_are_those_after_an_inverse_word():
+    reads = [i for i, a in enumerate(pattern.accesses()) if not a.write]
+    toggling = pattern.toggling_reads()
+    assert reads[0] not in toggling and reads[16] not in toggling
+    assert len(toggling) == 30
+
+
+def test_worst_access_takes_the_largest_in_either_order():
+    assert pattern.worst_access({1: 3e-9, 2: 5e-9}) == 5e-9
+    assert pattern.worst_access({2: 5e-9, 1: 3e-9}) == 5e-9
+    with pytest.raises(ValueError):
+        pattern.worst_access({})
+
+
+def test_waves_edges_and_levels():
+    w = Waves(0.8)
+    w.set("a", 10e-9, 1)
+    w.set("a", 20e-9, 1)
+    w.set("a", 30e-9, 0)
+    assert w.pwl("a") == f"0 0 1.0000e-08 0 {10e-9 + EDGE:.4e} 0.8 3.0000e-08 0.8 {30e-9 + EDGE:.4e} 0"
+    with pytest.raises(ValueError):
+        w.set("a", 25e-9, 1)
+
+
+def test_clock_rises_at_start_and_falls_half_a_period_later():
+    w = Waves(1.0)
+    w.clock("clk", 5e-9, 2)
+    assert [t for t, _ in w.points["clk"][1:]] == pytest.approx([5e-9, 36.25e-9, 67.5e-9, 98.75e-9])
+    assert [v for _, v in w.points["clk"][1:]] == [1, 0, 1, 0]
+
+
+def test_measures_reads_values_and_fails_on_missing_or_failed():
+    log = "r1_0                =  7.600000e-01\nq_supply            =   -4.4e-12 from=  4.0e-07 to=  9.0e-07\n"
+    assert ngspice.measures(log, ["r1_0", "q_supply"]) == {"r1_0": 0.76, "q_supply": -4.4e-12}
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.measures(log, ["r2_0"])
+    failed = log + " .meas tran r1_0 find v(q0) at=1e-6 failed!\n"
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.measures(failed, ["r1_0"])
+
+
+def test_cell_levels_is_q_minus_qb():
+    values = {name: 0.0 for name in macro.cell_names()}
+    values["q3_4"], values["qb3_4"] = 0.2, 0.7
+    levels = macro.cell_levels(values)
+    assert levels[3, 4] == pytest.approx(-0.5)
+    del values["qb0_0"]
+    with pytest.raises(KeyError):
+        macro.cell_levels(values)
