@@ -125,7 +125,6 @@ def main():
         print(f"ready: code mismatch, logic {nbl}/{bst} against emulation {expected.nbl}/{expected.bst}")
         sys.exit(1)
     t_ready_us = values["t_ready"] * 1e6
-    print(f"ready.t_ready_us = {t_ready_us:.4f}")
     print(f"t_ready_us = {t_ready_us:.4f}")
 
 
