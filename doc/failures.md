@@ -16,3 +16,73 @@ gave them; all come from schematic simulations unless a note says otherwise.
   in Python.
 - **Figures not read.** A figure printed as `pattern.fails = 0` is not read by signoff, which
   adds the bench name itself. Fix: benches print plain names (`fails = 0`).
+- **Uic start failed at ff_hot 0.84 V.** With `.tran 1n` over several microseconds, ngspice's
+  first step was 0.5 ns, and the first time point never converged ("timestep too small,
+  initial timepoint", at a bench clock buffer). Fix: a 0.1 ns print step with a 5 ns maximum
+  step, so that the first step is 10 ps; the bench drivers also start from their settled levels.
+- **Whole-macro runs are slow.** A short pattern (8 accesses, 14 cycles) took 320 s at tt with
+  `.tran 1n`: about 2,650 accepted points, 5.4 Newton iterations a point, 23 ms an iteration.
+  A 5 ns maximum step brought it to 285 s. A looser reltol of 1e-3 or 3e-4 stopped with
+  "timestep too small" at a clock buffer, and gear integration was slower (400 s), so both
+  were dropped.
+
+## Bit cell and assists
+
+- **SNM read about 0 mV in most mismatch samples** (median 0.2 mV at fs_hot). The sweep stopped
+  1 mV short of VDDA, so each stable point sat just past the end of one curve and the crossing
+  search missed it. Fix: the stable points are found by iterating the half-cell map from both
+  ends, and the sweep ends exactly on VDDA. A unit test covers it.
+- **Boost plates rose 1.2 ns after BST_EN at tt, after the wordline.** A long-channel delay
+  chain sat in the rise path. Fix: the plates rise once the switch is off, and the delay is kept
+  only for the release; plate 50% now comes 0.74 ns after BST_EN at tt.
+- **VDDA dipped 19 mV when the switch opened**, because the switch's gate charge came from
+  VDDA. Fix: the VDDA-powered driver drives only the 2 um switch, and the plate logic reads a
+  VDDP copy of its input. The dip is now about 10 mV.
+- **Write step 1 started 0.6 ns late at sf_cold** from an undersized WE1 inverter in the write
+  driver. Fix: 0.6/1.2 um.
+- **A lumped load of 240 idle cells drawn as one wide device read 241 fF instead of 301 fF.**
+  The kit devices with m = 240 match 240 real cells in capacitance and leakage.
+- **The negative bitline decays after the flip.** In the macro's sequence the cells flip before
+  WE2 fires, then the written cell's pull-down drains the line: from -198 mV to about 0 within
+  1.5 ns at sf_cold. The architecture's 10% droop budget does not hold; the NBL only helps a
+  cell still unflipped when WE2 fires. The write passes at every corner of the column slice.
+- **The planted fault "boost code bits inverted" is not caught.** With code 3 giving no boost,
+  row_hs_rsnm at fs_hot still reads 64.5 mV (mean - 3 sigma, 100 samples) against 143.7 mV
+  without the fault, since the cell alone holds a mean of about 105 mV. The fault stays listed
+  as a miss; a fault that hangs the plates on the wrong polarity (VDDA falling to about 625 mV)
+  was caught in a 10-sample trial (-26.7 mV).
+
+## Read path
+
+- **Sense amplifier hysteresis.** A NAND SR latch hung directly on the StrongARM outputs loaded
+  them differently depending on the stored value: +-10 mV of hysteresis with 5 ns SAE pulses
+  and +-26 mV with 1 ns pulses at tt. Fix: equal inverters on both outputs and a set/reset
+  driver with a keeper on Q, now +-0.5 mV.
+- **Offset dominated by the latch NMOS.** With a 2/0.26 um input pair and minimum latch
+  devices, the offset sigma was about 28 mV (10 samples, tt). Fix: a 4/0.13 um input pair and
+  0.6/0.25 um latch NMOS, 9.5 mV (30 samples, tt).
+- **Slow regeneration at 0.76 V.** At ss_cold the thresholds add to more than the supply, and
+  1.0/0.6 um latch devices took 1.5 to 2 ns to resolve 100 mV. Minimum-size latch devices
+  brought it to about 0.5 ns.
+- **A longer write-mux NMOS leaked more.** L = 0.18 um was meant to cut its leak under the
+  negative bitline, but the lv NMOS threshold falls with longer L (reverse short-channel
+  effect): 15 mV of droop at ss 85 C and 40 mV at sf 85 C. At minimum L: 4.6 and 15.2 mV.
+- **One offset sample stopped with "timestep too small"** at the SAE buffer under trapezoidal
+  integration. The offset bench uses gear.
+
+## Monitor and start-up logic
+
+- **The rings barely read skew.** NMOS of 0.15/1.8 um moved the N/P count ratio only 5% at sf,
+  because the kit's sf and fs corners mainly shift short-channel and narrow-width thresholds.
+  Fix: narrow 0.15/0.25 um devices.
+- **Count spread too wide.** Stacked minimum-length rings spread 3.7 to 4.1 times over the
+  corners, supplies and temperatures, more than 30 to 120 counts allow. Fix: single
+  0.15/0.25 um devices, a 2.7 times spread (34 to 94 counts).
+- **The reset test saw false unknowns.** Icarus `$isunknown` on a concatenation of a variable
+  and nets returned 1 for known values. Fix: a reduction XOR.
+- **The power-up reset never fired in Icarus**, since a reset held low from time 0 has no edge.
+  Fix: the testbench drives rst_n from x to 0.
+- **Ready runs were slow.** XSPICE sets trtol to 1 when A devices are present, so ff_hot took
+  193 s. Fix: `.option xtrtol=7`, the setting the code emulation also uses.
+- **The code emulation failed at ss_cold 0.7 V**: its 200 ns ring run did not reach the fifth
+  rising edge. Fix: 500 ns.
