@@ -52,6 +52,15 @@ def transient(stop):
     return f".tran 0.1n {stop:.4e} 0 5n uic"
 
 
+def saves(extra=()):
+    """Only what the measures read: the outputs, every storage node and the supply current.
+    Saving all 9,000 node voltages took gigabytes a run."""
+    nodes = [f"v(Q{b})" for b in range(4)] + [f"v({cell_node(r, c)}.{node})" for r in range(16)
+                                               for c in range(16) for node in ("q", "qb")]
+    nodes += list(extra) + ["i(VDD)"]
+    return [".save " + " ".join(nodes[k:k + 8]) for k in range(0, len(nodes), 8)]
+
+
 def cell_measures(at):
     """Both storage nodes of every cell at one time; cell_levels() turns them into q - qb."""
     lines = []

@@ -72,6 +72,7 @@ def deck(env, found):
                 meas.append(f".meas tran t{index}_{bit} trig v(xdut.wl{access.row}) val={half:g} rise=1 td={t:.4e}"
                             f" targ v(xdut.qi{bit}) val={half:g} cross=1 td={t:.4e}")
     meas += macro.cell_measures(stop - 1e-9)
+    meas += macro.saves([f"v(xdut.qi{b})" for b in range(4)] + [f"v(xdut.wl{r})" for r in range(16)])
     start, end = edge(first_access), edge(first_access + len(sequence))
     meas.append(f".meas tran q_supply integ i(VDD) from={start:.4e} to={end:.4e}")
     lines += meas + ["", macro.transient(stop), ".end", ""]
