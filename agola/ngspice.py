@@ -28,6 +28,24 @@ def environment():
     return found
 
 
+STIFF = re.compile(r"timestep too small", re.I)
+
+
+def run_stiff(deck, folder, name, minutes=60):
+    """Run a deck with trapezoidal integration and, where it stops with 'timestep too small',
+    once more with gear. Trapezoidal is about a quarter faster on the macro, but its ringing
+    stopped one whole-macro run at ff_hot; gear damps it."""
+    try:
+        return run(deck, folder, name, minutes)
+    except SimulationError as error:
+        if not STIFF.search(str(error)):
+            raise
+    gear = deck.replace("\n.tran ", "\n.options method=gear\n.tran ", 1)
+    if gear == deck:
+        raise SimulationError(f"{name}: no .tran line to rerun with gear")
+    return run(gear, folder, f"{name}_gear", minutes)
+
+
 def run(deck, folder, name, minutes=60):
     """Write and run one deck; return its log. Any error or failed measure raises."""
     folder = Path(folder)
@@ -40,12 +58,12 @@ def run(deck, folder, name, minutes=60):
         raise SimulationError(f"{path.name} ran past {minutes} minutes") from None
     text = done.stdout + done.stderr
     log.write_text(text)
-    if done.returncode:
-        raise SimulationError(f"{path.name} ended with code {done.returncode}; see {log}")
     bad = ERROR.search(text)
     if bad:
         line = text[bad.start():].split("\n", 1)[0]
         raise SimulationError(f"{path.name}: {line.strip()[:160]}; see {log}")
+    if done.returncode:
+        raise SimulationError(f"{path.name} ended with code {done.returncode}; see {log}")
     return text
 
 

@@ -85,7 +85,7 @@ def main():
     print(f"nbl_code = {found.nbl}")
     print(f"bst_code = {found.bst}")
     text, count = deck(env, found)
-    log = ngspice.run(text, env["dir"], "pattern", minutes=55)
+    log = ngspice.run_stiff(text, env["dir"], "pattern", minutes=55)
     sequence = pattern.accesses()
     names = [f"r{i}_{b}" for i, a in enumerate(sequence) if not a.write for b in range(4)]
     names += macro.cell_names()

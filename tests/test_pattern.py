@@ -126,3 +126,24 @@ def test_cell_levels_is_q_minus_qb():
     del values["qb0_0"]
     with pytest.raises(KeyError):
         macro.cell_levels(values)
+
+
+def test_stiff_run_retries_with_gear_only_on_timestep_too_small(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(deck, folder, name, minutes=60):
+        decks.append(deck)
+        if len(decks) == 1:
+            raise ngspice.SimulationError(f"{name}.sp: doAnalyses: TRAN:  Timestep too small; time = 3e-06")
+        return "done"
+
+    monkeypatch.setattr(ngspice, "run", fake_run)
+    assert ngspice.run_stiff("* t\nV1 a 0 1\n.tran 1n 10n\n.end\n", tmp_path, "x") == "done"
+    assert ".options method=gear\n.tran" in decks[1] and "method=gear" not in decks[0]
+
+    def other(deck, folder, name, minutes=60):
+        raise ngspice.SimulationError("x.sp: Error: unknown subckt")
+
+    monkeypatch.setattr(ngspice, "run", other)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run_stiff("* t\n.tran 1n 10n\n.end\n", tmp_path, "y")

@@ -86,3 +86,10 @@ gave them; all come from schematic simulations unless a note says otherwise.
   193 s. Fix: `.option xtrtol=7`, the setting the code emulation also uses.
 - **The code emulation failed at ss_cold 0.7 V**: its 200 ns ring run did not reach the fifth
   rising edge. Fix: 500 ns.
+- **The whole-macro run stopped at ff_hot, 0.76 V** with "timestep too small" 3.17 us into the
+  pattern, during the end of a read, when the whole delay chain clears at once. Trapezoidal
+  integration rings on such a step. Fix: a macro run that stops this way is run once more with
+  gear, which damps it; trapezoidal stays the first choice because it is about a quarter faster.
+- **The delay chain rippled back through 18 slow stages after every access**, and the
+  simulator followed each edge: 205 accepted points an access cycle at tt. Fix: every chain
+  stage is reset by ACT directly, and the chain is 16 stages; 172 points an access cycle.
