@@ -22,21 +22,31 @@ half-selected, with one bitline at the negative-bitline level.
 
 ## Operation
 
-An access starts at the rising CLK when a strobe was latched and READY is high. The access
-runs from a self-timed delay chain of 18 long-channel inverters, so its length does not depend
-on the clock's duty cycle, but CLK must stay high until it ends (about 12 ns at tt and 16 ns at
-ss_cold, 0.76 V). The input latches are open while CLK is low, so A, D, RD and WR must be
-stable from the falling edge before the access to the rising edge.
+An access starts at the rising CLK when a strobe was latched and READY is high. Its phases come
+from a self-timed chain of 16 long-channel stages, so the access does not depend on the clock's
+duty cycle, but CLK must stay high until it ends. The input latches are open while CLK is low,
+so A, D, RD and WR must be stable from the falling edge before the access to the rising edge.
+Every chain stage is reset by the access signal itself, so the chain clears at once when the
+access ends.
 
-| Phase (delay after the access starts, tt 0.76 V) | Read | Write |
-|---|---|---|
-| precharge off, boost switch opens (BST_EN) | 0 | 0 |
-| wordline rises (chain tap 2) | about 1.3 ns | about 1.3 ns |
-| write step 1: low bitline to the clamped NBL line, high bitline to VDD | | 0 |
-| sense amplifier fires, wordline falls (tap 6) | about 4 ns | |
-| write step 2: NBL clamp opens, bank couples NBL below VSS (tap 6) | | about 4 ns |
-| wordline falls (tap 14) | | about 9 ns |
-| access ends: NBL clamped, boost ends, precharge returns one stage later (tap 18) | about 12 ns | about 12 ns |
+The table gives each phase in ns after the rising CLK, from the control bench (schematic,
+`signoff sim signoff/agola.toml control`, with 15 fF on the wordline and 40 fF on PRE_N).
+
+| Phase | tt, 0.76 V | ss_cold, 0.76 V | ff_hot, 0.84 V |
+|---|---|---|---|
+| read: wordline rises | 5.05 | 7.64 | 2.92 |
+| read: sense amplifier fires (chain tap 6) | 8.39 | 11.78 | 5.45 |
+| read: wordline falls | 9.44 | 13.50 | 5.98 |
+| write: wordline rises | 5.03 | 7.56 | 2.92 |
+| write: NBL fires, WE2 (tap 6) | 8.17 | 11.39 | 5.33 |
+| write: wordline falls (tap 12) | 14.05 | 19.37 | 9.45 |
+| write: boost ends | 16.84 | 23.06 | 11.50 |
+| write: step 1 ends, access over (tap 16) | 17.75 | 24.60 | 11.92 |
+
+Precharge and the boost switch open as the access starts, and the boost plates rise before
+the wordline. Write step 1 (the low bitline to the clamped NBL line, the high bitline to VDD)
+runs for the whole write. At the end the NBL line is clamped, the boost ends, and precharge
+returns one stage later.
 
 ## Assist codes
 
