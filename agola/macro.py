@@ -49,8 +49,9 @@ def head(env, title, waves, cells):
 def transient(stop):
     """A 0.1 ns print step keeps ngspice's first step at 10 ps, which the uic start needs;
     steps may grow to 5 ns between accesses. trtol=14 (twice the default) cut a quarter of the
-    time points of a short pattern at tt and moved its access time by 3%."""
-    return f".options trtol=14\n.tran 0.1n {stop:.4e} 0 5n uic"
+    time points of a short pattern at tt and moved its access time by 3%. On its own it let
+    trapezoidal integration ring to a stop at 1.6 us at tt; xmu=0.45 damps that ringing."""
+    return f".options trtol=14 xmu=0.45\n.tran 0.1n {stop:.4e} 0 5n uic"
 
 
 def saves(extra=()):
