@@ -46,12 +46,25 @@ def head(env, title, waves, cells):
     return lines
 
 
-def transient(stop):
+INTEGRATION = (
+    # gear with twice the default truncation tolerance: trapezoidal rang to a stop
+    # ("timestep too small") in whole-macro runs at several corners, and gear with trtol=14
+    # ran about 20% faster than trapezoidal with the default trtol
+    "method=gear trtol=14",
+    # trapezoidal with default tolerances, tried only where gear stops
+    "method=trap",
+)
+
+
+def transient(stop, integration):
     """A 0.1 ns print step keeps ngspice's first step at 10 ps, which the uic start needs;
-    steps may grow to 5 ns between accesses. trtol=14 (twice the default) cut a quarter of the
-    time points of a short pattern at tt and moved its access time by 3%. On its own it let
-    trapezoidal integration ring to a stop at 1.6 us at tt; xmu=0.45 damps that ringing."""
-    return f".options trtol=14 xmu=0.45\n.tran 0.1n {stop:.4e} 0 5n uic"
+    steps may grow to 5 ns between accesses."""
+    return f".options {integration}\n.tran 0.1n {stop:.4e} 0 5n uic"
+
+
+def decks(lines, stop):
+    """The deck once for each integration setting, in the order they are tried."""
+    return ["\n".join(lines + ["", transient(stop, setting), ".end", ""]) for setting in INTEGRATION]
 
 
 def saves(extra=()):

@@ -31,19 +31,16 @@ def environment():
 STIFF = re.compile(r"timestep too small", re.I)
 
 
-def run_stiff(deck, folder, name, minutes=60):
-    """Run a deck with trapezoidal integration and, where it stops with 'timestep too small',
-    once more with gear. Trapezoidal is about a quarter faster on the macro, but its ringing
-    stopped one whole-macro run at ff_hot; gear damps it."""
-    try:
-        return run(deck, folder, name, minutes)
-    except SimulationError as error:
-        if not STIFF.search(str(error)):
-            raise
-    gear = deck.replace("\n.tran ", "\n.options method=gear\n.tran ", 1)
-    if gear == deck:
-        raise SimulationError(f"{name}: no .tran line to rerun with gear")
-    return run(gear, folder, f"{name}_gear", minutes)
+def run_either(decks, folder, name, minutes=60):
+    """Run the first deck; only where it stops with 'timestep too small', run the next.
+    Returns the log of the first that finishes."""
+    for index, deck in enumerate(decks):
+        try:
+            return run(deck, folder, name if index == 0 else f"{name}_{index}", minutes)
+        except SimulationError as error:
+            if not STIFF.search(str(error)) or index == len(decks) - 1:
+                raise
+    raise SimulationError(f"{name}: no deck to run")
 
 
 def run(deck, folder, name, minutes=60):

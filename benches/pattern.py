@@ -75,8 +75,7 @@ def deck(env, found):
     meas += macro.saves([f"v(xdut.qi{b})" for b in range(4)] + [f"v(xdut.wl{r})" for r in range(16)])
     start, end = edge(first_access), edge(first_access + len(sequence))
     meas.append(f".meas tran q_supply integ i(VDD) from={start:.4e} to={end:.4e}")
-    lines += meas + ["", macro.transient(stop), ".end", ""]
-    return "\n".join(lines), len(sequence)
+    return macro.decks(lines + meas, stop), len(sequence)
 
 
 def main():
@@ -84,8 +83,8 @@ def main():
     found = codes.emulate(env["dir"])
     print(f"nbl_code = {found.nbl}")
     print(f"bst_code = {found.bst}")
-    text, count = deck(env, found)
-    log = ngspice.run_stiff(text, env["dir"], "pattern", minutes=55)
+    decks, count = deck(env, found)
+    log = ngspice.run_either(decks, env["dir"], "pattern", minutes=55)
     sequence = pattern.accesses()
     names = [f"r{i}_{b}" for i, a in enumerate(sequence) if not a.write for b in range(4)]
     names += macro.cell_names()

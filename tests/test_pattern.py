@@ -128,22 +128,31 @@ def test_cell_levels_is_q_minus_qb():
         macro.cell_levels(values)
 
 
-def test_stiff_run_retries_with_gear_only_on_timestep_too_small(tmp_path, monkeypatch):
-    decks = []
+def test_run_either_moves_on_only_after_a_stiff_stop(tmp_path, monkeypatch):
+    ran = []
 
     def fake_run(deck, folder, name, minutes=60):
-        decks.append(deck)
-        if len(decks) == 1:
+        ran.append(deck)
+        if deck == "first":
             raise ngspice.SimulationError(f"{name}.sp: doAnalyses: TRAN:  Timestep too small; time = 3e-06")
-        return "done"
+        return deck
 
     monkeypatch.setattr(ngspice, "run", fake_run)
-    assert ngspice.run_stiff("* t\nV1 a 0 1\n.tran 1n 10n\n.end\n", tmp_path, "x") == "done"
-    assert ".options method=gear\n.tran" in decks[1] and "method=gear" not in decks[0]
+    assert ngspice.run_either(["first", "second"], tmp_path, "x") == "second"
+    assert ran == ["first", "second"]
 
     def other(deck, folder, name, minutes=60):
         raise ngspice.SimulationError("x.sp: Error: unknown subckt")
 
     monkeypatch.setattr(ngspice, "run", other)
     with pytest.raises(ngspice.SimulationError):
-        ngspice.run_stiff("* t\n.tran 1n 10n\n.end\n", tmp_path, "y")
+        ngspice.run_either(["first", "second"], tmp_path, "y")
+    monkeypatch.setattr(ngspice, "run", fake_run)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run_either(["first"], tmp_path, "z")
+
+
+def test_macro_decks_try_gear_first_then_trapezoidal():
+    first, second = macro.decks(["* t"], 1e-6)
+    assert ".options method=gear trtol=14\n.tran 0.1n 1.0000e-06 0 5n uic" in first
+    assert ".options method=trap\n.tran" in second

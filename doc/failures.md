@@ -86,15 +86,12 @@ gave them; all come from schematic simulations unless a note says otherwise.
   193 s. Fix: `.option xtrtol=7`, the setting the code emulation also uses.
 - **The code emulation failed at ss_cold 0.7 V**: its 200 ns ring run did not reach the fifth
   rising edge. Fix: 500 ns.
-- **The whole-macro run stopped at ff_hot, 0.76 V** with "timestep too small" 3.17 us into the
-  pattern, during the end of a read, when the whole delay chain clears at once. Trapezoidal
-  integration rings on such a step. A macro run that stops this way is run once more with gear,
-  which damps it; trapezoidal stays the first choice because it was 30% faster on a short
-  pattern at tt.
-- **A looser truncation tolerance made it worse.** trtol=14 cut a quarter of the time points,
-  but trapezoidal then stopped at 1.6 us at tt, ss_cold and ff_hot alike. Fix: damped
-  trapezoidal integration (xmu=0.45), which passed the same point at tt and ran faster than gear
-  on the same deck.
+- **Trapezoidal integration rang to a stop in whole-macro runs.** With default tolerances the
+  pattern stopped with "timestep too small" 3.17 us into the run at ff_hot, 0.76 V, during the end
+  of a read; the other four corners passed. With trtol=14, which cut a quarter of the time points
+  of a short pattern, it stopped near 2 us at four corners of five, and damping it with xmu=0.45
+  did not help. Fix: the macro benches integrate with gear and trtol=14, which finished the same
+  decks, and try trapezoidal with default tolerances only where gear stops.
 - **The delay chain rippled back through 18 slow stages after every access**, and the
   simulator followed each edge: 205 accepted points an access cycle at tt. Fix: every chain
   stage is reset by ACT directly, and the chain is 16 stages; 172 points an access cycle.
