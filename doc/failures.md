@@ -89,9 +89,9 @@ gave them; all come from schematic simulations unless a note says otherwise.
 - **Trapezoidal integration rang to a stop in whole-macro runs.** With default tolerances the
   pattern stopped with "timestep too small" 3.17 us into the run at ff_hot, 0.76 V, during the end
   of a read; the other four corners passed. With trtol=14, which cut a quarter of the time points
-  of a short pattern, it stopped near 2 us at four corners of five, and damping it with xmu=0.45
-  did not help. Fix: the macro benches integrate with gear and trtol=14, which finished the same
-  decks, and try trapezoidal with default tolerances only where gear stops.
+  of a short pattern, it stopped between 1.6 and 2.1 us at most corners, and damping it with
+  xmu=0.45 did not help (all five corners stopped). Fix: the macro benches integrate with gear and trtol=14, which passed the same
+  point at tt, and try trapezoidal with default tolerances only where gear stops.
 - **The delay chain rippled back through 18 slow stages after every access**, and the
   simulator followed each edge: 205 accepted points an access cycle at tt. Fix: every chain
   stage is reset by ACT directly, and the chain is 16 stages; 172 points an access cycle.
