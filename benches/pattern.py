@@ -24,7 +24,11 @@ def waves(vdd, found):
     edge = lambda k: first_edge + k * PERIOD
     w = Waves(vdd)
     sequence = pattern.accesses()
-    w.clock("clk", first_edge, first_access + len(sequence) + 1)
+    # CLK pauses during the calibration window: the start-up logic that counts those edges is
+    # not simulated here, and the macro would only latch idle inputs on them (56 time points a
+    # cycle, a tenth of the run).
+    w.clock("clk", first_edge, RELEASE_CYCLES + 1)
+    w.clock("clk", edge(ready_edge - 1), first_access + len(sequence) + 1 - (ready_edge - 1))
     w.set("rst_n", release, 1)
 
     # start-up logic outputs, as the code emulation gives them
@@ -84,7 +88,7 @@ def main():
     print(f"nbl_code = {found.nbl}")
     print(f"bst_code = {found.bst}")
     decks, count = deck(env, found)
-    log = ngspice.run_either(decks, env["dir"], "pattern", minutes=55)
+    log = ngspice.run_either(decks, env["dir"], "pattern", minutes=90)
     sequence = pattern.accesses()
     names = [f"r{i}_{b}" for i, a in enumerate(sequence) if not a.write for b in range(4)]
     names += macro.cell_names()

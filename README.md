@@ -37,34 +37,33 @@ fast-NMOS dies. Everything is sg13_lv MOS and cap_cmim from the kit.
 
 Every figure is from the schematic (xschem leaves, hand-written levels above them, estimated
 wire loads); nothing is drawn or extracted yet. The figures below were read from the bench logs
-of a CI run on a clean clone on 2026-12-22 (00:52 UTC), which was stopped after these benches to
-change the macro benches' integration settings, so that run gave no signoff verdict; the
-standby, ready and logic figures come from `signoff sim` runs of the same benches named in the
-last column. `signoff/pending` lists every row that is still open.
+of a CI run on a clean clone on 2026-12-22 (started 01:50 UTC). Its whole-macro runs stopped
+under trapezoidal integration and finished under gear with trtol=14, the setting the benches now
+use first; the session ended before that run reached its signoff verdict. Figures from other
+runs name them in the last column. `signoff/pending` lists every row that is still open.
 
 | Row | Limit | Figure | Where | Run |
 |---|---|---|---|---|
-| pattern (fails) | 0 bits | 0 at fs_hot, sf_cold, ss_cold | 0.76 V, schematic | CI run, trapezoidal integration |
-| pattern (fails) | 0 bits | ff_hot stopped with "timestep too small"; tt unfinished | 0.76 V | same run; see doc/failures.md |
-| pattern_tt (fails) | 0 bits | 0 on a shortened pattern (8 accesses) | tt, 0.76 V | pattern bench code run outside signoff, codes 1/3 given by hand |
-| read_access | at most 12 ns | 5.39 ns | ss_cold, 0.76 V | CI run |
-| row_hs_rsnm | at least 60 mV | 143.9 mV (mean 182.3, sigma 12.8, 100 samples) | fs_hot, 0.76 V | CI run |
-| col_hs_hsnm | at least 60 mV | 271.5 to 295.8 mV (60 samples each) | tt, ss_cold, ff_hot at 85 C, 0.76 V | CI run |
-| col_hs_hsnm | at least 60 mV | 276.9 mV (60 samples) | sf_cold at 85 C, 0.76 V | `signoff sim` hsnm |
+| pattern (fails) | 0 bits | 0 at tt, ss_cold, ff_hot, sf_cold and fs_hot | 0.76 V | CI run |
+| pattern_tt (fails) | 0 bits | 0 | tt, 0.76 V | CI run |
+| read_access | at most 12 ns | 5.39 ns (tt 4.01, ff_hot 3.30, sf_cold 3.87, fs_hot 4.30) | ss_cold, 0.76 V | CI run |
+| row_hs_rsnm | at least 60 mV | 143.7 mV (mean 182.3, sigma 12.9, 100 samples) | fs_hot, 0.76 V | CI run |
+| col_hs_hsnm | at least 60 mV | tt 289.0, ss_cold 295.6, ff_hot 271.4, sf_cold 276.9 mV (60 samples each) | 85 C, 0.76 V | CI run; fs_hot had 4 of 60 samples (287.5 mV) when it ended |
 | reset_to_ready | at most 2 us | 1.374 us at every corner, codes equal to the table's | all five | `signoff sim` ready, each corner |
 | standby | at most 2 uA | 0.366 uA, every cell but the interrupted word kept, 4 words read back | ff_hot, 0.84 V | standby bench code run outside signoff, codes 0/2 given by hand, before the delay chain change |
-| energy | at most 2 pJ | 0.44 pJ at 0.76 V on the shortened pattern; not yet run at 0.8 V | tt | pattern bench code run outside signoff |
+| energy | at most 2 pJ | 0.56 pJ at tt 0.76 V (0.47 to 0.58 pJ at the other corners); not yet run at 0.8 V | tt | CI run |
 | logic_bench, logic_reset | 0, 0 | 0 failures of 84 cases, 0 unknowns | RTL | `signoff sim` logic |
 | model_wm, vmin_gain, flow_* | | not built | | pending |
 
-The code emulation gave these codes (NBL, boost) in the CI run: tt 1/3, ss_cold 2/0, ff_hot 0/2,
-sf_cold 3/0, fs_hot 0/3.
+The code emulation gave these codes (NBL, boost): tt 1/3, ss_cold 2/0, ff_hot 0/2, sf_cold 3/0,
+fs_hot 0/3.
 
 A whole-macro pattern run (2,450 MOS, 90 cycles of 62.5 ns) takes about 172 accepted time
-points in an access cycle and 56 in an idle one (tt, 0.76 V, profile of the shortened pattern),
-and about 41 CPU minutes on one thread with trapezoidal integration under a full 8-core load
-(fs_hot, sf_cold and ss_cold in the CI run above).
-That is over the 25 minutes planned, so CI takes over an hour; it prints its own wall time.
+points in an access cycle and 56 in an idle one (tt, 0.76 V, profile of a shortened pattern),
+and about 45 CPU minutes on one thread with gear integration under a full 8-core load (the CI run
+above). That is over the 25 minutes planned, so CI takes well over an hour; it prints its own
+wall time. The clock now pauses during the calibration window of the pattern bench, which should save
+about a tenth of the points (20 idle cycles of 56).
 
 ## Set-up and tests
 
