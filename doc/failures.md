@@ -92,6 +92,10 @@ gave them; all come from schematic simulations unless a note says otherwise.
   of a short pattern, it stopped between 1.6 and 2.1 us at most corners, and damping it with
   xmu=0.45 did not help (all five corners stopped). Fix: the macro benches integrate with gear and trtol=14, which passed the same
   point at tt, and try trapezoidal with default tolerances only where gear stops.
+- **Gear stopped too, once.** The standby run at ff_hot, 0.84 V, stopped with "timestep too
+  small" under gear with trtol=14 at 2.07 us, 3.6 ns after a falling CLK edge during power-down,
+  at the same node as every other stop: the inner node of the bench's CLK buffer. The bench then
+  ran its trapezoidal deck. The cause is not found yet.
 - **The delay chain rippled back through 18 slow stages after every access**, and the
   simulator followed each edge: 205 accepted points an access cycle at tt. Fix: every chain
   stage is reset by ACT directly, and the chain is 16 stages; 172 points an access cycle.
