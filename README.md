@@ -50,7 +50,7 @@ runs name them in the last column. `signoff/pending` lists every row that is sti
 | row_hs_rsnm | at least 60 mV | 143.7 mV (mean 182.3, sigma 12.9, 100 samples) | fs_hot, 0.76 V | CI run |
 | col_hs_hsnm | at least 60 mV | tt 289.0, ss_cold 295.6, ff_hot 271.4, sf_cold 276.9 mV (60 samples each) | 85 C, 0.76 V | CI run; fs_hot had 4 of 60 samples (287.5 mV) when it ended |
 | reset_to_ready | at most 2 us | 1.374 us at every corner, codes equal to the table's | all five | `signoff sim` ready, each corner |
-| standby | at most 2 uA | 0.366 uA, every cell but the interrupted word kept, 4 words read back | ff_hot, 0.84 V | standby bench code run outside signoff, codes 0/2 given by hand, before the delay chain change; a later `signoff sim` run stopped under gear and was still running its trapezoidal deck when this table was written |
+| standby | at most 2 uA | 0.366 uA, every cell but the interrupted word kept, 4 words read back | ff_hot, 0.84 V | `signoff sim signoff/agola.toml standby --corner ff_hot`; its gear deck stopped at 2.07 us and the trapezoidal deck finished |
 | energy | at most 2 pJ | 0.56 pJ at tt 0.76 V (0.47 to 0.58 pJ at the other corners); not yet run at 0.8 V | tt | CI run |
 | logic_bench, logic_reset | 0, 0 | 0 failures of 84 cases, 0 unknowns | RTL | `signoff sim` logic |
 | model_wm, vmin_gain, flow_* | | not built | | pending |
