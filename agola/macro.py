@@ -48,8 +48,9 @@ def head(env, title, waves, cells):
 
 INTEGRATION = (
     # gear with twice the default truncation tolerance: trapezoidal rang to a stop
-    # ("timestep too small") in whole-macro runs at several corners, and gear with trtol=14
-    # ran about 20% faster than trapezoidal with the default trtol
+    # ("timestep too small") in whole-macro runs at several corners, while gear with trtol=14
+    # finished the pattern at all five corners in about 45 CPU minutes under load, against
+    # about 41 for trapezoidal with default tolerances where that finished
     "method=gear trtol=14",
     # trapezoidal with default tolerances, tried only where gear stops
     "method=trap",

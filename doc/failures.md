@@ -90,8 +90,9 @@ gave them; all come from schematic simulations unless a note says otherwise.
   pattern stopped with "timestep too small" 3.17 us into the run at ff_hot, 0.76 V, during the end
   of a read; the other four corners passed. With trtol=14, which cut a quarter of the time points
   of a short pattern, it stopped between 1.6 and 2.1 us at most corners, and damping it with
-  xmu=0.45 did not help (all five corners stopped). Fix: the macro benches integrate with gear and trtol=14, which passed the same
-  point at tt, and try trapezoidal with default tolerances only where gear stops.
+  xmu=0.45 did not help (all five corners stopped). Fix: the macro benches integrate with gear and trtol=14, which finished the
+  pattern with 0 fails at all five corners (0.76 V, about 45 CPU minutes a run under load), and
+  try trapezoidal with default tolerances only where gear stops.
 - **Gear stopped too, once.** The standby run at ff_hot, 0.84 V, stopped with "timestep too
   small" under gear with trtol=14 at 2.07 us, 3.6 ns after a falling CLK edge during power-down,
   at the same node as every other stop: the inner node of the bench's CLK buffer. The bench then
