@@ -24,7 +24,10 @@ TABLE_WORDS = GRID_AT + (SKEW_EDGES + 1) * (SPEED_EDGES + 1)
 # ring run
 T_ENABLE = 2e-9
 T_EDGE = 100e-12
-T_STOP = 500e-9
+# The run stops soon after the last rise that the measures need: 200 ns holds five periods
+# of every ring at 0.76 V and above (the slowest, ss_cold at 0.76 V, rises the fifth time at
+# 150 ns); a slower ring, as at 0.7 V, is run again to 600 ns.
+T_STOPS = (200e-9, 600e-9)
 FIRST_RISE, LAST_RISE = 2, 5
 WIRE_LOAD = "5f"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "mosvar.osdi", "r3_cmc.osdi")
@@ -109,7 +112,7 @@ def count_from_frequency(frequency):
     return min(math.floor(frequency * window) + 1, COUNT_MAX)
 
 
-def ring_deck(header, netlist, stdcells, vdd):
+def ring_deck(header, netlist, stdcells, vdd, stop=T_STOPS[0]):
     lines = [
         "AGOLA code emulation: monitor rings",
         f".include {header}",
@@ -128,7 +131,7 @@ def ring_deck(header, netlist, stdcells, vdd):
         f"Xwp ro_p 0 cparasitic c={WIRE_LOAD}",
         "",
         ".save v(ro_n) v(ro_p)",
-        f".tran 0.1n {T_STOP}",
+        f".tran 0.1n {stop}",
         f".meas tran span_n trig v(ro_n) val={vdd / 2} rise={FIRST_RISE} targ v(ro_n) val={vdd / 2} rise={LAST_RISE}",
         f".meas tran span_p trig v(ro_p) val={vdd / 2} rise={FIRST_RISE} targ v(ro_p) val={vdd / 2} rise={LAST_RISE}",
         ".end",
@@ -162,6 +165,29 @@ def _environment(name, default=None):
     return value
 
 
+def rings_too_slow(log):
+    """True where the only errors are ring rises that the run did not reach: ngspice prints
+    "Error: measure span_n trig(TARG) : out of interval" for those. Any other error is no
+    reason to run longer."""
+    short = re.findall(r"^\s*Error: measure\s+(span_[np])\s.*out of interval", log, re.M | re.I)
+    other = re.search(r"^\s*Error(?!: measure\s+span_[np]\s.*out of interval)|Timestep too small", log, re.M | re.I)
+    return bool(short) and not other
+
+
+def _ring_run(folder, environment, text):
+    """Run the ring deck; the spans, or None where a ring has not risen often enough."""
+    deck = folder / "codes_rings.sp"
+    deck.write_text(text)
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, env=environment)
+    log = run.stdout + run.stderr
+    (folder / "codes_rings.log").write_text(log)
+    if run.returncode != 0:
+        raise CodesError(f"ngspice exit {run.returncode}, see {folder / 'codes_rings.log'}")
+    if rings_too_slow(log):
+        return None
+    return parse_measures(log)
+
+
 def emulate(workdir=None):
     header = _environment("SIGNOFF_HEADER")
     netlist = _environment("SIGNOFF_NETLIST")
@@ -186,14 +212,13 @@ def emulate(workdir=None):
         init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {osdi / name}" for name in OSDI]
         (folder / ".spiceinit").write_text("\n".join(init) + "\n")
         environment["SPICE_USERINIT_DIR"] = str(folder)
-    deck = folder / "codes_rings.sp"
-    deck.write_text(ring_deck(header, netlist, stdcells, vdd))
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, env=environment)
-    log = run.stdout + run.stderr
-    (folder / "codes_rings.log").write_text(log)
-    if run.returncode != 0:
-        raise CodesError(f"ngspice exit {run.returncode}, see {folder / 'codes_rings.log'}")
-    spans = parse_measures(log)
+    for stop in T_STOPS:
+        spans = _ring_run(folder, environment, ring_deck(header, netlist, stdcells, vdd, stop))
+        if spans:
+            break
+    else:
+        raise CodesError(f"rings too slow: fewer than {LAST_RISE} rises in {T_STOPS[-1] * 1e9:g} ns, "
+                         f"see {folder / 'codes_rings.log'}")
 
     periods = LAST_RISE - FIRST_RISE
     count_n = count_from_frequency(periods / spans["span_n"])

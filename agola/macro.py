@@ -47,13 +47,12 @@ def head(env, title, waves, cells):
 
 
 INTEGRATION = (
-    # gear with twice the default truncation tolerance: trapezoidal rang to a stop
-    # ("timestep too small") in whole-macro runs at several corners, while gear with trtol=14
-    # finished the pattern at all five corners in about 45 CPU minutes under load, against
-    # about 41 for trapezoidal with default tolerances where that finished
+    # Whole-macro runs can stop with "timestep too small" once the steps grow large in an access
+    # (see the design notes). Gear with trtol=14 at reltol=1e-4 finished the pattern at all five
+    # corners; trapezoidal, then gear with the default trtol, are tried only where it stops.
     "method=gear trtol=14",
-    # trapezoidal with default tolerances, tried only where gear stops
     "method=trap",
+    "method=gear trtol=7",
 )
 
 

@@ -30,7 +30,12 @@ def waves(vdd, found):
     first_ready, write_kept, write_lost, wake, second_ready, reads = plan(found.ready_cycles)
     edge = lambda k: PERIOD / 2 + k * PERIOD
     w = Waves(vdd)
-    w.clock("clk", PERIOD / 2, reads[-1] + 2)
+    # CLK runs only where the macro latches something: reset, the accesses and a few cycles
+    # into power-down. It pauses through the calibration windows (their start-up logic is not
+    # simulated here; its outputs come from the code emulation) and through the rest of
+    # power-down, where a clock edge costs about 40 time points and reaches no powered latch.
+    for first, last in ((0, 2), (first_ready - 1, write_lost + 2), (second_ready - 1, reads[-1] + 1)):
+        w.clock("clk", edge(first), last - first + 1)
     w.set("rst_n", edge(1) + PERIOD / 2, 1)
 
     def logic(ready_at, on):

@@ -173,6 +173,22 @@ def test_broken_run_raises(edit):
         codes.parse_measures(edit(text))
 
 
+def test_a_run_too_short_for_the_rings_asks_for_a_longer_one():
+    # a 60 ns run at tt: the rings rise only four times, so both spans are out of interval
+    short = (CASES / "codes_rings_short.log").read_text()
+    assert codes.rings_too_slow(short)
+    assert not codes.rings_too_slow((CASES / "codes_rings_tt.log").read_text())
+
+
+@pytest.mark.parametrize("extra", [
+    "doAnalyses: TRAN:  Timestep too small; trouble with node xmon.n3\n",
+    "Error: unknown subckt: monitor\n",
+])
+def test_a_broken_short_run_is_no_reason_to_run_longer(extra):
+    short = (CASES / "codes_rings_short.log").read_text()
+    assert not codes.rings_too_slow(short + extra)
+
+
 def test_emulate_without_bench_environment_raises(monkeypatch, tmp_path):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)

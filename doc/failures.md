@@ -85,7 +85,7 @@ gave them; all come from schematic simulations unless a note says otherwise.
 - **Ready runs were slow.** XSPICE sets trtol to 1 when A devices are present, so ff_hot took
   193 s. Fix: `.option xtrtol=7`, the setting the code emulation also uses.
 - **The code emulation failed at ss_cold 0.7 V**: its 200 ns ring run did not reach the fifth
-  rising edge. Fix: 500 ns.
+  rising edge. Fix: a ring that has not risen five times by 200 ns is run again to 600 ns.
 - **Trapezoidal integration rang to a stop in whole-macro runs.** With default tolerances the
   pattern stopped with "timestep too small" 3.17 us into the run at ff_hot, 0.76 V, during the end
   of a read; the other four corners passed. With trtol=14, which cut a quarter of the time points
@@ -93,10 +93,32 @@ gave them; all come from schematic simulations unless a note says otherwise.
   xmu=0.45 did not help (all five corners stopped). Fix: the macro benches integrate with gear and trtol=14, which finished the
   pattern with 0 fails at all five corners (0.76 V, about 45 CPU minutes a run under load), and
   try trapezoidal with default tolerances only where gear stops.
-- **Gear stopped too, once.** The standby run at ff_hot, 0.84 V, stopped with "timestep too
-  small" under gear with trtol=14 at 2.07 us, 3.6 ns after a falling CLK edge during power-down,
-  at the same node as every other stop: the inner node of the bench's CLK buffer. The bench then
-  ran its trapezoidal deck. The cause is not found yet.
+- **Gear stopped too, and the stop is not understood.** The standby run at ff_hot, 0.84 V,
+  stopped with "timestep too small" under gear with trtol=14 at 2.07 us, and at tt, 0.7 V, both
+  gear and trapezoidal stopped. The node that ngspice names (the inner node of the bench's CLK
+  buffer) is only the first unconverged node in its order: with the macro moved to the top of
+  the deck, the same stop at the same time named a node of the NBL generator, the monitor or the
+  power block, so the whole solution fails to converge, down to steps of 1e-20 s. At tt, 0.76 V,
+  with reltol=1e-3 the run stops 4.4 ns into the first write, and it stops within 2 ns of that
+  time with any of vntol=5e-5 and abstol=1e-11, itl4=50, gmin=1e-10, rshunt=1e12, KLU, a
+  sg13g2_buf_8 or a 100 ohm source for CLK, cap_cmim without its 55 mohm series resistor, or
+  without the boost, the NBL generator, the monitor, the write drivers or the sense amplifiers.
+  The control block alone with the bench drivers stops too, and shortening its long-channel
+  devices, which let that small deck finish, did not help the whole macro. Backward Euler got
+  0.6 us further. What sets it off is the step size: reltol=1e-3 (gear or trapezoidal) and
+  reltol=1e-4 with trtol=50 or 140 all stop within the first accesses. The benches keep gear
+  with trtol=14 at reltol=1e-4, then try trapezoidal, then gear with trtol=7.
+- **The pattern run is over its 25 CPU-minute budget.** At tt, 0.76 V, it took 43 CPU minutes
+  under load (14,848 accepted and 5,709 rejected time points, about 4.4 Newton iterations each,
+  29 ms an iteration). An access cycle costs about 226 points: 43 around the falling CLK edge
+  where the inputs change, about 180 from the rising edge to the end of the access. The looser
+  tolerances that would halve this run into the stop above. Still open.
+- **The code emulation took most of each SNM sample.** Its 500 ns ring run cost 18 to 24 s of a
+  25 to 35 s sample. Fix: the run stops at 200 ns, which holds five periods of every ring at
+  0.76 V and above, and only a slower ring (0.7 V) is run again to 600 ns; the spans are the same.
+- **The standby run clocked through 4 us of power-down** and both calibration windows, about 40
+  points a cycle with no powered latch to see them. Fix: CLK runs only for reset, the accesses and
+  a few cycles into power-down.
 - **The delay chain rippled back through 18 slow stages after every access**, and the
   simulator followed each edge: 205 accepted points an access cycle at tt. Fix: every chain
   stage is reset by ACT directly, and the chain is 16 stages; 172 points an access cycle.
