@@ -48,10 +48,9 @@ def head(env, title, waves, cells):
 
 INTEGRATION = (
     # Whole-macro runs can stop with "timestep too small" once the steps grow large in an access
-    # (see the design notes). Gear with trtol=14 at reltol=1e-4 finished the pattern at all five
-    # corners; trapezoidal, then gear with the default trtol, are tried only where it stops.
+    # (see the design notes). Gear with trtol=14 at reltol=1e-4 finished most runs; gear with the
+    # default trtol, about a third slower, is tried only where it stops.
     "method=gear trtol=14",
-    "method=trap",
     "method=gear trtol=7",
 )
 

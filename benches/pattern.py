@@ -9,6 +9,7 @@ from agola import codes, macro, ngspice, pattern
 from agola.stimulus import PERIOD, Waves
 
 RELEASE_CYCLES = 2          # RST_N low for the first two cycles
+SUPPLY_MIN = 0.76           # bottom of the specified supply range
 
 
 def timeline(ready_cycles):
@@ -88,6 +89,10 @@ def main():
     print(f"nbl_code = {found.nbl}")
     print(f"bst_code = {found.bst}")
     decks, count = deck(env, found)
+    # Below the specified supply (the 0.7 V stretch row) a run that stops is not run again with
+    # tighter steps: it would cost another hour of CI for a row that gates nothing.
+    if env["vdd"] < SUPPLY_MIN - 1e-9:
+        decks = decks[:1]
     log = ngspice.run_either(decks, env["dir"], "pattern", minutes=90)
     sequence = pattern.accesses()
     names = [f"r{i}_{b}" for i, a in enumerate(sequence) if not a.write for b in range(4)]

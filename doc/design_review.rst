@@ -60,12 +60,14 @@ The table keeps each case, what we changed, and the run that covers it now.
        and a missing flip fails the run.
      - Block bench wm, and its test on a cell that cannot be written.
    * - R7
-     - The whole-macro pattern costs 20 to 37 CPU minutes a run; rings of 31 stages would make
+     - The whole-macro pattern costs tens of CPU minutes a run; rings of 31 stages would make
        the ready bench slow.
      - medium
-     - Rings of 13 stages at most. The pattern keeps its edges to what carries information and
-       runs with minutes = 60. CI prints its own time.
-     - CI wall time; points a cycle and CPU minutes of one pattern run in the README.
+     - Rings of 13 stages at most. The pattern bench pauses CLK through the calibration window
+       and the standby bench through power-down, and the code emulation stops its ring run
+       once five periods are in.
+     - CI wall time; points a cycle and CPU minutes of one pattern run in the README. Still
+       open: a run costs 43 CPU minutes under load against the 25 planned (pending).
    * - C1
      - The table gives a count pair the code that every die producing it needs, while the plan's
        model gives each corner its least assist, so a correct design could fail reset_to_ready.

@@ -106,8 +106,12 @@ gave them; all come from schematic simulations unless a note says otherwise.
   The control block alone with the bench drivers stops too, and shortening its long-channel
   devices, which let that small deck finish, did not help the whole macro. Backward Euler got
   0.6 us further. What sets it off is the step size: reltol=1e-3 (gear or trapezoidal) and
-  reltol=1e-4 with trtol=50 or 140 all stop within the first accesses. The benches keep gear
-  with trtol=14 at reltol=1e-4, then try trapezoidal, then gear with trtol=7.
+  reltol=1e-4 with trtol=50 or 140 all stop within the first accesses. In the CI run started at
+  06:31 UTC, gear with trtol=14 stopped at ff_hot (0.76 and 0.7 V) and at tt, 0.7 V, between
+  1.67 and 2.35 us; trapezoidal then stopped too (ff_hot at 3.17 us, tt 0.7 V at 1.79 us), and
+  gear with trtol=7 finished ff_hot at 0.76 V with 0 fails in 56 CPU minutes. The benches now
+  try gear with trtol=14, then gear with trtol=7. Below the specified supply (the 0.7 V stretch
+  row) only the first is run, so a stop there is printed as not measured.
 - **The pattern run is over its 25 CPU-minute budget.** At tt, 0.76 V, it took 43 CPU minutes
   under load (14,848 accepted and 5,709 rejected time points, about 4.4 Newton iterations each,
   29 ms an iteration). An access cycle costs about 226 points: 43 around the falling CLK edge
