@@ -36,34 +36,38 @@ fast-NMOS dies. Everything is sg13_lv MOS and cap_cmim from the kit.
 ## Results
 
 Every figure is from the schematic (xschem leaves, hand-written levels above them, estimated
-wire loads); nothing is drawn or extracted yet. The figures below were read from the bench logs
-of a CI run on a clean clone on 2026-12-22 (started 01:50 UTC). Its whole-macro runs stopped
-under trapezoidal integration and finished under gear with trtol=14, the setting the benches now
-use first; that run was stopped before it reached its signoff verdict. Figures from other
-runs name them in the last column. `signoff/pending` lists every row that is still open.
+wire loads); nothing is drawn or extracted yet. The figures below were read from the report and
+bench logs of the CI run on a clean clone started at 07:50 UTC on 2026-12-22. That run had not
+reached its verdict at 09:45 UTC: the energy run at tt, 0.8 V, stopped with "timestep too small"
+at 4.61 us under gear with trtol=14 and was rerunning with trtol=7.
+`signoff/pending` lists every row that is still open.
 
-| Row | Limit | Figure | Where | Run |
-|---|---|---|---|---|
-| pattern (fails) | 0 bits | 0 at tt, ss_cold, ff_hot, sf_cold and fs_hot | 0.76 V | CI run |
-| pattern_tt (fails) | 0 bits | 0 | tt, 0.76 V | CI run |
-| read_access | at most 12 ns | 5.39 ns (tt 4.01, ff_hot 3.30, sf_cold 3.87, fs_hot 4.30) | ss_cold, 0.76 V | CI run |
-| row_hs_rsnm | at least 60 mV | 143.7 mV (mean 182.3, sigma 12.9, 100 samples) | fs_hot, 0.76 V | CI run |
-| col_hs_hsnm | at least 60 mV | tt 289.0, ss_cold 295.6, ff_hot 271.4, sf_cold 276.9 mV (60 samples each) | 85 C, 0.76 V | CI run; fs_hot had 4 of 60 samples (287.5 mV) when it ended |
-| reset_to_ready | at most 2 us | 1.374 us at every corner, codes equal to the table's | all five | `signoff sim` ready, each corner |
-| standby | at most 2 uA | 0.366 uA, every cell but the interrupted word kept, 4 words read back | ff_hot, 0.84 V | `signoff sim signoff/agola.toml standby --corner ff_hot`; its gear deck stopped at 2.07 us and the trapezoidal deck finished |
-| energy | at most 2 pJ | 0.56 pJ at tt 0.76 V (0.47 to 0.58 pJ at the other corners); not yet run at 0.8 V | tt | CI run |
-| logic_bench, logic_reset | 0, 0 | 0 failures of 84 cases, 0 unknowns | RTL | `signoff sim` logic |
-| model_wm, vmin_gain, flow_* | | not built | | pending |
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| pattern (fails) | 0 bits | 0 at tt, ss_cold, ff_hot, sf_cold and fs_hot | 0.76 V |
+| pattern_tt (fails) | 0 bits | 0 | tt, 0.76 V |
+| read_access | at most 12 ns | 5.39 ns (tt 4.01, ff_hot 3.29, sf_cold 3.87, fs_hot 4.30) | ss_cold, 0.76 V |
+| row_hs_rsnm | at least 60 mV | 143.7 mV (mean 182.3, sigma 12.9, 100 samples) | fs_hot, 0.76 V |
+| col_hs_hsnm | at least 60 mV | tt 289.0, ss_cold 295.6, ff_hot 271.4, sf_cold 276.9, fs_hot 264.5 mV (60 samples each) | 85 C, 0.76 V |
+| reset_to_ready | at most 2 us | 1.374 us at every corner, codes equal to the table's | all five |
+| standby | at most 2 uA | 0.366 uA, every cell but the interrupted word kept, 4 words read back | ff_hot, 0.84 V |
+| energy | at most 2 pJ | not measured yet (run above still going); 0.56 pJ at tt 0.76 V, 0.47 to 0.58 pJ at the other 0.76 V corners | tt, 0.8 V |
+| logic_bench, logic_reset | 0, 0 | 0 failures of 84 cases, 0 unknowns | RTL |
+| pattern_0v70 (stretch) | 0 bits | 0 at ss_cold and fs_hot; tt and ff_hot stopped ("timestep too small", not measured); sf_cold stopped at 5.55 us | 0.7 V |
+| model_wm, vmin_gain, flow_* | | not built | pending |
 
 The code emulation gave these codes (NBL, boost): tt 1/3, ss_cold 2/0, ff_hot 0/2, sf_cold 3/0,
-fs_hot 0/3.
+fs_hot 0/3 at 0.76 V.
 
-A whole-macro pattern run (2,450 MOS, 90 cycles of 62.5 ns) takes about 172 accepted time
-points in an access cycle and 56 in an idle one (tt, 0.76 V, profile of a shortened pattern),
-and about 45 CPU minutes on one thread with gear integration under a full 8-core load (the CI run
-above). That is over the 25 minutes planned, so CI takes well over an hour; it prints its own
-wall time. The clock now pauses during the calibration window of the pattern bench, which should save
-about a tenth of the points (20 idle cycles of 56).
+A whole-macro pattern run (2,615 MOS in the macro and 100 in the bench drivers and loads, 90
+cycles of 62.5 ns) takes about 226 accepted time points in an access cycle: 43 around the
+falling CLK edge where the inputs change and about 180 from the rising edge to the end of the
+access. At tt, 0.76 V, it took 43 CPU minutes on one thread under a full 8-core load (14,848
+accepted and 5,709 rejected points, about 4.4 Newton iterations each, in a run with ngspice's
+accounting on and the settings of the benches). That is over the 25 CPU minutes planned, and the
+looser tolerances that would halve it stop with "timestep too small" (see the design notes), so
+it stays on the pending list. With its fallback reruns the CI run above takes well over its
+120-minute limit.
 
 ## Set-up and tests
 

@@ -112,6 +112,9 @@ gave them; all come from schematic simulations unless a note says otherwise.
   gear with trtol=7 finished ff_hot at 0.76 V with 0 fails in 56 CPU minutes. The benches now
   try gear with trtol=14, then gear with trtol=7. Below the specified supply (the 0.7 V stretch
   row) only the first is run, so a stop there is printed as not measured.
+  In the CI run started at 07:50 UTC, gear with trtol=14 also stopped in the energy run (tt,
+  0.8 V) at 4.61 us, after 34 CPU minutes, so that run alone costs well over an hour and CI
+  overran its 120-minute limit. Still open.
 - **The pattern run is over its 25 CPU-minute budget.** At tt, 0.76 V, it took 43 CPU minutes
   under load (14,848 accepted and 5,709 rejected time points, about 4.4 Newton iterations each,
   29 ms an iteration). An access cycle costs about 226 points: 43 around the falling CLK edge
