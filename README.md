@@ -37,9 +37,9 @@ fast-NMOS dies. Everything is sg13_lv MOS and cap_cmim from the kit.
 
 Every figure is from the schematic (xschem leaves, hand-written levels above them, estimated
 wire loads); nothing is drawn or extracted yet. The figures below were read from the report and
-bench logs of the CI run on a clean clone started at 07:50 UTC on 2026-12-22. That run had not
-reached its verdict at 09:45 UTC: the energy run at tt, 0.8 V, stopped with "timestep too small"
-at 4.61 us under gear with trtol=14 and was rerunning with trtol=7.
+bench logs of the CI run on a clean clone started at 07:50 UTC on 2026-12-22. That run ended
+SIGNOFF OPEN after 7,465 s, over CI's 120-minute limit: the energy run at tt, 0.8 V, stopped
+with "timestep too small" at 4.61 us under gear with trtol=14 and finished on its trtol=7 rerun.
 `signoff/pending` lists every row that is still open.
 
 | Row | Limit | Figure | Where |
@@ -51,7 +51,7 @@ at 4.61 us under gear with trtol=14 and was rerunning with trtol=7.
 | col_hs_hsnm | at least 60 mV | tt 289.0, ss_cold 295.6, ff_hot 271.4, sf_cold 276.9, fs_hot 264.5 mV (60 samples each) | 85 C, 0.76 V |
 | reset_to_ready | at most 2 us | 1.374 us at every corner, codes equal to the table's | all five |
 | standby | at most 2 uA | 0.366 uA, every cell but the interrupted word kept, 4 words read back | ff_hot, 0.84 V |
-| energy | at most 2 pJ | not measured yet (run above still going); 0.56 pJ at tt 0.76 V, 0.47 to 0.58 pJ at the other 0.76 V corners | tt, 0.8 V |
+| energy | at most 2 pJ | 0.578 pJ (0.56 pJ at tt 0.76 V) | tt, 0.8 V |
 | logic_bench, logic_reset | 0, 0 | 0 failures of 84 cases, 0 unknowns | RTL |
 | pattern_0v70 (stretch) | 0 bits | 0 at ss_cold and fs_hot; tt and ff_hot stopped ("timestep too small", not measured); sf_cold stopped at 5.55 us | 0.7 V |
 | model_wm, vmin_gain, flow_* | | not built | pending |
@@ -66,7 +66,7 @@ access. At tt, 0.76 V, it took 43 CPU minutes on one thread under a full 8-core 
 accepted and 5,709 rejected points, about 4.4 Newton iterations each, in a run with ngspice's
 accounting on and the settings of the benches). That is over the 25 CPU minutes planned, and the
 looser tolerances that would halve it stop with "timestep too small" (see the design notes), so
-it stays on the pending list. With its fallback reruns the CI run above takes well over its
+it stays on the pending list. With its fallback reruns the CI run above took 7,465 s, over its
 120-minute limit.
 
 ## Set-up and tests
