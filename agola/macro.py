@@ -47,11 +47,15 @@ def head(env, title, waves, cells):
 
 
 INTEGRATION = (
-    # Whole-macro runs can stop with "timestep too small" once the steps grow large in an access
-    # (see the design notes). Gear with trtol=14 at reltol=1e-4 finished most runs; gear with the
-    # default trtol, about a third slower, is tried only where it stops.
+    # Whole-macro runs can stop with "timestep too small" (see the design notes): at 0.76 V and
+    # above mostly where END starts the reset after several quiet nanoseconds of growing steps,
+    # at 0.7 V where written cells cross their metastable point. No setting tried avoids the stop
+    # everywhere, and one that stops in one run finishes in another, so a run that stops is tried
+    # again with the next setting: gear with trtol=14 at reltol=1e-4, then trtol=7 (about a third
+    # slower), then trtol=10.
     "method=gear trtol=14",
     "method=gear trtol=7",
+    "method=gear trtol=10",
 )
 
 

@@ -156,6 +156,7 @@ def test_run_either_moves_on_only_after_a_stiff_stop(tmp_path, monkeypatch):
 
 
 def test_macro_decks_try_gear_first_then_tighter_gear():
-    first, second = macro.decks(["* t"], 1e-6)
+    first, second, third = macro.decks(["* t"], 1e-6)
     assert ".options method=gear trtol=14\n.tran 0.1n 1.0000e-06 0 5n uic" in first
     assert ".options method=gear trtol=7\n.tran" in second
+    assert ".options method=gear trtol=10\n.tran" in third
