@@ -114,12 +114,42 @@ gave them; all come from schematic simulations unless a note says otherwise.
   row) only the first is run, so a stop there is printed as not measured.
   In the CI run started at 07:50 UTC, gear with trtol=14 also stopped in the energy run (tt,
   0.8 V) at 4.61 us, after 34 CPU minutes, so that run alone costs well over an hour and CI
-  overran its 120-minute limit. Still open.
+  overran its 120-minute limit.
+  Where it stops, read from the time of each stop in the runs of 2026-12-22 and the two CI
+  runs: at 0.76 and 0.8 V nearly every stop falls where C16 and END start the reset of
+  an access (ACT falls, the chain resets, precharge and boost release), 11 to 17 ns after the
+  rising CLK, mostly in reads, after several quiet nanoseconds in which the step grew to about
+  0.35 ns (fs_hot, 0.76 V, trtol=7: 3.36 us, C16 at 0.38 V when it stopped). At 0.7 V all four
+  tt stops came 8.8 to 9.4 ns after the rising CLK of a write, while the four written cells
+  crossed their metastable point (q 0.29 V, qb 0.21 V on a boosted VDDA of 0.80 V); with the NBL
+  generator held at code 0 it stopped the same way, so the negative bitline is not the cause.
+  Tried without a fix, each on a deck that stopped: ngspice's `stop when` and `resume` (the
+  resumed run stops at once, whatever abstol, vntol or itl4 is set before it); itl4 of 5, 10
+  or 25 (identical point counts over four accesses: the rejected points are truncation-error
+  rejections, not Newton failures); a 1.35 pF cap_cmim on VDDP, and VDDP tied to VDD (the stop
+  moved earlier in both); a delay chain of eight stages instead of sixteen (below); gear with
+  trtol=7 as the first setting (tt 0.7 V, ff_hot and fs_hot at 0.76 V stopped; ss_cold and
+  tt at 0.76 V, tt at 0.8 V and sf_cold at 0.7 V finished, each with the eight-stage chain);
+  reltol=1e-5 with trtol=14 ran on four decks that had stopped under other settings (tt at 0.7
+  and 0.8 V, ff_hot and fs_hot at 0.76 V) for over 50 CPU minutes each without a stop, but was
+  ended unfinished, as too slow to use: by its memory it had taken over twice the points.
+  Since a setting that stops in one run finishes in another, the benches now try a third
+  setting (gear, trtol=10) before a run counts as failed. Still open.
 - **The pattern run is over its 25 CPU-minute budget.** At tt, 0.76 V, it took 43 CPU minutes
   under load (14,848 accepted and 5,709 rejected time points, about 4.4 Newton iterations each,
   29 ms an iteration). An access cycle costs about 226 points: 43 around the falling CLK edge
   where the inputs change, about 180 from the rising edge to the end of the access. The looser
-  tolerances that would halve this run into the stop above. Still open.
+  tolerances that would halve this run into the stop above. On 2026-12-22 the same deck took
+  28.5 CPU minutes with nine runs sharing the eight cores (the same 14,848 and 5,709 points);
+  abstol=1e-10, or PWL times written to the picosecond instead of 0.1 ns, left the counts within
+  1%. A delay chain of eight stages, three of them loaded by MOS capacitors, gave the same phase
+  times as the sixteen stages at all five corners (control bench, within 0.6 ns) but 14,605
+  accepted points against 14,848: the chain's stages are not what costs points, so it was set
+  aside. Still open.
+- **VDDP droops at the start of every access.** At tt, 0.76 V, the gated periphery supply fell
+  53 mV within 2 ns of the rising CLK (read from a pattern run to 1.7 us): the header drives
+  VDDP with only its 30 fF wire estimate on it. A decoupling capacitor is not in the schematic
+  yet; it stands in the pending list.
 - **The code emulation took most of each SNM sample.** Its 500 ns ring run cost 18 to 24 s of a
   25 to 35 s sample. Fix: the run stops at 200 ns, which holds five periods of every ring at
   0.76 V and above, and only a slower ring (0.7 V) is run again to 600 ns; the spans are the same.
