@@ -37,10 +37,12 @@ fast-NMOS dies. Everything is sg13_lv MOS and cap_cmim from the kit.
 
 Every figure is from the schematic (xschem leaves, hand-written levels above them, estimated
 wire loads); nothing is drawn or extracted yet. The figures below were read from the report and
-bench logs of the CI run on a clean clone started at 07:50 UTC on 2026-12-22. That run ended
-SIGNOFF OPEN after 7,465 s, over CI's 120-minute limit: the energy run at tt, 0.8 V, stopped
-with "timestep too small" at 4.61 us under gear with trtol=14 and finished on its trtol=7 rerun.
-`signoff/pending` lists every row that is still open.
+bench logs of the CI run on a clean clone started at 18:26 UTC on 2026-12-22, which ended
+SIGNOFF OPEN after 4,830 s. In that run the whole-macro runs at ff_hot, 0.76 V (at 1.67 us) and
+at tt, 0.8 V (at 4.61 us) stopped with "timestep too small" under gear with trtol=14 and
+finished on their trtol=7 reruns; an earlier CI run (07:50 UTC) stopped in the same runs and
+gave the same figures. `signoff/pending` lists every row that is
+still open.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -53,7 +55,7 @@ with "timestep too small" at 4.61 us under gear with trtol=14 and finished on it
 | standby | at most 2 uA | 0.366 uA, every cell but the interrupted word kept, 4 words read back | ff_hot, 0.84 V |
 | energy | at most 2 pJ | 0.578 pJ (0.56 pJ at tt 0.76 V) | tt, 0.8 V |
 | logic_bench, logic_reset | 0, 0 | 0 failures of 84 cases, 0 unknowns | RTL |
-| pattern_0v70 (stretch) | 0 bits | 0 at ss_cold and fs_hot; tt and ff_hot stopped ("timestep too small", not measured); sf_cold stopped at 5.55 us | 0.7 V |
+| pattern_0v70 (stretch) | 0 bits | 0 at ss_cold and fs_hot; tt, ff_hot and sf_cold stopped ("timestep too small" at 2.35, 1.73 and 5.55 us), not measured | 0.7 V |
 | model_wm, vmin_gain, flow_* | | not built | pending |
 
 The code emulation gave these codes (NBL, boost): tt 1/3, ss_cold 2/0, ff_hot 0/2, sf_cold 3/0,
@@ -62,12 +64,13 @@ fs_hot 0/3 at 0.76 V.
 A whole-macro pattern run (2,615 MOS in the macro and 100 in the bench drivers and loads, 90
 cycles of 62.5 ns) takes about 226 accepted time points in an access cycle: 43 around the
 falling CLK edge where the inputs change and about 180 from the rising edge to the end of the
-access. At tt, 0.76 V, it took 43 CPU minutes on one thread under a full 8-core load (14,848
-accepted and 5,709 rejected points, about 4.4 Newton iterations each, in a run with ngspice's
-accounting on and the settings of the benches). That is over the 25 CPU minutes planned, and the
-looser tolerances that would halve it stop with "timestep too small" (see the design notes), so
-it stays on the pending list. With its fallback reruns the CI run above took 7,465 s, over its
-120-minute limit.
+access. At tt, 0.76 V, it took 43 CPU minutes on one thread under a full 8-core load, and 28.5
+CPU minutes in a later run with nine runs sharing the eight cores (14,848 accepted and 5,709
+rejected points, about 4.4 Newton iterations each, in runs with ngspice's accounting on and the
+settings of the benches). That is over the 25 CPU minutes planned, and the looser tolerances
+that would cut it stop with "timestep too small" (see the design notes), so it stays on the
+pending list. A run that stops is run again with gear at trtol=7, then trtol=10; each rerun
+adds up to about 40 minutes to CI.
 
 ## Set-up and tests
 

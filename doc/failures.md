@@ -134,7 +134,9 @@ gave them; all come from schematic simulations unless a note says otherwise.
   and 0.8 V, ff_hot and fs_hot at 0.76 V) for over 50 CPU minutes each without a stop, but was
   ended unfinished, as too slow to use: by its memory it had taken over twice the points.
   Since a setting that stops in one run finishes in another, the benches now try a third
-  setting (gear, trtol=10) before a run counts as failed. Still open.
+  setting (gear, trtol=10) before a run counts as failed. In the CI run started at 18:26 UTC the
+  same two runs as at 07:50 stopped (ff_hot at 0.76 V and tt at 0.8 V, both finishing on gear
+  with trtol=7), and CI took 4,830 s. Still open.
 - **The pattern run is over its 25 CPU-minute budget.** At tt, 0.76 V, it took 43 CPU minutes
   under load (14,848 accepted and 5,709 rejected time points, about 4.4 Newton iterations each,
   29 ms an iteration). An access cycle costs about 226 points: 43 around the falling CLK edge
