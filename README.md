@@ -65,7 +65,7 @@ A whole-macro pattern run (2,615 MOS in the macro and 100 in the bench drivers a
 cycles of 62.5 ns) takes about 226 accepted time points in an access cycle: 43 around the
 falling CLK edge where the inputs change and about 180 from the rising edge to the end of the
 access. At tt, 0.76 V, it took 43 CPU minutes on one thread under a full 8-core load, and 28.5
-CPU minutes in a later run with nine runs sharing the eight cores (14,848 accepted and 5,709
+CPU minutes in a run of 2026-12-22 with nine runs sharing the eight cores (14,848 accepted and 5,709
 rejected points, about 4.4 Newton iterations each, in runs with ngspice's accounting on and the
 settings of the benches). That is over the 25 CPU minutes planned, and the looser tolerances
 that would cut it stop with "timestep too small" (see the design notes), so it stays on the

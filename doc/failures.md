@@ -116,13 +116,15 @@ gave them; all come from schematic simulations unless a note says otherwise.
   0.8 V) at 4.61 us, after 34 CPU minutes, so that run alone costs well over an hour and CI
   overran its 120-minute limit.
   Where it stops, read from the time of each stop in the runs of 2026-12-22 and the two CI
-  runs: at 0.76 and 0.8 V nearly every stop falls where C16 and END start the reset of
-  an access (ACT falls, the chain resets, precharge and boost release), 11 to 17 ns after the
-  rising CLK, mostly in reads, after several quiet nanoseconds in which the step grew to about
-  0.35 ns (fs_hot, 0.76 V, trtol=7: 3.36 us, C16 at 0.38 V when it stopped). At 0.7 V all four
-  tt stops came 8.8 to 9.4 ns after the rising CLK of a write, while the four written cells
-  crossed their metastable point (q 0.29 V, qb 0.21 V on a boosted VDDA of 0.80 V); with the NBL
-  generator held at code 0 it stopped the same way, so the negative bitline is not the cause.
+  runs: at 0.76 and 0.8 V nearly every stop falls 11 to 17 ns after the rising CLK, mostly in
+  reads, at the times where the control bench puts END, which starts the reset of an access
+  (ACT falls, the chain resets, precharge and boost release). Waveforms were saved for one of
+  them (fs_hot, 0.76 V, trtol=7, 3.36 us): C16 was at 0.38 V when it stopped, after several
+  quiet nanoseconds in which the step grew to about 0.35 ns. At 0.7 V all four tt stops came
+  8.8 to 9.4 ns after the rising CLK of a write. In the one of them whose waveforms were saved
+  (NBL generator held at code 0, stop at 2.10 us) the written cells were crossing their
+  metastable point (q 0.29 V, qb 0.21 V on a boosted VDDA of 0.80 V); since it stopped with the
+  NBL at code 0, the negative bitline is not the cause.
   Tried without a fix, each on a deck that stopped: ngspice's `stop when` and `resume` (the
   resumed run stops at once, whatever abstol, vntol or itl4 is set before it); itl4 of 5, 10
   or 25 (identical point counts over four accesses: the rejected points are truncation-error
@@ -149,7 +151,7 @@ gave them; all come from schematic simulations unless a note says otherwise.
   accepted points against 14,848: the chain's stages are not what costs points, so it was set
   aside. Still open.
 - **VDDP droops at the start of every access.** At tt, 0.76 V, the gated periphery supply fell
-  53 mV within 2 ns of the rising CLK (read from a pattern run to 1.7 us): the header drives
+  53 mV within 2 ns of the rising CLK (read from a pattern run to 1.7 us on 2026-12-22): the header drives
   VDDP with only its 30 fF wire estimate on it. A decoupling capacitor is not in the schematic
   yet; it stands in the pending list.
 - **The code emulation took most of each SNM sample.** Its 500 ns ring run cost 18 to 24 s of a
