@@ -46,28 +46,46 @@ def head(env, title, waves, cells):
     return lines
 
 
+# Integration settings, tried in this order on a deck that stops with "timestep too small".
+# The stops come from a Newton iteration that diverges on a long step while the circuit
+# switches: the kit's PSP model has no voltage limiting, the iterate runs to megavolts and
+# returns NaN, and ngspice retries from that NaN (see the design notes). A breakpoint every
+# nanosecond through each access window keeps the steps short there. reltol=1e-3 with
+# trtol=1.4 takes the time points of reltol=1e-4 with trtol=14 with fewer Newton iterations.
 INTEGRATION = (
-    # Whole-macro runs can stop with "timestep too small" (see the design notes): at 0.76 V and
-    # above mostly where END starts the reset after several quiet nanoseconds of growing steps,
-    # at 0.7 V where written cells cross their metastable point. No setting tried avoids the stop
-    # everywhere, and one that stops in one run finishes in another, so a run that stops is tried
-    # again with the next setting: gear with trtol=14 at reltol=1e-4, then trtol=7 (about a third
-    # slower), then trtol=10.
-    "method=gear trtol=14",
-    "method=gear trtol=7",
-    "method=gear trtol=10",
+    ("method=gear reltol=1e-3 trtol=1.4", 22e-9),
+    ("method=gear reltol=1e-4 trtol=7", 36e-9),
 )
+BREAK_STEP = 1e-9
+
+
+def rising_edges(waves, name="clk"):
+    wave = waves.points.get(name, [(0.0, 0)])
+    return [time for (time, level), (_, before) in zip(wave[1:], wave) if level and not before]
+
+
+def breakpoints(edges, window, step=BREAK_STEP):
+    """A PWL source on a node of its own with a corner every step through each access window.
+    It drives nothing but its resistor; ngspice only takes its corners as breakpoints."""
+    times = sorted({round(edge + k * step, 13) for edge in edges for k in range(int(window / step + 0.5) + 1)})
+    points = " ".join(f"{time:.5e} {index % 2}" for index, time in enumerate(times))
+    return [f"Vbreak break 0 pwl(0 0 {points})", "Rbreak break 0 1k"]
 
 
 def transient(stop, integration):
     """A 0.1 ns print step keeps ngspice's first step at 10 ps, which the uic start needs;
     steps may grow to 5 ns between accesses."""
-    return f".options {integration}\n.tran 0.1n {stop:.4e} 0 5n uic"
+    return f".options {integration}\n.option acct\n.tran 0.1n {stop:.4e} 0 5n uic"
 
 
-def decks(lines, stop):
+def decks(lines, stop, waves=None):
     """The deck once for each integration setting, in the order they are tried."""
-    return ["\n".join(lines + ["", transient(stop, setting), ".end", ""]) for setting in INTEGRATION]
+    edges = rising_edges(waves) if waves else []
+    found = []
+    for setting, window in INTEGRATION:
+        extra = breakpoints(edges, window) if edges else []
+        found.append("\n".join(lines + extra + ["", transient(stop, setting), ".end", ""]))
+    return found
 
 
 def saves(extra=()):

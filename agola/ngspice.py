@@ -34,13 +34,33 @@ STIFF = re.compile(r"timestep too small", re.I)
 def run_either(decks, folder, name, minutes=60):
     """Run the first deck; only where it stops with 'timestep too small', run the next.
     Returns the log of the first that finishes."""
+    return run_first(decks, folder, name, minutes)[1]
+
+
+def run_first(decks, folder, name, minutes=60):
+    """As run_either, but returns (index of the deck that finished, its log)."""
     for index, deck in enumerate(decks):
         try:
-            return run(deck, folder, name if index == 0 else f"{name}_{index}", minutes)
+            return index, run(deck, folder, name if index == 0 else f"{name}_{index}", minutes)
         except SimulationError as error:
             if not STIFF.search(str(error)) or index == len(decks) - 1:
                 raise
     raise SimulationError(f"{name}: no deck to run")
+
+
+ACCOUNT = {"accepted": r"Accepted timepoints", "rejected": r"Rejected timepoints",
+           "iterations": r"Transient iterations", "seconds": r"Total analysis time \(seconds\)"}
+
+
+def accounting(text):
+    """Time points, Newton iterations and CPU seconds from a log run with 'option acct'."""
+    found = {}
+    for key, label in ACCOUNT.items():
+        match = re.search(rf"^{label}\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
+        if not match:
+            raise SimulationError(f"the log has no '{label.replace(chr(92), '')}' line")
+        found[key] = float(match.group(1))
+    return found
 
 
 def run(deck, folder, name, minutes=60):

@@ -58,13 +58,27 @@ def initial_cells():
     return state
 
 
-def final_cells():
+def cells_before(stop):
+    """Expected cell states before access number stop (stop = len(accesses()) gives the end)."""
     state = initial_cells()
-    for access in accesses():
+    for access in accesses()[:stop]:
         if access.write:
             for bit in range(BITS):
                 state[cell_of(access.address, bit)] = access.data >> bit & 1
     return state
+
+
+def final_cells():
+    return cells_before(len(accesses()))
+
+
+def segments(count):
+    """The accesses cut into count runs of consecutive accesses, as (first, stop) index pairs."""
+    total = len(accesses())
+    if count < 1 or total % count:
+        raise ValueError(f"{total} accesses do not split into {count} equal segments")
+    size = total // count
+    return [(k * size, (k + 1) * size) for k in range(count)]
 
 
 def toggling_reads():
@@ -82,14 +96,21 @@ def toggling_reads():
 def fails(read_levels, cell_levels, vdd):
     """Count wrong bits. read_levels[i][bit] is Q's voltage after read i; cell_levels[(row, column)]
     is v(q) - v(qb) at the end. A missing entry raises."""
+    return segment_fails(0, len(accesses()), read_levels, cell_levels, vdd)
+
+
+def segment_fails(first, stop, read_levels, cell_levels, vdd):
+    """Wrong bits in accesses first to stop - 1: every read of the segment, then every cell
+    against its expected state at the segment's end. A missing entry raises."""
     half, count = vdd / 2, 0
-    for index, access in enumerate(accesses()):
+    for index in range(first, stop):
+        access = accesses()[index]
         if access.write:
             continue
         for bit in range(BITS):
             got = 1 if read_levels[index][bit] > half else 0
             count += got != (access.data >> bit & 1)
-    expected = final_cells()
+    expected = cells_before(stop)
     if set(cell_levels) != set(expected):
         raise ValueError("cell levels do not cover the array")
     for key, want in expected.items():

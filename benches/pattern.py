@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Checkerboard pattern on the whole macro at the bench's corner, after the code emulation."""
-import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -9,28 +9,25 @@ from agola import codes, macro, ngspice, pattern
 from agola.stimulus import PERIOD, Waves
 
 RELEASE_CYCLES = 2          # RST_N low for the first two cycles
-SUPPLY_MIN = 0.76           # bottom of the specified supply range
+SEGMENTS = 4                # writes, reads, inverse writes, inverse reads
+SEGMENT_MINUTES = 45
 
 
-def timeline(ready_cycles):
-    """Edge times: first rising CLK, RST_N release, READY, first access."""
+def timeline():
+    """Edge numbers: RST_N release, READY, first access. The start-up logic is not simulated
+    here (its window is the ready bench's), so its outputs follow the reset at once."""
+    release = RELEASE_CYCLES - 0.5
+    ready_edge = RELEASE_CYCLES + 1
+    return release, ready_edge, ready_edge + 1
+
+
+def waves(vdd, found, sequence):
+    release, ready_edge, first_access = timeline()
     first_edge = PERIOD / 2
-    release = first_edge + (RELEASE_CYCLES - 0.5) * PERIOD
-    ready_edge = RELEASE_CYCLES + ready_cycles
-    return first_edge, release, ready_edge, ready_edge + 1
-
-
-def waves(vdd, found):
-    first_edge, release, ready_edge, first_access = timeline(found.ready_cycles)
     edge = lambda k: first_edge + k * PERIOD
     w = Waves(vdd)
-    sequence = pattern.accesses()
-    # CLK pauses during the calibration window: the start-up logic that counts those edges is
-    # not simulated here, and the macro would only latch idle inputs on them (56 time points a
-    # cycle, a tenth of the run).
-    w.clock("clk", first_edge, RELEASE_CYCLES + 1)
-    w.clock("clk", edge(ready_edge - 1), first_access + len(sequence) + 1 - (ready_edge - 1))
-    w.set("rst_n", release, 1)
+    w.clock("clk", first_edge, first_access + len(sequence) + 1)
+    w.set("rst_n", first_edge + release * PERIOD, 1)
 
     # start-up logic outputs, as the code emulation gives them
     w.set("nbl_c0", edge(ready_edge - 1) + 0.5e-9, found.nbl & 1)
@@ -58,29 +55,48 @@ def waves(vdd, found):
     return w, edge, first_access
 
 
-def deck(env, found):
+def timed_reads(first, stop):
+    """Toggling reads whose previous read runs in the same segment, so Q starts from known data."""
+    reads = [i for i, a in enumerate(pattern.accesses()) if not a.write]
+    previous = {later: earlier for earlier, later in zip(reads, reads[1:])}
+    return [i for i in pattern.toggling_reads() if first <= i < stop and first <= previous[i]]
+
+
+def deck(env, found, first, stop):
+    """One segment of the pattern: accesses first to stop - 1, from the cell states the
+    accesses before it leave."""
     vdd = env["vdd"]
-    w, edge, first_access = waves(vdd, found)
-    sequence = pattern.accesses()
-    stop = edge(first_access + len(sequence)) + 2e-9
+    sequence = pattern.accesses()[first:stop]
+    w, edge, first_access = waves(vdd, found, sequence)
+    end = edge(first_access + len(sequence)) + 2e-9
     half = vdd / 2
-    lines = macro.head(env, "AGOLA checkerboard pattern", w, pattern.initial_cells())
+    lines = macro.head(env, f"AGOLA checkerboard pattern, accesses {first} to {stop - 1}", w,
+                       pattern.cells_before(first))
     meas = []
-    for index, access in enumerate(sequence):
+    for offset, access in enumerate(sequence):
         if access.write:
             continue
-        t = edge(first_access + index)
+        index, t = first + offset, edge(first_access + offset)
         for bit in range(4):
             meas.append(f".meas tran r{index}_{bit} find v(Q{bit}) at={t + PERIOD - 2e-9:.4e}")
-        if index in pattern.toggling_reads():
+        if index in timed_reads(first, stop):
             for bit in range(4):
                 meas.append(f".meas tran t{index}_{bit} trig v(xdut.wl{access.row}) val={half:g} rise=1 td={t:.4e}"
                             f" targ v(xdut.qi{bit}) val={half:g} cross=1 td={t:.4e}")
-    meas += macro.cell_measures(stop - 1e-9)
+    meas += macro.cell_measures(end - 1e-9)
     meas += macro.saves([f"v(xdut.qi{b})" for b in range(4)] + [f"v(xdut.wl{r})" for r in range(16)])
-    start, end = edge(first_access), edge(first_access + len(sequence))
-    meas.append(f".meas tran q_supply integ i(VDD) from={start:.4e} to={end:.4e}")
-    return macro.decks(lines + meas, stop), len(sequence)
+    meas.append(f".meas tran q_supply integ i(VDD) from={edge(first_access):.4e}"
+                f" to={edge(first_access + len(sequence)):.4e}")
+    return macro.decks(lines + meas, end, w)
+
+
+def run_segment(env, found, first, stop):
+    """Run one segment, tighter settings only after a stop; returns its log and the setting used."""
+    folder = env["dir"] / f"segment{first:02d}"
+    folder.mkdir(exist_ok=True)
+    decks = deck(env, found, first, stop)
+    setting, log = ngspice.run_first(decks, folder, "pattern", minutes=SEGMENT_MINUTES)
+    return log, setting
 
 
 def main():
@@ -88,27 +104,31 @@ def main():
     found = codes.emulate(env["dir"])
     print(f"nbl_code = {found.nbl}")
     print(f"bst_code = {found.bst}")
-    decks, count = deck(env, found)
-    # Below the specified supply (the 0.7 V stretch row) a run that stops is not run again with
-    # tighter steps: it would cost another hour of CI for a row that gates nothing.
-    if env["vdd"] < SUPPLY_MIN - 1e-9:
-        decks = decks[:1]
-    log = ngspice.run_either(decks, env["dir"], "pattern", minutes=90)
+
+    # The segments start from their expected cell states and run side by side, so a stop
+    # costs one segment's rerun, not the whole pattern's.
+    parts = pattern.segments(SEGMENTS)
+    with ThreadPoolExecutor(len(parts)) as pool:
+        logs = list(pool.map(lambda part: run_segment(env, found, *part), parts))
+
     sequence = pattern.accesses()
-    names = [f"r{i}_{b}" for i, a in enumerate(sequence) if not a.write for b in range(4)]
-    names += macro.cell_names()
-    names += ["q_supply"]
-    values = ngspice.measures(log, names)
-    reads = {i: [values[f"r{i}_{b}"] for b in range(4)] for i, a in enumerate(sequence) if not a.write}
-    cells = macro.cell_levels(values)
-    fails = pattern.fails(reads, cells, env["vdd"])
+    fails, charge, timing, cpu, retried = 0, 0.0, {}, 0.0, 0
+    for (first, stop), (log, setting) in zip(parts, logs):
+        names = [f"r{i}_{b}" for i in range(first, stop) if not sequence[i].write for b in range(4)]
+        values = ngspice.measures(log, names + macro.cell_names() + ["q_supply"])
+        reads = {i: [values[f"r{i}_{b}"] for b in range(4)] for i in range(first, stop) if not sequence[i].write}
+        fails += pattern.segment_fails(first, stop, reads, macro.cell_levels(values), env["vdd"])
+        charge += values["q_supply"]
+        timing |= ngspice.measures(log, [f"t{i}_{b}" for i in timed_reads(first, stop) for b in range(4)])
+        cpu += ngspice.accounting(log)["seconds"]
+        retried += setting > 0
+
     print(f"fails = {fails}")
-    energy = -values["q_supply"] * env["vdd"] / count
-    print(f"energy_pj = {energy * 1e12:.4f}")
+    print(f"energy_pj = {-charge * env['vdd'] / len(sequence) * 1e12:.4f}")
     if fails == 0:
-        timing = ngspice.measures(log, [f"t{i}_{b}" for i in pattern.toggling_reads() for b in range(4)])
-        worst = pattern.worst_access({key: value for key, value in timing.items()})
-        print(f"t_access_ns = {worst * 1e9:.4f}")
+        print(f"t_access_ns = {pattern.worst_access(timing) * 1e9:.4f}")
+    print(f"cpu_min = {cpu / 60:.1f}")
+    print(f"segments_rerun = {retried}")
 
 
 if __name__ == "__main__":

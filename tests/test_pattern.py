@@ -155,8 +155,62 @@ def test_run_either_moves_on_only_after_a_stiff_stop(tmp_path, monkeypatch):
         ngspice.run_either(["first"], tmp_path, "z")
 
 
-def test_macro_decks_try_gear_first_then_tighter_gear():
-    first, second, third = macro.decks(["* t"], 1e-6)
-    assert ".options method=gear trtol=14\n.tran 0.1n 1.0000e-06 0 5n uic" in first
-    assert ".options method=gear trtol=7\n.tran" in second
-    assert ".options method=gear trtol=10\n.tran" in third
+def test_macro_decks_try_loose_newton_first_then_tighter_gear():
+    first, second = macro.decks(["* t"], 1e-6)
+    assert ".options method=gear reltol=1e-3 trtol=1.4\n" in first
+    assert ".options method=gear reltol=1e-4 trtol=7\n" in second
+    assert ".tran 0.1n 1.0000e-06 0 5n uic" in first and "Vbreak" not in first
+
+
+def test_breakpoints_follow_each_rising_clock_through_the_window():
+    w = Waves(0.8)
+    w.clock("clk", 10e-9, 2)
+    assert macro.rising_edges(w) == pytest.approx([10e-9, 72.5e-9])
+    first, second = macro.decks(["* t"], 1e-6, w)
+    corners = first.split("pwl(")[1].split(")")[0].split()[2::2]
+    times = [float(t) for t in corners]
+    assert len(times) == 2 * 23
+    assert times[0] == pytest.approx(10e-9) and times[22] == pytest.approx(32e-9)
+    assert times[23] == pytest.approx(72.5e-9)
+    assert second.count(" ", second.index("Vbreak"), second.index("Rbreak")) > first.count(" ", first.index("Vbreak"), first.index("Rbreak"))
+
+
+def test_segments_split_evenly_and_refuse_a_remainder():
+    assert pattern.segments(4) == [(0, 16), (16, 32), (32, 48), (48, 64)]
+    with pytest.raises(ValueError):
+        pattern.segments(3)
+
+
+def test_cells_before_applies_only_earlier_writes():
+    assert pattern.cells_before(0) == pattern.initial_cells()
+    after_one = pattern.cells_before(1)
+    first = pattern.accesses()[0]
+    changed = {k for k in after_one if after_one[k] != pattern.initial_cells()[k]}
+    assert changed == {pattern.cell_of(first.address, b) for b in range(4)}
+    assert pattern.cells_before(64) == pattern.final_cells()
+
+
+def test_segment_fails_judges_its_own_reads_and_end_state():
+    reads = clean_reads()
+    middle = {key: (VDD if value else -VDD) for key, value in pattern.cells_before(32).items()}
+    assert pattern.segment_fails(16, 32, reads, middle, VDD) == 0
+    # the end state of the whole pattern is wrong after the first half: every inverse write differs
+    assert pattern.segment_fails(16, 32, reads, clean_cells(), VDD) == 64
+    wrong = dict(reads)
+    index = 20
+    wrong[index] = [VDD - level for level in reads[index]]
+    assert pattern.segment_fails(16, 32, wrong, middle, VDD) == 4
+    assert pattern.segment_fails(32, 48, wrong, pattern_cells_after(48), VDD) == 0
+
+
+def pattern_cells_after(stop):
+    return {key: (VDD if value else -VDD) for key, value in pattern.cells_before(stop).items()}
+
+
+def test_accounting_reads_points_and_seconds_and_fails_without_them():
+    log = ("Transient iterations = 19142\nAccepted timepoints = 4351\nRejected timepoints = 923\n"
+           "Total analysis time (seconds) = 465.459\nTransient iterations for the last time point = 0\n")
+    found = ngspice.accounting(log)
+    assert found == {"accepted": 4351, "rejected": 923, "iterations": 19142, "seconds": pytest.approx(465.459)}
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.accounting(log.replace("Accepted", "Taken"))
