@@ -138,7 +138,7 @@ gave them; all come from schematic simulations unless a note says otherwise.
   Since a setting that stops in one run finishes in another, the benches now try a third
   setting (gear, trtol=10) before a run counts as failed. In the CI run started at 18:26 UTC the
   same two runs as at 07:50 stopped (ff_hot at 0.76 V and tt at 0.8 V, both finishing on gear
-  with trtol=7), and CI took 4,830 s. Still open.
+  with trtol=7), and CI took 4,830 s. The cause and the fix are in the next notes.
 - **The pattern run is over its 25 CPU-minute budget.** At tt, 0.76 V, it took 43 CPU minutes
   under load (14,848 accepted and 5,709 rejected time points, about 4.4 Newton iterations each,
   29 ms an iteration). An access cycle costs about 226 points: 43 around the falling CLK edge
@@ -149,7 +149,43 @@ gave them; all come from schematic simulations unless a note says otherwise.
   1%. A delay chain of eight stages, three of them loaded by MOS capacitors, gave the same phase
   times as the sixteen stages at all five corners (control bench, within 0.6 ns) but 14,605
   accepted points against 14,848: the chain's stages are not what costs points, so it was set
-  aside. Still open.
+  aside. Continued below.
+- **Cause of the whole-macro stops, and the fix.** The stops are a simulator fault, not a
+  circuit one. On a long step (2.69 ns, 17 ns into an access) Newton does not converge;
+  ngspice-45 gives every time point at least 100 iterations whatever itl4 says; the kit's PSP103
+  model, loaded through OSDI, has no voltage limiting, so the iterate walks to megavolts and the
+  model returns NaN; and the retry after the rejected step starts from that NaN, so the step is
+  cut to nothing. No race, glitch or oscillation in the circuit is involved. The decks now keep
+  the integrator out of long steps while the circuit switches: a PWL source on a node of its own
+  puts a breakpoint every nanosecond through the first 22 ns after each rising CLK, where every
+  access switches (END falls 11 to 17 ns after the edge, the 0.7 V write stops came at 9 ns).
+  What was tried on the way, on a reproducer (the tt, 0.76 V deck with reltol=1e-3 and six blocks
+  emptied, which stops at 1.609 us in 17 s) and on the first 2.25 us of the full tt deck (run on
+  2026-12-23 with six other ngspice runs on the machine):
+  - a maximum step of 1, 1.5 or 2 ns in place of breakpoints: the reproducer stopped all the same
+    (1.614, 1.612, 1.609 us), so the step length alone is not what matters; a breakpoint also
+    restarts the integration at first order;
+  - breakpoints every 1 ns through 36 ns after each edge: the reproducer finished; the full deck
+    took 500 s against 435 s without breakpoints (gear, reltol=1e-4, trtol=14);
+  - the same through 22 ns with reltol=1e-3 and trtol=1.4: 472 s, 4,351 accepted and 923
+    rejected points against 3,159 and 1,125; this is the first setting now;
+  - trtol=3 with reltol=1e-3, with and without breakpoints: both stopped within the first accesses.
+  The pattern bench now also runs as four segments (the writes, the reads, the inverse writes and
+  the inverse reads), each starting from the cell states that the accesses before it leave, side
+  by side, so a stop costs one segment's rerun under the second setting (gear, reltol=1e-4,
+  trtol=7, breakpoints through 36 ns) and not the whole pattern. At tt, 0.76 V (run of
+  2026-12-23, 02:42 UTC) all four segments finished on the first setting with 0 fails, energy
+  0.5645 pJ and access 4.025 ns against 0.5625 pJ and 4.014 ns for the whole deck in one run.
+- **The pattern run is still over its CPU target.** The four segments took 21,641 accepted and
+  4,741 rejected points and 99,318 Newton iterations at tt, 0.76 V, 53.7 CPU minutes (16 minutes
+  of wall time) with the machine loaded to about ten runs on eight cores; the whole deck in one
+  run took 35.9 CPU minutes on the same day under a lighter load (about six runs), and 25.6
+  minutes alone before (tool notes). The segments add four resets and the breakpoints about 10%
+  more iterations. A CPU minute here is worth about 24 ms an iteration with the machine half
+  loaded and 32 ms with it full, so the run's cost is better read from its iterations. Tried for
+  the 20-minute target, each recorded above: an eight-stage delay chain (same points), reltol=1e-3
+  with trtol=1.4 (same points, about 10% fewer iterations), looser step control (stops), a maximum
+  step in place of breakpoints (stops). Still open.
 - **VDDP droops at the start of every access.** At tt, 0.76 V, the gated periphery supply fell
   53 mV within 2 ns of the rising CLK (read from a pattern run to 1.7 us on 2026-12-22): the header drives
   VDDP with only its 30 fF wire estimate on it. A decoupling capacitor is not in the schematic
