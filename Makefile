@@ -4,11 +4,11 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all build netlists rtl test pattern-tt clean
+.PHONY: all build netlists rtl layout test pattern-tt clean
 
 all: build pattern-tt
 
-build: netlists rtl
+build: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -26,6 +26,17 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/devices/*.sym)
 	  --tcl "append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem; set top_is_subckt 1; set undo_type memory" \
 	  -o $(CURDIR)/build/xschem -N $*.spice $<
 	@grep -q "^.subckt $* " $@ || { echo "xschem wrote no subcircuit $*"; rm -f $@; exit 1; }
+
+# drawn core: one KLayout script writes all three cells
+CORE := nblgen boost writedriver
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: $(CORE:%=build/layout/%.gds)
+
+$(CORE:%=build/layout/%.gds) &: layout/core.py
+	@mkdir -p build/layout
+	klayout -zz -r layout/core.py
 
 pattern-tt: netlists
 	signoff sim signoff/agola.toml pattern --corner tt

@@ -1,0 +1,393 @@
+# Drawn core: nblgen, boost and writedriver from the kit's SG13_dev PCells.
+#
+# Every cell is one row of devices with a routing channel above it. Each source, drain
+# and gate gets a Metal2 stub straight up to its net's Metal3 track, so stubs never cross
+# and the track order below is the whole routing plan. The cmim bank sits above the
+# channel and reaches its tracks through Metal4.
+import os
+
+import pya
+
+OUT = os.environ.get("CORE_OUT", "build/layout")
+
+ACTIV, POLY, CONT = (1, 0), (5, 0), (6, 0)
+M1, V1, M2, V2, M3, V3, M4, V4, M5 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
+TV1, TM1 = (125, 0), (126, 0)
+NWELL, PSD = (31, 0), (14, 0)
+PIN, TEXT = 2, 25
+
+TRACK_SPACE = 0.3
+STUB = 0.2
+VIA = 0.19
+
+
+class Cell:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.x = 0.0
+        self.stubs = {}          # net -> [(x, y_from)]
+        self.height = 0.0
+        self.wells = []          # (net, x_from)
+        self.well_start = None
+        self.psd_start = None
+        self.tracks = {}
+        self.drops = []          # (net, x, y_top) Metal4 drops from the bank
+
+    # drawing
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*layer)
+        self.cell.shapes(index).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, x, y, text):
+        for purpose in (PIN, TEXT):
+            index = self.layout.layer(layer[0], purpose)
+            self.cell.shapes(index).insert(pya.DText(text, pya.DTrans(pya.DVector(x, y))))
+
+    def pcell(self, kind, params, x, y):
+        variant = self.layout.create_cell(kind, "SG13_dev", params)
+        self.cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(pya.DVector(x, y))))
+
+    def via1(self, x, y):
+        self.square(M1, x, y, 0.31)
+        self.square(V1, x, y, VIA)
+
+    # devices
+    def mos(self, kind, w, l, ng, drain, gate, source):
+        """One PCell at the row's cursor; source on the outer diffusions."""
+        finger = round(w / ng, 3)
+        pitch = round(l + 0.38, 3)
+        x0 = self.x
+        self.pcell(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng}, x0, 0)
+        for column in range(ng + 1):
+            x = x0 + 0.15 + column * pitch
+            self.via1(x, finger / 2)
+            self.stubs.setdefault(source if column % 2 == 0 else drain, []).append((x, finger / 2))
+
+        # gates joined above the diffusion, contact one pitch past the last column
+        xg = x0 + 0.15 + (ng + 1) * pitch
+        yg = finger + 0.33
+        self.box(POLY, x0 + 0.34, finger + 0.18, xg + 0.15, finger + 0.48)
+        self.square(CONT, xg, yg, 0.16)
+        self.via1(xg, yg)
+        self.stubs.setdefault(gate, []).append((xg, yg))
+        self.height = max(self.height, finger + 0.5)
+        if kind == "pmos":
+            self.tallest = max(self.tallest, finger)
+        self.x = xg + 0.45
+
+    def nmos(self, w, l, ng, d, g, s):
+        self.mos("nmos", w, l, ng, d, g, s)
+
+    def pmos(self, w, l, ng, d, g, s):
+        self.mos("pmos", w, l, ng, d, g, s)
+
+    def ptap(self, net="VSS"):
+        self.pcell("ptap1", {"w": "0.78u", "l": "0.78u"}, self.x, 0)
+        self.via1(self.x + 0.39, 0.39)
+        self.stubs.setdefault(net, []).append((self.x + 0.39, 0.39))
+        self.x += 0.78 + 0.6
+
+    def ntap(self, net):
+        self.pcell("ntap1", {"w": "1u", "l": "0.78u"}, self.x, 0)
+        self.via1(self.x + 0.5, 0.39)
+        self.stubs.setdefault(net, []).append((self.x + 0.5, 0.39))
+        self.x += 1.0 + 0.6
+
+    def gap(self, space):
+        self.x += space
+
+    # wells: a PMOS group with its tie, one NWell and one pSD over it
+    def well(self, net):
+        self.x += 0.31
+        self.well_start = self.x - 0.31
+        self.tallest = 0.78
+        self.ntap(net)
+        self.psd_start = self.x - 0.3
+
+    def end_well(self, net):
+        self.psd_end = self.x - 0.45 + 0.15 + 0.18
+        self.box(PSD, self.psd_start, -0.3, self.psd_end, self.height - 0.2)
+        self.x += 0.3
+        self.ntap(net)
+        # The kit's deck grows a buried layer under any NWell that is 3 um across, so the
+        # common well stays under that and a taller PMOS keeps its PCell's own well.
+        self.box(NWELL, self.well_start, -0.31, self.x - 0.6 + 0.31, min(self.tallest, 2.0) + 0.31)
+        self.x += 0.31
+
+    # channel
+    def channel(self, order, wide=()):
+        y = self.height + 1.0
+        for net in order:
+            width = 0.6 if net in wide else 0.2
+            self.tracks[net] = (y + width / 2, width)
+            y += width + TRACK_SPACE
+        self.channel_top = y
+
+    def wire(self):
+        spans = {}
+        for net, stubs in self.stubs.items():
+            y_track, width = self.tracks[net]
+            for x, y in stubs:
+                self.box(M2, x - STUB / 2, y - 0.145, x + STUB / 2, y_track + 0.145)
+                self.square(V2, x, y_track, VIA)
+                spans.setdefault(net, []).append(x)
+        for net, x, y_top in self.drops:
+            y_track, width = self.tracks[net]
+            self.box(M4, x - 0.15, y_track - 0.15, x + 0.15, y_top)
+            self.square(V3, x, y_track, VIA)
+            spans.setdefault(net, []).append(x)
+        self.ends = {}
+        for net, xs in spans.items():
+            y_track, width = self.tracks[net]
+            left, right = min(xs) - 0.3, max(xs) + 0.3
+            self.box(M3, left, y_track - width / 2, right, y_track + width / 2)
+            self.ends[net] = (left, y_track, width)
+
+    def ports(self, names):
+        for net in names:
+            left, y, width = self.ends[net]
+            self.box((30, PIN), left, y - width / 2, left + 0.4, y + width / 2)
+            self.label(M3, left + 0.2, y, net)
+
+    # cmim bank: units in one row, each with a Metal5 tab for its bottom plate
+    def bank(self, x0, side, plates, top_net, dummy_net="VSS"):
+        """plates lists each unit's bottom-plate net, None for a dummy."""
+        margin, space = 0.6, 1.0
+        pitch = side + 2 * margin + space
+        y0 = self.channel_top + 5.0
+        top_units = []
+        for index, plate in enumerate(plates):
+            x = x0 + index * pitch
+            self.pcell("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, x, y0)
+            tab = x - margin
+            self.box(M5, tab, y0 - margin - 1.2, tab + 0.6, y0 - margin)
+            self.square(V4, tab + 0.3, y0 - margin - 0.8, VIA)
+            self.box(M4, tab + 0.15, y0 - margin - 1.05, tab + 0.45, y0 - margin - 0.55)
+            if plate is None:
+                # dummy: top plate down to its own tab, both plates on VSS
+                self.box(TM1, tab, y0 + 0.24, tab + 1.64, y0 + 1.88)
+                self.box(M5, tab, y0 - margin - 2.9, tab + 1.64, y0 - margin)
+                self.box(TM1, tab, y0 - margin - 2.9, tab + 1.64, y0 + 1.88)
+                self.square(TV1, tab + 0.82, y0 - margin - 2.08, 0.42)
+                self.drops.append((dummy_net, tab + 0.3, y0 - margin - 0.55))
+            else:
+                self.drops.append((plate, tab + 0.3, y0 - margin - 0.55))
+                top_units.append(x)
+
+        # top plates: one TopMetal1 strap over the live units, down to a landing pad
+        left, right = min(top_units), max(top_units) + side
+        middle = y0 + side / 2
+        self.box(TM1, left + 0.24, middle - 0.82, right - 0.24, middle + 0.82)
+        centre = top_units[len(top_units) // 2] + side / 2
+        pad = y0 - margin - 3.4
+        self.box(TM1, centre - 0.82, pad - 0.82, centre + 0.82, middle)
+        self.box(M5, centre - 0.82, pad - 0.82, centre + 0.82, pad + 0.82)
+        self.square(TV1, centre, pad, 0.42)
+        self.square(V4, centre, pad, VIA)
+        self.box(M4, centre - 0.15, pad - 0.25, centre + 0.15, pad + 0.25)
+        self.drops.append((top_net, centre, pad + 0.15))
+        return y0 + side + margin
+
+    def save(self):
+        os.makedirs(OUT, exist_ok=True)
+        self.cell.flatten(True)
+        self.layout.write(os.path.join(OUT, f"{self.cell.name}.gds"))
+
+
+def new_layout():
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    return layout
+
+
+def nblgen():
+    c = Cell(new_layout(), "nblgen")
+
+    # hold inverter and clamp gate, on VDD so the clamp holds through power-down
+    c.well("VDD")
+    c.pmos(0.6, 0.13, 1, "HOLD_N", "NBL_HOLD", "VDD")
+    c.pmos(0.9, 0.13, 1, "CLAMP", "WE2", "VDD")
+    c.pmos(0.9, 0.13, 1, "CLAMP", "HOLD_N", "VDD")
+    c.pmos(0.9, 0.13, 1, "cl_p", "NBL_C0", "VDD")
+    c.pmos(0.9, 0.13, 1, "CLAMP", "NBL_C1", "cl_p")
+    c.end_well("VDD")
+    c.gap(1.6)
+
+    c.ptap()
+    c.nmos(0.3, 0.13, 1, "HOLD_N", "NBL_HOLD", "VSS")
+    c.nmos(0.9, 0.13, 1, "CLAMP", "WE2", "cl_s1")
+    c.nmos(0.9, 0.13, 1, "cl_s1", "HOLD_N", "cl_s2")
+    c.nmos(0.9, 0.13, 1, "cl_s2", "NBL_C0", "VSS")
+    c.nmos(0.9, 0.13, 1, "cl_s2", "NBL_C1", "VSS")
+    c.ptap()
+    c.nmos(4.8, 0.13, 8, "NBL", "CLAMP", "VSS")
+    c.ptap()
+    c.nmos(0.6, 0.13, 1, "FIRE0_N", "WE2", "FIRE0_s1")
+    c.nmos(0.6, 0.13, 1, "FIRE0_s1", "NBL_C0", "VSS")
+    c.nmos(0.4, 0.13, 1, "FIRE0", "FIRE0_N", "VSS")
+    c.nmos(1.0, 0.13, 1, "PLATE0", "FIRE0", "VSS")
+    c.ptap()
+    c.nmos(0.8, 0.13, 1, "FIRE1_N", "WE2", "FIRE1_s1")
+    c.nmos(0.8, 0.13, 1, "FIRE1_s1", "NBL_C1", "VSS")
+    c.nmos(0.8, 0.13, 1, "FIRE1", "FIRE1_N", "VSS")
+    c.nmos(2.0, 0.13, 1, "PLATE1", "FIRE1", "VSS")
+    c.ptap()
+    c.gap(1.0)
+
+    # fire gates, delay stages and plate drivers on VDDP
+    c.well("VDDP")
+    c.pmos(0.6, 0.13, 1, "FIRE0_N", "WE2", "VDDP")
+    c.pmos(0.6, 0.13, 1, "FIRE0_N", "NBL_C0", "VDDP")
+    c.pmos(0.8, 0.13, 1, "FIRE0", "FIRE0_N", "VDDP")
+    c.pmos(1.0, 0.13, 1, "PLATE0", "FIRE0", "VDDP")
+    c.pmos(0.8, 0.13, 1, "FIRE1_N", "WE2", "VDDP")
+    c.pmos(0.8, 0.13, 1, "FIRE1_N", "NBL_C1", "VDDP")
+    c.pmos(1.6, 0.13, 1, "FIRE1", "FIRE1_N", "VDDP")
+    c.pmos(2.0, 0.13, 1, "PLATE1", "FIRE1", "VDDP")
+    c.end_well("VDDP")
+
+    c.channel(["VSS", "VDD", "VDDP", "WE2", "NBL_C0", "NBL_C1", "NBL_HOLD", "HOLD_N", "CLAMP",
+               "cl_p", "cl_s1", "cl_s2", "FIRE0_N", "FIRE0_s1", "FIRE0", "FIRE1_N", "FIRE1_s1",
+               "FIRE1", "PLATE0", "PLATE1", "NBL"], wide=("VSS", "VDD", "VDDP", "NBL"))
+
+    # 2:1 bank, 2x halves either side of the 1x unit, dummies at the ends
+    c.bank(20.0, 3.0, [None, "PLATE1", "PLATE0", "PLATE1", None], "NBL")
+    c.wire()
+    c.ports(["WE2", "NBL_C0", "NBL_C1", "NBL_HOLD", "NBL", "VDDP", "VDD", "VSS"])
+    c.save()
+
+
+def boost():
+    c = Cell(new_layout(), "boost")
+
+    # code decode and window gate on VDD
+    c.well("VDD")
+    c.pmos(0.6, 0.13, 1, "ANY_s", "BST_C0", "VDD")
+    c.pmos(0.6, 0.13, 1, "ANY_N", "BST_C1", "ANY_s")
+    c.pmos(1.2, 0.13, 1, "ENOK_s", "ANY_N", "VDD")
+    c.pmos(1.2, 0.13, 1, "EN_OK", "BST_HOLD", "ENOK_s")
+    c.pmos(1.2, 0.13, 1, "op_p", "BST_EN", "VDD")
+    c.pmos(1.2, 0.13, 1, "OPEN_N", "DLY", "op_p")
+    c.pmos(1.0, 0.13, 1, "OPEN_N", "EN_OK", "VDD")
+    c.end_well("VDD")
+    c.gap(1.6)
+
+    c.ptap()
+    c.nmos(0.3, 0.4, 1, "DLY1", "BST_EN", "VSS")
+    c.nmos(0.3, 0.4, 1, "DLY2", "DLY1", "VSS")
+    c.nmos(0.3, 0.4, 1, "DLY3", "DLY2", "VSS")
+    c.nmos(0.3, 0.4, 1, "DLY", "DLY3", "VSS")
+    c.nmos(0.3, 0.13, 1, "ANY_N", "BST_C0", "VSS")
+    c.nmos(0.3, 0.13, 1, "ANY_N", "BST_C1", "VSS")
+    c.nmos(0.6, 0.13, 1, "EN_OK", "ANY_N", "VSS")
+    c.nmos(0.6, 0.13, 1, "EN_OK", "BST_HOLD", "VSS")
+    c.ptap()
+    c.nmos(2.0, 0.13, 1, "OPEN_N", "BST_EN", "op_s")
+    c.nmos(2.0, 0.13, 1, "OPEN_N", "DLY", "op_s")
+    c.nmos(2.0, 0.13, 1, "op_s", "EN_OK", "VSS")
+    c.nmos(1.0, 0.13, 1, "SW_G", "OPEN_N", "VSS")
+    c.nmos(1.2, 0.13, 1, "SW_OFF", "OPEN_N", "VSS")
+    c.ptap()
+    c.nmos(1.5, 0.13, 1, "RISE0_N", "BST_EN", "RISE0_s1")
+    c.nmos(1.5, 0.13, 1, "RISE0_s1", "SW_OFF", "RISE0_s2")
+    c.nmos(1.5, 0.13, 1, "RISE0_s2", "BST_C0", "VSS")
+    c.nmos(1.2, 0.13, 1, "PLATE0", "RISE0_N", "VSS")
+    c.ptap()
+    c.nmos(3.0, 0.13, 1, "RISE1_N", "BST_EN", "RISE1_s1")
+    c.nmos(3.0, 0.13, 1, "RISE1_s1", "SW_OFF", "RISE1_s2")
+    c.nmos(3.0, 0.13, 1, "RISE1_s2", "BST_C1", "VSS")
+    c.nmos(2.4, 0.13, 2, "PLATE1", "RISE1_N", "VSS")
+    c.ptap()
+    c.gap(1.0)
+
+    # switch and its gate driver in their own VDDA well
+    c.well("VDDA")
+    c.pmos(1.6, 0.13, 1, "SW_G", "OPEN_N", "VDDA")
+    c.pmos(2.0, 0.13, 2, "VDD", "SW_G", "VDDA")
+    c.end_well("VDDA")
+    c.gap(1.6)
+    c.ptap()
+    c.gap(1.0)
+
+    # delay chain, plate gates and drivers on VDDP
+    c.well("VDDP")
+    c.pmos(0.6, 0.4, 1, "DLY1", "BST_EN", "VDDP")
+    c.pmos(0.6, 0.4, 1, "DLY2", "DLY1", "VDDP")
+    c.pmos(0.6, 0.4, 1, "DLY3", "DLY2", "VDDP")
+    c.pmos(0.6, 0.4, 1, "DLY", "DLY3", "VDDP")
+    c.pmos(2.4, 0.13, 1, "SW_OFF", "OPEN_N", "VDDP")
+    c.pmos(0.6, 0.13, 1, "RISE0_N", "BST_EN", "VDDP")
+    c.pmos(0.6, 0.13, 1, "RISE0_N", "SW_OFF", "VDDP")
+    c.pmos(0.6, 0.13, 1, "RISE0_N", "BST_C0", "VDDP")
+    c.pmos(3.0, 0.13, 2, "PLATE0", "RISE0_N", "VDDP")
+    c.pmos(1.2, 0.13, 1, "RISE1_N", "BST_EN", "VDDP")
+    c.pmos(1.2, 0.13, 1, "RISE1_N", "SW_OFF", "VDDP")
+    c.pmos(1.2, 0.13, 1, "RISE1_N", "BST_C1", "VDDP")
+    c.pmos(6.0, 0.13, 4, "PLATE1", "RISE1_N", "VDDP")
+    c.end_well("VDDP")
+
+    c.channel(["VSS", "VDD", "VDDP", "VDDA", "BST_EN", "BST_C0", "BST_C1", "BST_HOLD",
+               "DLY1", "DLY2", "DLY3", "DLY", "ANY_s", "ANY_N", "ENOK_s", "EN_OK", "op_p", "op_s",
+               "OPEN_N", "SW_G", "SW_OFF", "RISE0_N", "RISE0_s1", "RISE0_s2", "RISE1_N", "RISE1_s1",
+               "RISE1_s2", "PLATE0", "PLATE1"], wide=("VSS", "VDD", "VDDP", "VDDA"))
+
+    c.bank(30.0, 4.2, [None, "PLATE1", "PLATE0", "PLATE1", None], "VDDA")
+    c.wire()
+    c.ports(["BST_EN", "BST_C0", "BST_C1", "BST_HOLD", "VDDA", "VDD", "VDDP", "VSS"])
+    c.save()
+
+
+def writedriver():
+    c = Cell(new_layout(), "writedriver")
+
+    # BL side, data and enable inverters at the centre, BLB side mirrored
+    c.ptap()
+    c.nmos(1.2, 0.13, 2, "WBL", "DN_BL", "NBL")
+    c.nmos(0.3, 0.13, 1, "DN_BL", "D", "VSS")
+    c.nmos(0.3, 0.13, 1, "DN_BL", "WE1_N", "VSS")
+    c.nmos(0.6, 0.13, 1, "UP_BL_N", "D", "UPBL_s1")
+    c.nmos(0.6, 0.13, 1, "UPBL_s1", "WE1", "VSS")
+    c.nmos(0.3, 0.13, 1, "D_N", "D", "VSS")
+    c.ptap()
+    c.gap(1.0)
+
+    c.well("VDDP")
+    c.pmos(0.8, 0.13, 2, "WBL", "UP_BL_N", "VDDP")
+    c.pmos(1.0, 0.13, 1, "DNBL_s", "D", "VDDP")
+    c.pmos(1.0, 0.13, 1, "DN_BL", "WE1_N", "DNBL_s")
+    c.pmos(0.6, 0.13, 1, "UP_BL_N", "D", "VDDP")
+    c.pmos(0.6, 0.13, 1, "UP_BL_N", "WE1", "VDDP")
+    c.pmos(0.6, 0.13, 1, "D_N", "D", "VDDP")
+    c.pmos(1.2, 0.13, 1, "WE1_N", "WE1", "VDDP")
+    c.pmos(0.6, 0.13, 1, "UP_BLB_N", "WE1", "VDDP")
+    c.pmos(0.6, 0.13, 1, "UP_BLB_N", "D_N", "VDDP")
+    c.pmos(1.0, 0.13, 1, "DN_BLB", "WE1_N", "DNBLB_s")
+    c.pmos(1.0, 0.13, 1, "DNBLB_s", "D_N", "VDDP")
+    c.pmos(0.8, 0.13, 2, "WBLB", "UP_BLB_N", "VDDP")
+    c.end_well("VDDP")
+    c.gap(1.0)
+
+    c.ptap()
+    c.nmos(0.6, 0.13, 1, "WE1_N", "WE1", "VSS")
+    c.nmos(0.6, 0.13, 1, "UPBLB_s1", "WE1", "VSS")
+    c.nmos(0.6, 0.13, 1, "UP_BLB_N", "D_N", "UPBLB_s1")
+    c.nmos(0.3, 0.13, 1, "DN_BLB", "WE1_N", "VSS")
+    c.nmos(0.3, 0.13, 1, "DN_BLB", "D_N", "VSS")
+    c.nmos(1.2, 0.13, 2, "WBLB", "DN_BLB", "NBL")
+    c.ptap()
+
+    c.channel(["VSS", "VDDP", "NBL", "D", "WE1", "D_N", "WE1_N", "UP_BL_N", "UPBL_s1", "DN_BL",
+               "DNBL_s", "UP_BLB_N", "UPBLB_s1", "DN_BLB", "DNBLB_s", "WBL", "WBLB"],
+              wide=("VSS", "VDDP", "NBL"))
+    c.wire()
+    c.ports(["D", "WE1", "WBL", "WBLB", "NBL", "VDDP", "VSS"])
+    c.save()
+
+
+for draw in (nblgen, boost, writedriver):
+    draw()
