@@ -1,0 +1,156 @@
+#!/usr/bin/env python3
+"""Benches of the drawn core cells, each cell alone with its next stage as the load."""
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from agola import ngspice  # noqa: E402
+
+STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+LOADS = ["bitcell", "colmux", "precharge"]
+EDGE = 0.2
+ROWS = 16
+BITS = 4
+
+
+def pulse(rise):
+    return f"0 0 {rise}n 0 {rise + EDGE:g}n {{vdd}}"
+
+
+def driven(name, wave, cell="sg13g2_buf_2"):
+    return [f"V{name} {name}_src 0 pwl({wave})", f"Xdrv_{name} {name} {name}_src VDDP 0 {cell}"]
+
+
+def header(env, title):
+    return [f"* {title}", f".include {env['header']}", f".include {env['netlist']}",
+            f".include {STDCELLS}"] + [f".include {ROOT}/build/xschem/{name}.spice" for name in LOADS]
+
+
+def column(bit, word, states, selected_high=True):
+    """Four columns of 16 cells behind the write mux, column 0 selected; row 0 on word."""
+    columns = " ".join(f"BL{bit}_{k} BLB{bit}_{k}" for k in range(4))
+    lines = [f"Xmux{bit} {columns} VDDP VDDP VDDP VDDP WSEL WOFF WOFF WOFF WSEL_N WOFF_N WOFF_N WOFF_N "
+             f"SL{bit} SLB{bit} WBL{bit} WBLB{bit} VDDP 0 colmux",
+             f"Xsl{bit} SL{bit} 0 cparasitic c=10f",
+             f"Xslb{bit} SLB{bit} 0 cparasitic c=10f",
+             f"Xwwbl{bit} WBL{bit} 0 cparasitic c=2f",
+             f"Xwwblb{bit} WBLB{bit} 0 cparasitic c=2f"]
+    states += [f"v(SL{bit})={{vdd}}", f"v(SLB{bit})={{vdd}}"]
+    for k in range(4):
+        lines.append(f"Xpre{bit}_{k} BL{bit}_{k} BLB{bit}_{k} PRE_N VDDP precharge")
+        for side in ("BL", "BLB"):
+            lines.append(f"Xwire_{side}{bit}_{k} {side}{bit}_{k} 0 cparasitic c=6f")
+            states.append(f"v({side}{bit}_{k})={{vdd}}")
+        for row in range(ROWS):
+            line = word if (k == 0 and row == 0) else "WLOFF"
+            lines.append(f"Xc{bit}_{k}_{row} BL{bit}_{k} BLB{bit}_{k} {line} VDD 0 bitcell")
+            high = (k == 0 and row == 0 and selected_high) or (row + k + bit) % 2
+            states.append(f"v(xc{bit}_{k}_{row}.q)={'{vdd}' if high else 0} "
+                          f"v(xc{bit}_{k}_{row}.qb)={0 if high else '{vdd}'}")
+    return lines
+
+
+def common():
+    return ["Vdd VDD 0 {vdd}", "Vddp VDDP 0 {vdd}", "Vwloff WLOFF 0 0", "Vpre PRE_N 0 {vdd}",
+            "Voff WOFF 0 0", "Voffn WOFF_N 0 {vdd}"]
+
+
+# NBL depth: the generator alone at code 3. Each bit's write driver is reduced to its output
+# stage in step 1 (pull-down on, pull-up off), with the real mux, cells and precharge behind it.
+# The line fires before WL opens, so all four cells still fight it, as in nbl_fight.
+def nbl(env):
+    we2, wl, stop = 2.0, 3.0, 6.0
+    lines = header(env, "NBL generator, code 3, four cells fighting") + common()
+    lines += driven("WE2", pulse(we2), "sg13g2_buf_1")
+    lines += driven("WSEL", pulse(0.2)) + driven("WSEL_N", pulse(0.2), "sg13g2_inv_2")
+    lines += driven("WL", pulse(wl))
+    lines += driven("C0", "0 {vdd}", "sg13g2_buf_1") + driven("C1", "0 {vdd}", "sg13g2_buf_1")
+    lines += driven("HOLD", "0 0", "sg13g2_buf_1")
+    lines += ["Xwire_nbl NBL 0 cparasitic c=15f", "Xdut WE2 C0 C1 HOLD NBL VDDP VDD 0 nblgen"]
+    states = []
+    for bit in range(BITS):
+        lines += [
+            f"Xpdbl{bit} NBL VDDP WBL{bit} 0 sg13_lv_nmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u",
+            f"Xpdblb{bit} NBL 0 WBLB{bit} 0 sg13_lv_nmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u",
+            f"Xpubl{bit} WBL{bit} VDDP VDDP VDDP sg13_lv_pmos w=0.8u l=0.13u ng=2 as=0.272p ad=0.152p ps=2.96u pd=1.56u",
+            f"Xpublb{bit} WBLB{bit} 0 VDDP VDDP sg13_lv_pmos w=0.8u l=0.13u ng=2 as=0.272p ad=0.152p ps=2.96u pd=1.56u",
+        ]
+        lines += column(bit, "WL", states)
+    saved = "v(nbl) v(wl) " + " ".join(f"v(xc{b}_0_0.q) v(xc{b}_0_0.qb)" for b in range(BITS))
+    measures = [f"meas tran twl when v(wl)={env['vdd'] / 2:g} rise=1"]
+    for bit in range(BITS):
+        measures += [f"meas tran tflip{bit} when v(xc{bit}_0_0.q)=v(xc{bit}_0_0.qb) fall=1",
+                     f"meas tran nbl{bit} find v(nbl) at=tflip{bit}"]
+    deck = lines + [".ic " + " ".join(states), f".tran 20p {stop}n", f".save {saved}",
+                    ".control", "run", *measures, ".endc", ".end"]
+    names = [f"nbl{b}" for b in range(BITS)]
+    found = ngspice.measures(ngspice.run("\n".join(deck), env["dir"], "nbl"), names)
+    for name in names:
+        print(f"depth_mv = {-1e3 * found[name]:.1f}")
+
+
+# Boost step: the boost alone at code 3 on the whole array's VDDA, 256 cells and 40 fF of wire,
+# bitlines precharged and every wordline low.
+def boost(env):
+    enable, stop = 1.0, 8.0
+    lines = header(env, "boost, code 3, whole array on VDDA") + common()
+    lines += driven("BST_EN", pulse(enable))
+    lines += driven("C0", "0 {vdd}", "sg13g2_buf_1") + driven("C1", "0 {vdd}", "sg13g2_buf_1")
+    lines += driven("HOLD", "0 0", "sg13g2_buf_1")
+    lines += ["Xdut BST_EN C0 C1 HOLD VDDA VDD VDDP 0 boost", "Xwire_vdda VDDA 0 cparasitic c=40f"]
+    states = ["v(VDDA)={vdd}"]
+    for row in range(ROWS):
+        for col in range(16):
+            lines.append(f"Xc{row}_{col} VDDP VDDP WLOFF VDDA 0 bitcell")
+            high = (row + col) % 2
+            states.append(f"v(xc{row}_{col}.q)={'{vdd}' if high else 0} "
+                          f"v(xc{row}_{col}.qb)={0 if high else '{vdd}'}")
+    # WL would rise 1 ns after BST_EN and a read lasts about 4 ns more
+    measures = [f"meas tran ten when v(bst_en)={env['vdd'] / 2:g} rise=1",
+                f"meas tran vdda_low min v(vdda) from={enable + 2.0}n to={enable + 5.0}n"]
+    deck = lines + [".ic " + " ".join(states), f".tran 20p {stop}n", ".save v(vdda) v(bst_en)",
+                    ".control", "run", *measures, ".endc", ".end"]
+    found = ngspice.measures(ngspice.run("\n".join(deck), env["dir"], "boost"), ["ten", "vdda_low"])
+    print(f"step_mv = {1e3 * (found['vdda_low'] - env['vdd']):.1f}")
+
+
+# Write step 1: one write driver on its bit's mux and four columns, NBL held by the clamp.
+# D = 0 and then D = 1, each into a cell of the opposite value on row 0.
+def write(env):
+    we1, stop = 1.0, 5.0
+    for data in (0, 1):
+        lines = header(env, f"write driver step 1, D = {data}") + common()
+        lines += driven("WE1", pulse(we1), "sg13g2_buf_4")
+        lines += driven("WSEL", pulse(0.2)) + driven("WSEL_N", pulse(0.2), "sg13g2_inv_2")
+        lines += driven("WL", pulse(we1))
+        lines += driven("D", f"0 {{vdd*{data}}}", "sg13g2_buf_1")
+        lines += ["Xwire_nbl NBL 0 cparasitic c=15f",
+                  "Xclamp NBL VDD 0 0 sg13_lv_nmos w=4.8u l=0.13u ng=8 as=1.092p ad=0.912p ps=9.64u pd=7.84u",
+                  "Xdut D WE1 WBL0 WBLB0 NBL VDDP 0 writedriver"]
+        states = []
+        lines += column(0, "WL", states, selected_high=data == 0)
+        low = "bl0_0" if data == 0 else "blb0_0"
+        measures = [f"meas tran twe1 when v(we1)={env['vdd'] / 2:g} rise=1",
+                    f"meas tran tlow when v({low})={0.1 * env['vdd']:g} fall=1"]
+        deck = lines + [".ic " + " ".join(states), f".tran 10p {stop}n", f".save v(we1) v({low})",
+                        ".control", "run", *measures, ".endc", ".end"]
+        found = ngspice.measures(ngspice.run("\n".join(deck), env["dir"], f"write_d{data}"), ["twe1", "tlow"])
+        print(f"t_step1_ns = {1e9 * (found['tlow'] - found['twe1']):.3f}")
+
+
+def main():
+    benches = {"nbl": nbl, "boost": boost, "write": write}
+    if len(sys.argv) != 2 or sys.argv[1] not in benches:
+        print("usage: core.py nbl|boost|write", file=sys.stderr)
+        return 2
+    try:
+        benches[sys.argv[1]](ngspice.environment())
+    except ngspice.SimulationError as failure:
+        print(f"core {sys.argv[1]}: {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
