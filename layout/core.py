@@ -3,7 +3,8 @@
 # Every cell is one row of devices with a routing channel above it. Each source, drain
 # and gate gets a Metal2 stub straight up to its net's Metal3 track, so stubs never cross
 # and the track order below is the whole routing plan. The cmim bank sits above the
-# channel and reaches its tracks through Metal4.
+# channel and reaches its tracks through Metal4. Inner nets take the lowest tracks and the
+# supplies the highest, so the stubs that the gates must drive stay short.
 import os
 
 import pya
@@ -16,7 +17,7 @@ TV1, TM1 = (125, 0), (126, 0)
 NWELL, PSD = (31, 0), (14, 0)
 PIN, TEXT = 2, 25
 
-TRACK_SPACE = 0.3
+TRACK_SPACE = 0.35
 STUB = 0.2
 VIA = 0.19
 
@@ -251,9 +252,9 @@ def nblgen():
     c.pmos(2.0, 0.13, 1, "PLATE1", "FIRE1", "VDDP")
     c.end_well("VDDP")
 
-    c.channel(["VSS", "VDD", "VDDP", "WE2", "NBL_C0", "NBL_C1", "NBL_HOLD", "HOLD_N", "CLAMP",
-               "cl_p", "cl_s1", "cl_s2", "FIRE0_N", "FIRE0_s1", "FIRE0", "FIRE1_N", "FIRE1_s1",
-               "FIRE1", "PLATE0", "PLATE1", "NBL"], wide=("VSS", "VDD", "VDDP", "NBL"))
+    c.channel(["cl_s1", "cl_s2", "cl_p", "FIRE0_s1", "FIRE1_s1", "HOLD_N", "FIRE0_N", "FIRE1_N",
+               "FIRE0", "FIRE1", "CLAMP", "PLATE0", "PLATE1", "NBL", "WE2", "NBL_C0", "NBL_C1",
+               "NBL_HOLD", "VSS", "VDD", "VDDP"], wide=("VSS", "VDD", "VDDP", "NBL"))
 
     # 2:1 bank, 2x halves either side of the 1x unit, dummies at the ends
     c.bank(20.0, 3.0, [None, "PLATE1", "PLATE0", "PLATE1", None], "NBL")
@@ -331,10 +332,10 @@ def boost():
     c.pmos(6.0, 0.13, 4, "PLATE1", "RISE1_N", "VDDP")
     c.end_well("VDDP")
 
-    c.channel(["VSS", "VDD", "VDDP", "VDDA", "BST_EN", "BST_C0", "BST_C1", "BST_HOLD",
-               "DLY1", "DLY2", "DLY3", "DLY", "ANY_s", "ANY_N", "ENOK_s", "EN_OK", "op_p", "op_s",
-               "OPEN_N", "SW_G", "SW_OFF", "RISE0_N", "RISE0_s1", "RISE0_s2", "RISE1_N", "RISE1_s1",
-               "RISE1_s2", "PLATE0", "PLATE1"], wide=("VSS", "VDD", "VDDP", "VDDA"))
+    c.channel(["ANY_s", "ENOK_s", "op_p", "op_s", "RISE0_s1", "RISE0_s2", "RISE1_s1", "RISE1_s2",
+               "DLY1", "DLY2", "DLY3", "DLY", "ANY_N", "EN_OK", "OPEN_N", "SW_OFF", "SW_G",
+               "RISE0_N", "RISE1_N", "PLATE0", "PLATE1", "BST_EN", "BST_C0", "BST_C1", "BST_HOLD",
+               "VSS", "VDD", "VDDP", "VDDA"], wide=("VSS", "VDD", "VDDP", "VDDA"))
 
     c.bank(30.0, 4.2, [None, "PLATE1", "PLATE0", "PLATE1", None], "VDDA")
     c.wire()
@@ -381,8 +382,8 @@ def writedriver():
     c.nmos(1.2, 0.13, 2, "WBLB", "DN_BLB", "NBL")
     c.ptap()
 
-    c.channel(["VSS", "VDDP", "NBL", "D", "WE1", "D_N", "WE1_N", "UP_BL_N", "UPBL_s1", "DN_BL",
-               "DNBL_s", "UP_BLB_N", "UPBLB_s1", "DN_BLB", "DNBLB_s", "WBL", "WBLB"],
+    c.channel(["UPBL_s1", "UPBLB_s1", "DNBL_s", "DNBLB_s", "UP_BL_N", "UP_BLB_N", "DN_BL", "DN_BLB",
+               "D_N", "WE1_N", "WBL", "WBLB", "NBL", "D", "WE1", "VSS", "VDDP"],
               wide=("VSS", "VDDP", "NBL"))
     c.wire()
     c.ports(["D", "WE1", "WBL", "WBLB", "NBL", "VDDP", "VSS"])
