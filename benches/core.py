@@ -51,16 +51,33 @@ def column(bit, word, states, selected_high=True):
     return lines
 
 
+def depth_mv(found):
+    """Deepest NBL after WE2, in mV below VSS."""
+    return -1e3 * found["fired"]
+
+
+def step_mv(found, vdd):
+    """Lowest VDDA over the wordline window, above VDD, in mV."""
+    return 1e3 * (found["vdda_low"] - vdd)
+
+
+def step1_ns(found):
+    """WE1 at 50% to the low bitline at 10% of VDD, in ns."""
+    if found["tlow"] <= found["twe1"]:
+        raise ngspice.SimulationError("the bitline fell before WE1 rose")
+    return 1e9 * (found["tlow"] - found["twe1"])
+
+
 def common():
     return ["Vdd VDD 0 {vdd}", "Vddp VDDP 0 {vdd}", "Vwloff WLOFF 0 0", "Vpre PRE_N 0 {vdd}",
             "Voff WOFF 0 0", "Voffn WOFF_N 0 {vdd}"]
 
 
 # NBL depth: the generator alone at code 3. Each bit's write driver is reduced to its output
-# stage in step 1 (pull-down on, pull-up off), with the real mux, cells and precharge behind it.
-# The line fires before WL opens, so all four cells still fight it, as in nbl_fight.
+# stage in step 1 (pull-down on, pull-up off), with the real mux, columns and precharge behind
+# it. WL opens with WE2, so the four written cells fight the line as it falls.
 def nbl(env):
-    we2, wl, stop = 2.0, 3.0, 6.0
+    wl, we2, stop = 2.0, 2.0, 5.0
     lines = header(env, "NBL generator, code 3, four cells fighting") + common()
     lines += driven("WE2", pulse(we2), "sg13g2_buf_1")
     lines += driven("WSEL", pulse(0.2)) + driven("WSEL_N", pulse(0.2), "sg13g2_inv_2")
@@ -77,17 +94,11 @@ def nbl(env):
             f"Xpublb{bit} WBLB{bit} 0 VDDP VDDP sg13_lv_pmos w=0.8u l=0.13u ng=2 as=0.272p ad=0.152p ps=2.96u pd=1.56u",
         ]
         lines += column(bit, "WL", states)
-    saved = "v(nbl) v(wl) " + " ".join(f"v(xc{b}_0_0.q) v(xc{b}_0_0.qb)" for b in range(BITS))
-    measures = [f"meas tran twl when v(wl)={env['vdd'] / 2:g} rise=1"]
-    for bit in range(BITS):
-        measures += [f"meas tran tflip{bit} when v(xc{bit}_0_0.q)=v(xc{bit}_0_0.qb) fall=1",
-                     f"meas tran nbl{bit} find v(nbl) at=tflip{bit}"]
-    deck = lines + [".ic " + " ".join(states), f".tran 20p {stop}n", f".save {saved}",
+    measures = [f"meas tran fired min v(nbl) from={we2}n to={stop}n"]
+    deck = lines + [".ic " + " ".join(states), f".tran 20p {stop}n", ".save v(nbl)",
                     ".control", "run", *measures, ".endc", ".end"]
-    names = [f"nbl{b}" for b in range(BITS)]
-    found = ngspice.measures(ngspice.run("\n".join(deck), env["dir"], "nbl"), names)
-    for name in names:
-        print(f"depth_mv = {-1e3 * found[name]:.1f}")
+    found = ngspice.measures(ngspice.run("\n".join(deck), env["dir"], "nbl"), ["fired"])
+    print(f"depth_mv = {depth_mv(found):.1f}")
 
 
 # Boost step: the boost alone at code 3 on the whole array's VDDA, 256 cells and 40 fF of wire,
@@ -112,7 +123,7 @@ def boost(env):
     deck = lines + [".ic " + " ".join(states), f".tran 20p {stop}n", ".save v(vdda) v(bst_en)",
                     ".control", "run", *measures, ".endc", ".end"]
     found = ngspice.measures(ngspice.run("\n".join(deck), env["dir"], "boost"), ["ten", "vdda_low"])
-    print(f"step_mv = {1e3 * (found['vdda_low'] - env['vdd']):.1f}")
+    print(f"step_mv = {step_mv(found, env['vdd']):.1f}")
 
 
 # Write step 1: one write driver on its bit's mux and four columns, NBL held by the clamp.
@@ -136,7 +147,7 @@ def write(env):
         deck = lines + [".ic " + " ".join(states), f".tran 10p {stop}n", f".save v(we1) v({low})",
                         ".control", "run", *measures, ".endc", ".end"]
         found = ngspice.measures(ngspice.run("\n".join(deck), env["dir"], f"write_d{data}"), ["twe1", "tlow"])
-        print(f"t_step1_ns = {1e9 * (found['tlow'] - found['twe1']):.3f}")
+        print(f"t_step1_ns = {step1_ns(found):.3f}")
 
 
 def main():

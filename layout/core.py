@@ -1,10 +1,10 @@
 # Drawn core: nblgen, boost and writedriver from the kit's SG13_dev PCells.
 #
-# Every cell is one row of devices with a routing channel above it. Each source, drain
-# and gate gets a Metal2 stub straight up to its net's Metal3 track, so stubs never cross
-# and the track order below is the whole routing plan. The cmim bank sits above the
-# channel and reaches its tracks through Metal4. Inner nets take the lowest tracks and the
-# supplies the highest, so the stubs that the gates must drive stay short.
+# Every cell is two rows, NMOS below and PMOS above, with the routing channel between them
+# and each gate's two devices one above the other. Every NMOS terminal gets a Metal2 stub up
+# to its net's Metal3 track and every PMOS terminal a Metal4 stub down to it, so no two stubs
+# can meet and the track order is the whole routing plan. The cmim bank stands to the right
+# of the rows and drops to its tracks in Metal4.
 import os
 
 import pya
@@ -17,23 +17,33 @@ TV1, TM1 = (125, 0), (126, 0)
 NWELL, PSD = (31, 0), (14, 0)
 PIN, TEXT = 2, 25
 
-TRACK_SPACE = 0.35
+TRACK_SPACE = 0.3
+RAIL, RAIL_Y = "VSS", -1.0          # ground runs in Metal2 below the NMOS row
 STUB = 0.2
 VIA = 0.19
 
 
 class Cell:
-    def __init__(self, layout, name):
+    def __init__(self, layout, name, tracks, wide, nmos_finger):
         self.layout = layout
         self.cell = layout.create_cell(name)
-        self.x = 0.0
-        self.stubs = {}          # net -> [(x, y_from)]
-        self.height = 0.0
-        self.wells = []          # (net, x_from)
-        self.well_start = None
-        self.psd_start = None
-        self.tracks = {}
+        self.xn = self.xp = 0.0
+        self.down = {}           # net -> NMOS terminals, Metal2 up to the track
+        self.up = {}             # net -> PMOS terminals, Metal4 down to the track
         self.drops = []          # (net, x, y_top) Metal4 drops from the bank
+
+        # channel between the rows
+        self.tracks = {}
+        y = nmos_finger + 1.0
+        for entry in tracks:
+            # nets in one entry share a track, end to end
+            names = entry if isinstance(entry, tuple) else (entry,)
+            width = 0.6 if set(names) & set(wide) else 0.2
+            for net in names:
+                self.tracks[net] = (y + width / 2, width)
+            y += width + TRACK_SPACE
+        self.channel_top = y
+        self.yp = y + 0.9
 
     # drawing
     def box(self, layer, x1, y1, x2, y2):
@@ -56,29 +66,33 @@ class Cell:
         self.square(M1, x, y, 0.31)
         self.square(V1, x, y, VIA)
 
+    def terminal(self, net, x, y, upper):
+        self.via1(x, y)
+        (self.up if upper else self.down).setdefault(net, []).append((x, y))
+
     # devices
     def mos(self, kind, w, l, ng, drain, gate, source):
-        """One PCell at the row's cursor; source on the outer diffusions."""
+        """One PCell at its row's cursor; source on the outer diffusions."""
         finger = round(w / ng, 3)
         pitch = round(l + 0.38, 3)
-        x0 = self.x
-        self.pcell(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng}, x0, 0)
+        upper = kind == "pmos"
+        x0, y0 = (self.xp, self.yp) if upper else (self.xn, 0.0)
+        self.pcell(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng}, x0, y0)
         for column in range(ng + 1):
-            x = x0 + 0.15 + column * pitch
-            self.via1(x, finger / 2)
-            self.stubs.setdefault(source if column % 2 == 0 else drain, []).append((x, finger / 2))
+            self.terminal(source if column % 2 == 0 else drain, x0 + 0.15 + column * pitch, y0 + finger / 2, upper)
 
-        # gates joined above the diffusion, contact one pitch past the last column
+        # gates joined on the channel side, contact one pitch past the last column
         xg = x0 + 0.15 + (ng + 1) * pitch
-        yg = finger + 0.33
-        self.box(POLY, x0 + 0.34, finger + 0.18, xg + 0.15, finger + 0.48)
-        self.square(CONT, xg, yg, 0.16)
-        self.via1(xg, yg)
-        self.stubs.setdefault(gate, []).append((xg, yg))
-        self.height = max(self.height, finger + 0.5)
-        if kind == "pmos":
+        if upper:
+            bar, yg = (y0 - 0.48, y0 - 0.18), y0 - 0.33
             self.tallest = max(self.tallest, finger)
-        self.x = xg + 0.45
+            self.xp = xg + 0.45
+        else:
+            bar, yg = (y0 + finger + 0.18, y0 + finger + 0.48), y0 + finger + 0.33
+            self.xn = xg + 0.45
+        self.box(POLY, x0 + 0.34, bar[0], xg + 0.15, bar[1])
+        self.square(CONT, xg, yg, 0.16)
+        self.terminal(gate, xg, yg, upper)
 
     def nmos(self, w, l, ng, d, g, s):
         self.mos("nmos", w, l, ng, d, g, s)
@@ -86,79 +100,106 @@ class Cell:
     def pmos(self, w, l, ng, d, g, s):
         self.mos("pmos", w, l, ng, d, g, s)
 
+    def align(self):
+        self.xn = self.xp = max(self.xn, self.xp)
+
     def ptap(self, net="VSS"):
-        self.pcell("ptap1", {"w": "0.78u", "l": "0.78u"}, self.x, 0)
-        self.via1(self.x + 0.39, 0.39)
-        self.stubs.setdefault(net, []).append((self.x + 0.39, 0.39))
-        self.x += 0.78 + 0.6
+        self.pcell("ptap1", {"w": "0.78u", "l": "0.78u"}, self.xn, 0)
+        self.terminal(net, self.xn + 0.39, 0.39, False)
+        self.xn += 0.78 + 0.6
 
     def ntap(self, net):
-        self.pcell("ntap1", {"w": "1u", "l": "0.78u"}, self.x, 0)
-        self.via1(self.x + 0.5, 0.39)
-        self.stubs.setdefault(net, []).append((self.x + 0.5, 0.39))
-        self.x += 1.0 + 0.6
+        self.pcell("ntap1", {"w": "1u", "l": "0.78u"}, self.xp, self.yp)
+        self.terminal(net, self.xp + 0.5, self.yp + 0.39, True)
+        self.xp += 1.0 + 0.6
 
     def gap(self, space):
-        self.x += space
+        self.xp += space
 
-    # wells: a PMOS group with its tie, one NWell and one pSD over it
+    # wells: a PMOS group with a tie at each end, one NWell and one pSD over it
     def well(self, net):
-        self.x += 0.31
-        self.well_start = self.x - 0.31
+        self.xp += 0.31
+        self.well_start = self.xp - 0.31
         self.tallest = 0.78
         self.ntap(net)
-        self.psd_start = self.x - 0.3
+        self.psd_start = self.xp - 0.3
 
     def end_well(self, net):
-        self.psd_end = self.x - 0.45 + 0.15 + 0.18
-        self.box(PSD, self.psd_start, -0.3, self.psd_end, self.height - 0.2)
-        self.x += 0.3
+        self.box(PSD, self.psd_start, self.yp - 0.3, self.xp - 0.45 + 0.33, self.yp + self.tallest + 0.3)
+        self.xp += 0.3
         self.ntap(net)
         # The kit's deck grows a buried layer under any NWell that is 3 um across, so the
         # common well stays under that and a taller PMOS keeps its PCell's own well.
-        self.box(NWELL, self.well_start, -0.31, self.x - 0.6 + 0.31, min(self.tallest, 2.0) + 0.31)
-        self.x += 0.31
+        self.box(NWELL, self.well_start, self.yp - 0.31, self.xp - 0.6 + 0.31,
+                 self.yp + min(self.tallest, 2.0) + 0.31)
+        self.xp += 0.31
 
-    # channel
-    def channel(self, order, wide=()):
-        y = self.height + 1.0
-        for net in order:
-            width = 0.6 if net in wide else 0.2
-            self.tracks[net] = (y + width / 2, width)
-            y += width + TRACK_SPACE
-        self.channel_top = y
-
+    # wiring
     def wire(self):
         spans = {}
-        for net, stubs in self.stubs.items():
+        for net, stubs in self.down.items():
+            if net == RAIL:
+                for x, y in stubs:
+                    self.box(M2, x - STUB / 2, RAIL_Y, x + STUB / 2, y + 0.145)
+                    spans.setdefault(net, []).append(x)
+                continue
             y_track, width = self.tracks[net]
             for x, y in stubs:
                 self.box(M2, x - STUB / 2, y - 0.145, x + STUB / 2, y_track + 0.145)
                 self.square(V2, x, y_track, VIA)
                 spans.setdefault(net, []).append(x)
-        for net, x, y_top in self.drops:
+        for net, stubs in self.up.items():
             y_track, width = self.tracks[net]
-            self.box(M4, x - 0.15, y_track - 0.15, x + 0.15, y_top)
+            for x, y in stubs:
+                self.box(M2, x - STUB / 2, y - 0.36, x + STUB / 2, y + 0.36)
+                self.square(V2, x, y, VIA)
+                self.box(M3, x - STUB / 2, y - 0.36, x + STUB / 2, y + 0.36)
+                self.square(V3, x, y, VIA)
+                self.box(M4, x - STUB / 2, y_track - 0.145, x + STUB / 2, y + 0.145)
+                self.square(V3, x, y_track, VIA)
+                spans.setdefault(net, []).append(x)
+        for net, x, y_top in self.drops:
+            if net == RAIL:
+                self.box(M4, x - 0.15, RAIL_Y - 0.15, x + 0.15, y_top)
+                self.square(V3, x, RAIL_Y, VIA)
+                self.box(M3, x - 0.2, RAIL_Y - 0.2, x + 0.2, RAIL_Y + 0.2)
+                self.square(V2, x, RAIL_Y, VIA)
+                spans.setdefault(net, []).append(x)
+                continue
+            y_track, width = self.tracks[net]
+            self.box(M4, x - 0.15, min(y_track - 0.15, y_top), x + 0.15, max(y_track + 0.15, y_top))
             self.square(V3, x, y_track, VIA)
             spans.setdefault(net, []).append(x)
         self.ends = {}
+        taken = {}
         for net, xs in spans.items():
+            if net == RAIL:
+                left, right = min(xs) - 0.3, max(xs) + 0.3
+                self.box(M2, left, RAIL_Y - 0.3, right, RAIL_Y + 0.3)
+                self.ends[net] = (left, RAIL_Y, 0.6)
+                continue
             y_track, width = self.tracks[net]
-            left, right = min(xs) - 0.3, max(xs) + 0.3
+            left, right = min(xs) - 0.3, max(max(xs) + 0.3, min(xs) + 0.6)
+            for other, (a, b) in taken.get(y_track, {}).items():
+                if left < b + 0.6 and a < right + 0.6:
+                    raise ValueError(f"{self.cell.name}: {net} and {other} overlap on one track")
+            taken.setdefault(y_track, {})[net] = (left, right)
             self.box(M3, left, y_track - width / 2, right, y_track + width / 2)
             self.ends[net] = (left, y_track, width)
 
     def ports(self, names):
         for net in names:
             left, y, width = self.ends[net]
-            self.box((30, PIN), left, y - width / 2, left + 0.4, y + width / 2)
-            self.label(M3, left + 0.2, y, net)
+            layer = M2 if net == RAIL else M3
+            self.box((layer[0], PIN), left, y - width / 2, left + 0.4, y + width / 2)
+            self.label(layer, left + 0.2, y, net)
 
-    # cmim bank: units in one row, each with a Metal5 tab for its bottom plate
-    def bank(self, x0, side, plates, top_net, dummy_net="VSS"):
+    # cmim bank: units in one row right of the devices, each with a Metal5 tab for its bottom plate
+    def bank(self, side, plates, top_net, dummy_net="VSS"):
         """plates lists each unit's bottom-plate net, None for a dummy."""
         margin, space = 0.6, 1.0
         pitch = side + 2 * margin + space
+        x0 = max(self.xn, self.xp) + 4.0
         y0 = self.channel_top + 5.0
         top_units = []
         for index, plate in enumerate(plates):
@@ -191,7 +232,6 @@ class Cell:
         self.square(V4, centre, pad, VIA)
         self.box(M4, centre - 0.15, pad - 0.25, centre + 0.15, pad + 0.25)
         self.drops.append((top_net, centre, pad + 0.15))
-        return y0 + side + margin
 
     def save(self):
         os.makedirs(OUT, exist_ok=True)
@@ -207,184 +247,220 @@ def new_layout():
 
 
 def nblgen():
-    c = Cell(new_layout(), "nblgen")
+    c = Cell(new_layout(), "nblgen",
+             [("FIRE0_s1", "NBL"), ("FIRE1_s1", "cl_s1"), ("FIRE0_N", "cl_s2"), ("FIRE1_N", "HOLD_N"),
+              ("FIRE0", "CLAMP"), ("FIRE1", "cl_p"), "WE2", "NBL_C0", "NBL_C1", "NBL_HOLD",
+              "PLATE0", "PLATE1", "VDD", "VDDP"], ("VDD", "VDDP"), nmos_finger=2.0)
 
-    # hold inverter and clamp gate, on VDD so the clamp holds through power-down
+    # fire gates, delay stages and plate drivers on VDDP
+    c.ptap()
+    c.well("VDDP")
+    c.align()
+    c.nmos(0.6, 0.13, 1, "FIRE0_N", "WE2", "FIRE0_s1")
+    c.pmos(0.6, 0.13, 1, "FIRE0_N", "WE2", "VDDP")
+    c.align()
+    c.nmos(0.6, 0.13, 1, "FIRE0_s1", "NBL_C0", "VSS")
+    c.pmos(0.6, 0.13, 1, "FIRE0_N", "NBL_C0", "VDDP")
+    c.align()
+    c.nmos(0.4, 0.13, 1, "FIRE0", "FIRE0_N", "VSS")
+    c.pmos(0.8, 0.13, 1, "FIRE0", "FIRE0_N", "VDDP")
+    c.align()
+    c.nmos(1.0, 0.13, 1, "PLATE0", "FIRE0", "VSS")
+    c.pmos(1.0, 0.13, 1, "PLATE0", "FIRE0", "VDDP")
+    c.align()
+    c.ptap()
+    c.nmos(0.8, 0.13, 1, "FIRE1_N", "WE2", "FIRE1_s1")
+    c.pmos(0.8, 0.13, 1, "FIRE1_N", "WE2", "VDDP")
+    c.align()
+    c.nmos(0.8, 0.13, 1, "FIRE1_s1", "NBL_C1", "VSS")
+    c.pmos(0.8, 0.13, 1, "FIRE1_N", "NBL_C1", "VDDP")
+    c.align()
+    c.nmos(0.8, 0.13, 1, "FIRE1", "FIRE1_N", "VSS")
+    c.pmos(1.6, 0.13, 1, "FIRE1", "FIRE1_N", "VDDP")
+    c.align()
+    c.nmos(2.0, 0.13, 1, "PLATE1", "FIRE1", "VSS")
+    c.pmos(2.0, 0.13, 1, "PLATE1", "FIRE1", "VDDP")
+    c.end_well("VDDP")
+    c.ptap()
+
+    # hold inverter and clamp gate on VDD, so the clamp holds through power-down;
+    # the clamp itself sits next to the bank to keep the NBL line short
+    c.gap(1.6)
     c.well("VDD")
+    c.align()
+    c.nmos(0.3, 0.13, 1, "HOLD_N", "NBL_HOLD", "VSS")
     c.pmos(0.6, 0.13, 1, "HOLD_N", "NBL_HOLD", "VDD")
+    c.align()
+    c.nmos(0.9, 0.13, 1, "CLAMP", "WE2", "cl_s1")
     c.pmos(0.9, 0.13, 1, "CLAMP", "WE2", "VDD")
+    c.align()
+    c.nmos(0.9, 0.13, 1, "cl_s1", "HOLD_N", "cl_s2")
     c.pmos(0.9, 0.13, 1, "CLAMP", "HOLD_N", "VDD")
+    c.align()
+    c.nmos(0.9, 0.13, 1, "cl_s2", "NBL_C0", "VSS")
     c.pmos(0.9, 0.13, 1, "cl_p", "NBL_C0", "VDD")
+    c.align()
+    c.nmos(0.9, 0.13, 1, "cl_s2", "NBL_C1", "VSS")
     c.pmos(0.9, 0.13, 1, "CLAMP", "NBL_C1", "cl_p")
     c.end_well("VDD")
-    c.gap(1.6)
-
-    c.ptap()
-    c.nmos(0.3, 0.13, 1, "HOLD_N", "NBL_HOLD", "VSS")
-    c.nmos(0.9, 0.13, 1, "CLAMP", "WE2", "cl_s1")
-    c.nmos(0.9, 0.13, 1, "cl_s1", "HOLD_N", "cl_s2")
-    c.nmos(0.9, 0.13, 1, "cl_s2", "NBL_C0", "VSS")
-    c.nmos(0.9, 0.13, 1, "cl_s2", "NBL_C1", "VSS")
     c.ptap()
     c.nmos(4.8, 0.13, 8, "NBL", "CLAMP", "VSS")
     c.ptap()
-    c.nmos(0.6, 0.13, 1, "FIRE0_N", "WE2", "FIRE0_s1")
-    c.nmos(0.6, 0.13, 1, "FIRE0_s1", "NBL_C0", "VSS")
-    c.nmos(0.4, 0.13, 1, "FIRE0", "FIRE0_N", "VSS")
-    c.nmos(1.0, 0.13, 1, "PLATE0", "FIRE0", "VSS")
-    c.ptap()
-    c.nmos(0.8, 0.13, 1, "FIRE1_N", "WE2", "FIRE1_s1")
-    c.nmos(0.8, 0.13, 1, "FIRE1_s1", "NBL_C1", "VSS")
-    c.nmos(0.8, 0.13, 1, "FIRE1", "FIRE1_N", "VSS")
-    c.nmos(2.0, 0.13, 1, "PLATE1", "FIRE1", "VSS")
-    c.ptap()
-    c.gap(1.0)
-
-    # fire gates, delay stages and plate drivers on VDDP
-    c.well("VDDP")
-    c.pmos(0.6, 0.13, 1, "FIRE0_N", "WE2", "VDDP")
-    c.pmos(0.6, 0.13, 1, "FIRE0_N", "NBL_C0", "VDDP")
-    c.pmos(0.8, 0.13, 1, "FIRE0", "FIRE0_N", "VDDP")
-    c.pmos(1.0, 0.13, 1, "PLATE0", "FIRE0", "VDDP")
-    c.pmos(0.8, 0.13, 1, "FIRE1_N", "WE2", "VDDP")
-    c.pmos(0.8, 0.13, 1, "FIRE1_N", "NBL_C1", "VDDP")
-    c.pmos(1.6, 0.13, 1, "FIRE1", "FIRE1_N", "VDDP")
-    c.pmos(2.0, 0.13, 1, "PLATE1", "FIRE1", "VDDP")
-    c.end_well("VDDP")
-
-    c.channel(["cl_s1", "cl_s2", "cl_p", "FIRE0_s1", "FIRE1_s1", "HOLD_N", "FIRE0_N", "FIRE1_N",
-               "FIRE0", "FIRE1", "CLAMP", "PLATE0", "PLATE1", "NBL", "WE2", "NBL_C0", "NBL_C1",
-               "NBL_HOLD", "VSS", "VDD", "VDDP"], wide=("VSS", "VDD", "VDDP", "NBL"))
 
     # 2:1 bank, 2x halves either side of the 1x unit, dummies at the ends
-    c.bank(20.0, 3.0, [None, "PLATE1", "PLATE0", "PLATE1", None], "NBL")
+    c.bank(3.0, [None, "PLATE1", "PLATE0", "PLATE1", None], "NBL")
     c.wire()
     c.ports(["WE2", "NBL_C0", "NBL_C1", "NBL_HOLD", "NBL", "VDDP", "VDD", "VSS"])
     c.save()
 
 
 def boost():
-    c = Cell(new_layout(), "boost")
+    c = Cell(new_layout(), "boost",
+             [("op_s", "RISE0_s1"), ("ANY_N", "RISE0_s2"), ("EN_OK", "RISE1_s1"),
+              ("BST_HOLD", "RISE1_s2"), ("ANY_s", "DLY1"), ("ENOK_s", "DLY2"), ("op_p", "DLY3"),
+              "SW_G", "BST_EN", "BST_C0", "BST_C1", "DLY", "OPEN_N", "SW_OFF", "RISE0_N", "RISE1_N",
+              "PLATE0", "PLATE1", "VDDA", "VDD", "VDDP"],
+             ("VDD", "VDDP", "VDDA"), nmos_finger=3.0)
 
     # code decode and window gate on VDD
+    c.ptap()
     c.well("VDD")
+    c.align()
+    c.nmos(0.3, 0.13, 1, "ANY_N", "BST_C0", "VSS")
     c.pmos(0.6, 0.13, 1, "ANY_s", "BST_C0", "VDD")
+    c.align()
+    c.nmos(0.3, 0.13, 1, "ANY_N", "BST_C1", "VSS")
     c.pmos(0.6, 0.13, 1, "ANY_N", "BST_C1", "ANY_s")
+    c.align()
+    c.nmos(0.6, 0.13, 1, "EN_OK", "ANY_N", "VSS")
     c.pmos(1.2, 0.13, 1, "ENOK_s", "ANY_N", "VDD")
+    c.align()
+    c.nmos(0.6, 0.13, 1, "EN_OK", "BST_HOLD", "VSS")
     c.pmos(1.2, 0.13, 1, "EN_OK", "BST_HOLD", "ENOK_s")
+    c.align()
+    c.nmos(2.0, 0.13, 1, "OPEN_N", "BST_EN", "op_s")
     c.pmos(1.2, 0.13, 1, "op_p", "BST_EN", "VDD")
+    c.align()
+    c.nmos(2.0, 0.13, 1, "OPEN_N", "DLY", "op_s")
     c.pmos(1.2, 0.13, 1, "OPEN_N", "DLY", "op_p")
+    c.align()
+    c.nmos(2.0, 0.13, 1, "op_s", "EN_OK", "VSS")
     c.pmos(1.0, 0.13, 1, "OPEN_N", "EN_OK", "VDD")
     c.end_well("VDD")
-    c.gap(1.6)
-
     c.ptap()
-    c.nmos(0.3, 0.4, 1, "DLY1", "BST_EN", "VSS")
-    c.nmos(0.3, 0.4, 1, "DLY2", "DLY1", "VSS")
-    c.nmos(0.3, 0.4, 1, "DLY3", "DLY2", "VSS")
-    c.nmos(0.3, 0.4, 1, "DLY", "DLY3", "VSS")
-    c.nmos(0.3, 0.13, 1, "ANY_N", "BST_C0", "VSS")
-    c.nmos(0.3, 0.13, 1, "ANY_N", "BST_C1", "VSS")
-    c.nmos(0.6, 0.13, 1, "EN_OK", "ANY_N", "VSS")
-    c.nmos(0.6, 0.13, 1, "EN_OK", "BST_HOLD", "VSS")
-    c.ptap()
-    c.nmos(2.0, 0.13, 1, "OPEN_N", "BST_EN", "op_s")
-    c.nmos(2.0, 0.13, 1, "OPEN_N", "DLY", "op_s")
-    c.nmos(2.0, 0.13, 1, "op_s", "EN_OK", "VSS")
-    c.nmos(1.0, 0.13, 1, "SW_G", "OPEN_N", "VSS")
-    c.nmos(1.2, 0.13, 1, "SW_OFF", "OPEN_N", "VSS")
-    c.ptap()
-    c.nmos(1.5, 0.13, 1, "RISE0_N", "BST_EN", "RISE0_s1")
-    c.nmos(1.5, 0.13, 1, "RISE0_s1", "SW_OFF", "RISE0_s2")
-    c.nmos(1.5, 0.13, 1, "RISE0_s2", "BST_C0", "VSS")
-    c.nmos(1.2, 0.13, 1, "PLATE0", "RISE0_N", "VSS")
-    c.ptap()
-    c.nmos(3.0, 0.13, 1, "RISE1_N", "BST_EN", "RISE1_s1")
-    c.nmos(3.0, 0.13, 1, "RISE1_s1", "SW_OFF", "RISE1_s2")
-    c.nmos(3.0, 0.13, 1, "RISE1_s2", "BST_C1", "VSS")
-    c.nmos(2.4, 0.13, 2, "PLATE1", "RISE1_N", "VSS")
-    c.ptap()
-    c.gap(1.0)
 
     # switch and its gate driver in their own VDDA well
+    c.gap(1.6)
     c.well("VDDA")
+    c.align()
+    c.nmos(1.0, 0.13, 1, "SW_G", "OPEN_N", "VSS")
     c.pmos(1.6, 0.13, 1, "SW_G", "OPEN_N", "VDDA")
     c.pmos(2.0, 0.13, 2, "VDD", "SW_G", "VDDA")
     c.end_well("VDDA")
-    c.gap(1.6)
     c.ptap()
-    c.gap(1.0)
 
     # delay chain, plate gates and drivers on VDDP
+    c.gap(1.6)
     c.well("VDDP")
+    c.align()
+    c.nmos(0.3, 0.4, 1, "DLY1", "BST_EN", "VSS")
     c.pmos(0.6, 0.4, 1, "DLY1", "BST_EN", "VDDP")
+    c.align()
+    c.nmos(0.3, 0.4, 1, "DLY2", "DLY1", "VSS")
     c.pmos(0.6, 0.4, 1, "DLY2", "DLY1", "VDDP")
+    c.align()
+    c.nmos(0.3, 0.4, 1, "DLY3", "DLY2", "VSS")
     c.pmos(0.6, 0.4, 1, "DLY3", "DLY2", "VDDP")
+    c.align()
+    c.nmos(0.3, 0.4, 1, "DLY", "DLY3", "VSS")
     c.pmos(0.6, 0.4, 1, "DLY", "DLY3", "VDDP")
+    c.align()
+    c.nmos(1.2, 0.13, 1, "SW_OFF", "OPEN_N", "VSS")
     c.pmos(2.4, 0.13, 1, "SW_OFF", "OPEN_N", "VDDP")
+    c.align()
+    c.ptap()
+    c.nmos(1.5, 0.13, 1, "RISE0_N", "BST_EN", "RISE0_s1")
     c.pmos(0.6, 0.13, 1, "RISE0_N", "BST_EN", "VDDP")
+    c.align()
+    c.nmos(1.5, 0.13, 1, "RISE0_s1", "SW_OFF", "RISE0_s2")
     c.pmos(0.6, 0.13, 1, "RISE0_N", "SW_OFF", "VDDP")
+    c.align()
+    c.nmos(1.5, 0.13, 1, "RISE0_s2", "BST_C0", "VSS")
     c.pmos(0.6, 0.13, 1, "RISE0_N", "BST_C0", "VDDP")
+    c.align()
+    c.nmos(1.2, 0.13, 1, "PLATE0", "RISE0_N", "VSS")
     c.pmos(3.0, 0.13, 2, "PLATE0", "RISE0_N", "VDDP")
+    c.align()
+    c.ptap()
+    c.nmos(3.0, 0.13, 1, "RISE1_N", "BST_EN", "RISE1_s1")
     c.pmos(1.2, 0.13, 1, "RISE1_N", "BST_EN", "VDDP")
+    c.align()
+    c.nmos(3.0, 0.13, 1, "RISE1_s1", "SW_OFF", "RISE1_s2")
     c.pmos(1.2, 0.13, 1, "RISE1_N", "SW_OFF", "VDDP")
+    c.align()
+    c.nmos(3.0, 0.13, 1, "RISE1_s2", "BST_C1", "VSS")
     c.pmos(1.2, 0.13, 1, "RISE1_N", "BST_C1", "VDDP")
+    c.align()
+    c.nmos(2.4, 0.13, 2, "PLATE1", "RISE1_N", "VSS")
     c.pmos(6.0, 0.13, 4, "PLATE1", "RISE1_N", "VDDP")
     c.end_well("VDDP")
+    c.ptap()
 
-    c.channel(["ANY_s", "ENOK_s", "op_p", "op_s", "RISE0_s1", "RISE0_s2", "RISE1_s1", "RISE1_s2",
-               "DLY1", "DLY2", "DLY3", "DLY", "ANY_N", "EN_OK", "OPEN_N", "SW_OFF", "SW_G",
-               "RISE0_N", "RISE1_N", "PLATE0", "PLATE1", "BST_EN", "BST_C0", "BST_C1", "BST_HOLD",
-               "VSS", "VDD", "VDDP", "VDDA"], wide=("VSS", "VDD", "VDDP", "VDDA"))
-
-    c.bank(30.0, 4.2, [None, "PLATE1", "PLATE0", "PLATE1", None], "VDDA")
+    c.bank(4.2, [None, "PLATE1", "PLATE0", "PLATE1", None], "VDDA")
     c.wire()
     c.ports(["BST_EN", "BST_C0", "BST_C1", "BST_HOLD", "VDDA", "VDD", "VDDP", "VSS"])
     c.save()
 
 
 def writedriver():
-    c = Cell(new_layout(), "writedriver")
+    c = Cell(new_layout(), "writedriver",
+             ["NBL", ("UPBL_s1", "UPBLB_s1"), ("DN_BL", "DN_BLB"), "WE1", "D", "WE1_N",
+              "D_N", ("UP_BL_N", "UP_BLB_N"), ("DNBL_s", "DNBLB_s"), ("WBL", "WBLB"), "VDDP"],
+             ("VDDP",), nmos_finger=0.6)
 
     # BL side, data and enable inverters at the centre, BLB side mirrored
     c.ptap()
-    c.nmos(1.2, 0.13, 2, "WBL", "DN_BL", "NBL")
-    c.nmos(0.3, 0.13, 1, "DN_BL", "D", "VSS")
-    c.nmos(0.3, 0.13, 1, "DN_BL", "WE1_N", "VSS")
-    c.nmos(0.6, 0.13, 1, "UP_BL_N", "D", "UPBL_s1")
-    c.nmos(0.6, 0.13, 1, "UPBL_s1", "WE1", "VSS")
-    c.nmos(0.3, 0.13, 1, "D_N", "D", "VSS")
-    c.ptap()
-    c.gap(1.0)
-
     c.well("VDDP")
+    c.align()
+    c.nmos(1.2, 0.13, 2, "WBL", "DN_BL", "NBL")
     c.pmos(0.8, 0.13, 2, "WBL", "UP_BL_N", "VDDP")
+    c.align()
+    c.nmos(0.3, 0.13, 1, "DN_BL", "D", "VSS")
     c.pmos(1.0, 0.13, 1, "DNBL_s", "D", "VDDP")
+    c.align()
+    c.nmos(0.3, 0.13, 1, "DN_BL", "WE1_N", "VSS")
     c.pmos(1.0, 0.13, 1, "DN_BL", "WE1_N", "DNBL_s")
+    c.align()
+    c.nmos(0.6, 0.13, 1, "UP_BL_N", "D", "UPBL_s1")
     c.pmos(0.6, 0.13, 1, "UP_BL_N", "D", "VDDP")
+    c.align()
+    c.nmos(0.6, 0.13, 1, "UPBL_s1", "WE1", "VSS")
     c.pmos(0.6, 0.13, 1, "UP_BL_N", "WE1", "VDDP")
+    c.align()
+    c.nmos(0.3, 0.13, 1, "D_N", "D", "VSS")
     c.pmos(0.6, 0.13, 1, "D_N", "D", "VDDP")
-    c.pmos(1.2, 0.13, 1, "WE1_N", "WE1", "VDDP")
-    c.pmos(0.6, 0.13, 1, "UP_BLB_N", "WE1", "VDDP")
-    c.pmos(0.6, 0.13, 1, "UP_BLB_N", "D_N", "VDDP")
-    c.pmos(1.0, 0.13, 1, "DN_BLB", "WE1_N", "DNBLB_s")
-    c.pmos(1.0, 0.13, 1, "DNBLB_s", "D_N", "VDDP")
-    c.pmos(0.8, 0.13, 2, "WBLB", "UP_BLB_N", "VDDP")
-    c.end_well("VDDP")
-    c.gap(1.0)
-
+    c.align()
     c.ptap()
     c.nmos(0.6, 0.13, 1, "WE1_N", "WE1", "VSS")
+    c.pmos(1.2, 0.13, 1, "WE1_N", "WE1", "VDDP")
+    c.align()
     c.nmos(0.6, 0.13, 1, "UPBLB_s1", "WE1", "VSS")
+    c.pmos(0.6, 0.13, 1, "UP_BLB_N", "WE1", "VDDP")
+    c.align()
     c.nmos(0.6, 0.13, 1, "UP_BLB_N", "D_N", "UPBLB_s1")
+    c.pmos(0.6, 0.13, 1, "UP_BLB_N", "D_N", "VDDP")
+    c.align()
     c.nmos(0.3, 0.13, 1, "DN_BLB", "WE1_N", "VSS")
+    c.pmos(1.0, 0.13, 1, "DN_BLB", "WE1_N", "DNBLB_s")
+    c.align()
     c.nmos(0.3, 0.13, 1, "DN_BLB", "D_N", "VSS")
+    c.pmos(1.0, 0.13, 1, "DNBLB_s", "D_N", "VDDP")
+    c.align()
     c.nmos(1.2, 0.13, 2, "WBLB", "DN_BLB", "NBL")
+    c.pmos(0.8, 0.13, 2, "WBLB", "UP_BLB_N", "VDDP")
+    c.end_well("VDDP")
     c.ptap()
 
-    c.channel(["UPBL_s1", "UPBLB_s1", "DNBL_s", "DNBLB_s", "UP_BL_N", "UP_BLB_N", "DN_BL", "DN_BLB",
-               "D_N", "WE1_N", "WBL", "WBLB", "NBL", "D", "WE1", "VSS", "VDDP"],
-              wide=("VSS", "VDDP", "NBL"))
     c.wire()
     c.ports(["D", "WE1", "WBL", "WBLB", "NBL", "VDDP", "VSS"])
     c.save()
