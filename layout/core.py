@@ -24,13 +24,15 @@ VIA = 0.19
 
 
 class Cell:
-    def __init__(self, layout, name, tracks, wide, nmos_finger):
+    def __init__(self, layout, name, tracks, wide, nmos_finger, rails=()):
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.xn = self.xp = 0.0
         self.down = {}           # net -> NMOS terminals, Metal2 up to the track
         self.up = {}             # net -> PMOS terminals, Metal4 down to the track
         self.drops = []          # (net, x, y_top) Metal4 drops from the bank
+        self.rails = rails       # PMOS supplies in Metal4 above the PMOS row, end to end
+        self.pmos_top = 0.0
 
         # channel between the rows
         self.tracks = {}
@@ -86,6 +88,7 @@ class Cell:
         if upper:
             bar, yg = (y0 - 0.48, y0 - 0.18), y0 - 0.33
             self.tallest = max(self.tallest, finger)
+            self.pmos_top = max(self.pmos_top, finger)
             self.xp = xg + 0.45
         else:
             bar, yg = (y0 + finger + 0.18, y0 + finger + 0.48), y0 + finger + 0.33
@@ -148,7 +151,18 @@ class Cell:
                 self.box(M2, x - STUB / 2, y - 0.145, x + STUB / 2, y_track + 0.145)
                 self.square(V2, x, y_track, VIA)
                 spans.setdefault(net, []).append(x)
+        rail_y = self.yp + max(self.pmos_top, 0.78) + 1.0
         for net, stubs in self.up.items():
+            if net in self.rails:
+                for x, y in stubs:
+                    self.box(M2, x - STUB / 2, y - 0.36, x + STUB / 2, y + 0.36)
+                    self.square(V2, x, y, VIA)
+                    self.box(M3, x - STUB / 2, y - 0.36, x + STUB / 2, y + 0.36)
+                    self.square(V3, x, y, VIA)
+                    self.box(M4, x - STUB / 2, y - 0.145, x + STUB / 2, rail_y)
+                    spans.setdefault(net, []).append(x)
+                self.tracks[net] = (rail_y, 0.6)
+                continue
             y_track, width = self.tracks[net]
             for x, y in stubs:
                 self.box(M2, x - STUB / 2, y - 0.36, x + STUB / 2, y + 0.36)
@@ -178,6 +192,15 @@ class Cell:
                 self.box(M2, left, RAIL_Y - 0.3, right, RAIL_Y + 0.3)
                 self.ends[net] = (left, RAIL_Y, 0.6)
                 continue
+            if net in self.rails:
+                left, right = min(xs) - 0.3, max(xs) + 0.3
+                for other, (a, b) in taken.get(rail_y, {}).items():
+                    if left < b + 0.6 and a < right + 0.6:
+                        raise ValueError(f"{self.cell.name}: rails {net} and {other} overlap")
+                taken.setdefault(rail_y, {})[net] = (left, right)
+                self.box(M4, left, rail_y - 0.3, right, rail_y + 0.3)
+                self.ends[net] = (left, rail_y, 0.6)
+                continue
             y_track, width = self.tracks[net]
             left, right = min(xs) - 0.3, max(max(xs) + 0.3, min(xs) + 0.6)
             for other, (a, b) in taken.get(y_track, {}).items():
@@ -190,7 +213,7 @@ class Cell:
     def ports(self, names):
         for net in names:
             left, y, width = self.ends[net]
-            layer = M2 if net == RAIL else M3
+            layer = M2 if net == RAIL else M4 if net in self.rails else M3
             self.box((layer[0], PIN), left, y - width / 2, left + 0.4, y + width / 2)
             self.label(layer, left + 0.2, y, net)
 
@@ -250,7 +273,7 @@ def nblgen():
     c = Cell(new_layout(), "nblgen",
              [("FIRE0_s1", "NBL"), ("FIRE1_s1", "cl_s1"), ("FIRE0_N", "cl_s2"), ("FIRE1_N", "HOLD_N"),
               ("FIRE0", "CLAMP"), ("FIRE1", "cl_p"), "WE2", "NBL_C0", "NBL_C1", "NBL_HOLD",
-              "PLATE0", "PLATE1", "VDD", "VDDP"], ("VDD", "VDDP"), nmos_finger=2.0)
+              "PLATE0", "PLATE1"], (), nmos_finger=2.0, rails=("VDD", "VDDP"))
 
     # fire gates, delay stages and plate drivers on VDDP
     c.ptap()
@@ -414,22 +437,19 @@ def boost():
 
 def writedriver():
     c = Cell(new_layout(), "writedriver",
-             ["NBL", ("UPBL_s1", "UPBLB_s1"), ("DN_BL", "DN_BLB"), "WE1", "D", "WE1_N",
-              "D_N", ("UP_BL_N", "UP_BLB_N"), ("DNBL_s", "DNBLB_s"), ("WBL", "WBLB"), "VDDP"],
-             ("VDDP",), nmos_finger=0.6)
+             [("DN_BL", "DN_BLB"), ("UPBL_s1", "NBL", "UPBLB_s1"), "WE1_N", "D", "WE1", "D_N",
+              ("WBL", "WBLB"), ("UP_BL_N", "UP_BLB_N"), ("DNBL_s", "DNBLB_s")],
+             (), nmos_finger=0.6, rails=("VDDP",))
 
-    # BL side, data and enable inverters at the centre, BLB side mirrored
+    # Step-1 path at the centre: both output pairs either side of the WE1 inverter, each
+    # side's NOR next to its output and its NAND outside that. The data inverter is at the
+    # left end, since D is settled before WE1 rises. The NORs' WE1_N devices are drawn with
+    # drain and source swapped, so the quiet terminal and not DN_BL runs beside the gate.
     c.ptap()
     c.well("VDDP")
     c.align()
-    c.nmos(1.2, 0.13, 2, "WBL", "DN_BL", "NBL")
-    c.pmos(0.8, 0.13, 2, "WBL", "UP_BL_N", "VDDP")
-    c.align()
-    c.nmos(0.3, 0.13, 1, "DN_BL", "D", "VSS")
-    c.pmos(1.0, 0.13, 1, "DNBL_s", "D", "VDDP")
-    c.align()
-    c.nmos(0.3, 0.13, 1, "DN_BL", "WE1_N", "VSS")
-    c.pmos(1.0, 0.13, 1, "DN_BL", "WE1_N", "DNBL_s")
+    c.nmos(0.3, 0.13, 1, "D_N", "D", "VSS")
+    c.pmos(0.6, 0.13, 1, "D_N", "D", "VDDP")
     c.align()
     c.nmos(0.6, 0.13, 1, "UP_BL_N", "D", "UPBL_s1")
     c.pmos(0.6, 0.13, 1, "UP_BL_N", "D", "VDDP")
@@ -437,27 +457,33 @@ def writedriver():
     c.nmos(0.6, 0.13, 1, "UPBL_s1", "WE1", "VSS")
     c.pmos(0.6, 0.13, 1, "UP_BL_N", "WE1", "VDDP")
     c.align()
-    c.nmos(0.3, 0.13, 1, "D_N", "D", "VSS")
-    c.pmos(0.6, 0.13, 1, "D_N", "D", "VDDP")
+    c.nmos(0.3, 0.13, 1, "DN_BL", "D", "VSS")
+    c.pmos(1.0, 0.13, 1, "DNBL_s", "D", "VDDP")
+    c.align()
+    c.nmos(0.3, 0.13, 1, "VSS", "WE1_N", "DN_BL")
+    c.pmos(1.0, 0.13, 1, "DNBL_s", "WE1_N", "DN_BL")
+    c.align()
+    c.nmos(1.2, 0.13, 2, "WBL", "DN_BL", "NBL")
+    c.pmos(0.8, 0.13, 2, "WBL", "UP_BL_N", "VDDP")
     c.align()
     c.ptap()
     c.nmos(0.6, 0.13, 1, "WE1_N", "WE1", "VSS")
     c.pmos(1.2, 0.13, 1, "WE1_N", "WE1", "VDDP")
+    c.align()
+    c.nmos(1.2, 0.13, 2, "WBLB", "DN_BLB", "NBL")
+    c.pmos(0.8, 0.13, 2, "WBLB", "UP_BLB_N", "VDDP")
+    c.align()
+    c.nmos(0.3, 0.13, 1, "VSS", "WE1_N", "DN_BLB")
+    c.pmos(1.0, 0.13, 1, "DNBLB_s", "WE1_N", "DN_BLB")
+    c.align()
+    c.nmos(0.3, 0.13, 1, "DN_BLB", "D_N", "VSS")
+    c.pmos(1.0, 0.13, 1, "DNBLB_s", "D_N", "VDDP")
     c.align()
     c.nmos(0.6, 0.13, 1, "UPBLB_s1", "WE1", "VSS")
     c.pmos(0.6, 0.13, 1, "UP_BLB_N", "WE1", "VDDP")
     c.align()
     c.nmos(0.6, 0.13, 1, "UP_BLB_N", "D_N", "UPBLB_s1")
     c.pmos(0.6, 0.13, 1, "UP_BLB_N", "D_N", "VDDP")
-    c.align()
-    c.nmos(0.3, 0.13, 1, "DN_BLB", "WE1_N", "VSS")
-    c.pmos(1.0, 0.13, 1, "DN_BLB", "WE1_N", "DNBLB_s")
-    c.align()
-    c.nmos(0.3, 0.13, 1, "DN_BLB", "D_N", "VSS")
-    c.pmos(1.0, 0.13, 1, "DNBLB_s", "D_N", "VDDP")
-    c.align()
-    c.nmos(1.2, 0.13, 2, "WBLB", "DN_BLB", "NBL")
-    c.pmos(0.8, 0.13, 2, "WBLB", "UP_BLB_N", "VDDP")
     c.end_well("VDDP")
     c.ptap()
 
