@@ -35,8 +35,9 @@ fast-NMOS dies. Everything is sg13_lv MOS and cap_cmim from the kit.
 
 ## Results
 
-Every figure is from the schematic (xschem leaves, hand-written levels above them, estimated
-wire loads); nothing is drawn or extracted yet. The figures below were read from the report and
+Every figure in this table is from the schematic (xschem leaves, hand-written levels above
+them, estimated wire loads). The drawn core cells (nblgen, boost, writedriver) have their own
+rows in signoff/core.toml, met on their extraction (datasheet, Drawn core). The figures below were read from the report and
 bench logs of the CI run on a clean clone started at 18:26 UTC on 2026-12-22, which ended
 SIGNOFF OPEN after 4,830 s. In that run the whole-macro runs at ff_hot, 0.76 V (at 1.67 us) and
 at tt, 0.8 V (at 4.61 us) stopped with "timestep too small" under gear with trtol=14 and
@@ -88,6 +89,7 @@ means that everything failing is on the list in `signoff/pending`, which CI prin
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics, one block a file; `make netlists` writes build/xschem/ |
+| layout/ | the drawn core cells and their picture; `make layout` writes build/layout/ |
 | spice/ | the array, column group and macro levels, hand-written SPICE |
 | rtl/ | the start-up logic and its code table |
 | tb/ | the Icarus testbench of the start-up logic |

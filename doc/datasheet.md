@@ -69,3 +69,38 @@ forces the boost switch on, and holds Q and READY at 0. On PD release the wake s
 control and the start-up logic in reset until VDDP is good, then releases them into a new
 calibration; the clamps, the boost override and the output isolation stay until READY rises.
 An access in flight when PD rises is abandoned, and only its own word may be lost.
+
+## Drawn core
+
+Three leaf cells are drawn so far: the NBL generator, the boost and one column's write driver.
+Each is one row of NMOS under one row of PMOS, with a gate's two devices one above the other and
+the routing channel between the rows. Every NMOS terminal has a Metal2 stub up to its net's
+Metal3 track and every PMOS terminal a Metal4 stub down to it, ground runs in Metal2 under the
+NMOS row, and the cmim bank stands to the right. In both banks the 2x unit is split into two
+unit capacitors either side of the 1x unit, with a dummy at each end whose plates are both
+tied to VSS, so every live unit has the same neighbours. `layout/core.py` draws the cells from
+the kit's PCells (`make layout`, into build/layout).
+
+![Drawn core](core_layout.png)
+
+The picture shows, from the top, the write driver, the boost and the NBL generator (drawn by
+`layout/plot.py` with `klayout -zz -r layout/plot.py` from the GDS of `make layout`).
+
+`signoff run signoff/core.toml` checks the three cells with the kit's DRC deck, matches them
+against their schematics and simulates each on its own bench with its extraction. Each bench
+loads its cell with the next stage: schematic bit cells, column mux and precharge, and for the
+NBL generator the output stage of four write drivers as kit transistors of their size.
+
+| Row | Cell | Corner | Limit | Extracted | Schematic |
+|---|---|---|---|---|---|
+| nbl_depth: NBL below VSS after WE2, code 3, four written cells fighting | nblgen | sf_cold | at least 144 mV | 151.9 mV | 163.4 mV |
+| boost_step: VDDA above VDD 2 to 5 ns after BST_EN, code 3, 256 cells and 40 fF | boost | fs_hot | at least 108 mV | 114.6 mV | 118.9 mV |
+| write_step1: WE1 to the low bitline at 10% of VDD, both data values | writedriver | ss_cold | at most 2 ns | 1.953 ns | 1.397 ns |
+
+The limits come from the architecture's budgets: the code-3 depth of 180 mV and step of 135 mV,
+each within 20%, and half of the 3.8 ns from wordline rise to WE2 at ss_cold for step 1. The
+extracted figures are from `signoff run signoff/core.toml` on 2026-12-23, and the schematic
+ones from `signoff sim signoff/core.toml BENCH --corner CORNER --schematic` on the same
+benches. The extraction adds 45 fF of wiring in the write driver, 79 fF in the NBL generator
+and 174 fF in the boost, counted from `signoff extract`; it costs the write driver 0.56 ns of
+its step 1.

@@ -163,3 +163,34 @@ gave them; all come from schematic simulations unless a note says otherwise.
 - **The delay chain rippled back through 18 slow stages after every access**, and the
   simulator followed each edge: 205 accepted points an access cycle at tt. Fix: every chain
   stage is reset by ACT directly, and the chain is 16 stages; 172 points an access cycle.
+
+## Drawn core
+
+- **The first draw was two to three times too slow after extraction.** It put every device in
+  one row, PMOS groups in their wells beside the NMOS, with one Metal3 track a net in a channel
+  above. LVS matched and DRC was clean, but the extracted cells failed all three rows of
+  signoff/core.toml: step 1 took 3.1 ns against 1.4 ns on the schematic, the boost gave 1.7 mV
+  in its window and the NBL line had not fired when the cells flipped. A gate's NMOS and PMOS
+  sat 20 to 50 um apart, so the wiring came to 123 fF in the write driver, 167 fF in the NBL
+  generator and 380 fF in the boost (counted from `signoff extract`). Spacing the tracks at
+  0.8 um instead of 0.3 um made it worse, because every stub grew longer (boost -39 mV).
+  With every capacitor taken out of the extracted write driver, step 1 took 1.3 ns, which
+  showed the wiring was all of it. Fix: two rows with each gate's pair one above the other and
+  the channel between them, local nets sharing tracks end to end, ground under the NMOS row
+  and the PMOS supplies over the PMOS row, the NBL clamp next to the bank, and in the write
+  driver the step-1 path at the centre with its tracks lowest. Removing the capacitors on
+  we1_n or on dn_bl alone had saved 0.45 and 0.53 ns, so the WE1_N transistors of the two NORs
+  are drawn with source and drain swapped, which puts a quiet terminal beside the WE1_N gate
+  stub. Wiring is now 45, 79 and 174 fF, and the rows give 1.953 ns, 114.6 mV and 151.9 mV.
+- **The kit's DRC deck grows a buried layer under a wide NWell.** A common NWell over a PMOS
+  group that was 3 um or more across got a generated nBuLay, which merged with the ntap's own
+  into shapes under 1 um (NBL.a). Fix: the common well stays under 3 um high, and a taller
+  PMOS (2.4 um in the boost) keeps its PCell's own well.
+- **The first NBL bench measured the firing delay, not the depth.** It read the line when the
+  last of four cells flipped, with the wordline 1 ns after WE2. A cell flips within 0.1 to
+  0.3 ns once its wordline opens, so any cell that opened before the plates fell read a
+  positive level (+30 mV extracted). A load of four cells that never flip was tried next; it
+  read 105 mV on the schematic, because its fight charge over 3 ns is many times the 5 to 15 fC
+  that four real cells take before they flip. Fix: real cells whose wordline opens with WE2,
+  and the row reads the deepest level after WE2.
+
