@@ -73,9 +73,9 @@ def common():
             "Voff WOFF 0 0", "Voffn WOFF_N 0 {vdd}"]
 
 
-# NBL depth: the generator alone at code 3. Each bit's write driver is reduced to its output
-# stage in step 1 (pull-down on, pull-up off), with the real mux, columns and precharge behind
-# it. WL opens with WE2, so the four written cells fight the line as it falls.
+# NBL depth: the generator at code 3 on its whole line, four drawn write drivers in step 1
+# with the real mux, columns and precharge behind them. WL opens with WE2, so the four
+# written cells fight the line as it falls.
 def nbl(env):
     wl, we2, stop = 2.0, 2.0, 5.0
     lines = header(env, "NBL generator, code 3, four cells fighting") + common()
@@ -84,15 +84,11 @@ def nbl(env):
     lines += driven("WL", pulse(wl))
     lines += driven("C0", "0 {vdd}", "sg13g2_buf_1") + driven("C1", "0 {vdd}", "sg13g2_buf_1")
     lines += driven("HOLD", "0 0", "sg13g2_buf_1")
+    lines += driven("WE1", pulse(0.2), "sg13g2_buf_4") + driven("DATA", "0 0", "sg13g2_buf_1")
     lines += ["Xwire_nbl NBL 0 cparasitic c=15f", "Xdut WE2 C0 C1 HOLD NBL VDDP VDD 0 nblgen"]
     states = []
     for bit in range(BITS):
-        lines += [
-            f"Xpdbl{bit} NBL VDDP WBL{bit} 0 sg13_lv_nmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u",
-            f"Xpdblb{bit} NBL 0 WBLB{bit} 0 sg13_lv_nmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u",
-            f"Xpubl{bit} WBL{bit} VDDP VDDP VDDP sg13_lv_pmos w=0.8u l=0.13u ng=2 as=0.272p ad=0.152p ps=2.96u pd=1.56u",
-            f"Xpublb{bit} WBLB{bit} 0 VDDP VDDP sg13_lv_pmos w=0.8u l=0.13u ng=2 as=0.272p ad=0.152p ps=2.96u pd=1.56u",
-        ]
+        lines.append(f"Xwd{bit} DATA WE1 WBL{bit} WBLB{bit} NBL VDDP 0 writedriver")
         lines += column(bit, "WL", states)
     measures = [f"meas tran fired min v(nbl) from={we2}n to={stop}n"]
     deck = lines + [".ic " + " ".join(states), f".tran 20p {stop}n", ".save v(nbl)",

@@ -89,11 +89,11 @@ The picture shows, from the top, the write driver, the boost and the NBL generat
 `signoff run signoff/core.toml` checks the three cells with the kit's DRC deck, matches them
 against their schematics and simulates each on its own bench with its extraction. Each bench
 loads its cell with the next stage: schematic bit cells, column mux and precharge, and for the
-NBL generator the output stage of four write drivers as kit transistors of their size.
+NBL generator the four drawn write drivers, also extracted.
 
 | Row | Cell | Corner | Limit | Extracted | Schematic |
 |---|---|---|---|---|---|
-| nbl_depth: NBL below VSS after WE2, code 3, four written cells fighting | nblgen | sf_cold | at least 144 mV | 151.9 mV | 163.4 mV |
+| nbl_depth: NBL below VSS after WE2, code 3, four written cells fighting | nblgen | sf_cold | at least 144 mV | 136.6 mV (open) | 163.5 mV |
 | boost_step: VDDA above VDD 2 to 5 ns after BST_EN, code 3, 256 cells and 40 fF | boost | fs_hot | at least 108 mV | 114.6 mV | 118.9 mV |
 | write_step1: WE1 to the low bitline at 10% of VDD, both data values | writedriver | ss_cold | at most 2 ns | 1.953 ns | 1.397 ns |
 
@@ -102,5 +102,8 @@ each within 20%, and half of the 3.8 ns from wordline rise to WE2 at ss_cold for
 extracted figures are from `signoff run signoff/core.toml` on 2026-12-23, and the schematic
 ones from `signoff sim signoff/core.toml BENCH --corner CORNER --schematic` on the same
 benches. The extraction adds 45 fF of wiring in the write driver, 79 fF in the NBL generator
-and 174 fF in the boost, counted from `signoff extract`; it costs the write driver 0.56 ns of
-its step 1.
+and 174 fF in the boost (signoff's pex figures); it costs the write driver 0.56 ns of its
+step 1. The NBL row is still open: the drawn wiring on the line, 6.7 fF in the generator and
+about 6 fF in each write driver, takes 27 mV of the depth. With the write drivers reduced to
+bare kit transistors of their output stage, the same bench gave 151.9 mV, so most of the loss
+is the drivers' own wiring.

@@ -193,4 +193,10 @@ gave them; all come from schematic simulations unless a note says otherwise.
   read 105 mV on the schematic, because its fight charge over 3 ns is many times the 5 to 15 fC
   that four real cells take before they flip. Fix: real cells whose wordline opens with WE2,
   and the row reads the deepest level after WE2.
+- **The drawn write drivers take 27 mV of the NBL depth.** With the four drivers' output
+  stage as bare kit transistors, the extracted generator reached 151.9 mV at sf_cold, code 3.
+  With the drawn drivers as its load it reaches 136.6 mV against 144 mV (163.5 mV on the
+  schematics): each driver adds 3.7 fF on NBL, mostly coupling to we1_n and dn_bl, which stand
+  still while the line falls, and 2.4 fF on WBL, which the pull-down ties to the line. Not fixed
+  yet: the bank's unit capacitor is set in the nblgen schematic.
 
