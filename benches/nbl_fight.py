@@ -11,7 +11,9 @@ EDGE = 0.2
 ROWS = 16
 BITS = 4
 
-# Write sequence (ns). WE2 follows WL by 2 ns as in the macro.
+# Write sequence (ns). WE2 follows WL by 2 ns as in the macro. The cells flip within half a
+# nanosecond of WL, before the plates fall, and nothing ahead of WE2 depends on the code, so
+# this sequence gives one flip time for every code; only its depth and bitline read the NBL.
 WE1_RISE = 0.2
 WL_RISE = 2.0
 WE2_RISE = 4.0

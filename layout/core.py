@@ -63,6 +63,7 @@ class Cell:
     def pcell(self, kind, params, x, y):
         variant = self.layout.create_cell(kind, "SG13_dev", params)
         self.cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(pya.DVector(x, y))))
+        return variant
 
     def via1(self, x, y):
         self.square(M1, x, y, 0.31)
@@ -227,16 +228,18 @@ class Cell:
         top_units = []
         for index, plate in enumerate(plates):
             x = x0 + index * pitch
-            self.pcell("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, x, y0)
+            unit = self.pcell("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, x, y0)
+            # the PCell's TopMetal1 inset follows its Vmim grid, not the side
+            inset = unit.dbbox_per_layer(self.layout.layer(*TM1)).left
             tab = x - margin
             self.box(M5, tab, y0 - margin - 1.2, tab + 0.6, y0 - margin)
             self.square(V4, tab + 0.3, y0 - margin - 0.8, VIA)
             self.box(M4, tab + 0.15, y0 - margin - 1.05, tab + 0.45, y0 - margin - 0.55)
             if plate is None:
                 # dummy: top plate down to its own tab, both plates on VSS
-                self.box(TM1, tab, y0 + 0.24, tab + 1.64, y0 + 1.88)
+                self.box(TM1, tab, y0 + inset, tab + 1.64, y0 + inset + 1.64)
                 self.box(M5, tab, y0 - margin - 2.9, tab + 1.64, y0 - margin)
-                self.box(TM1, tab, y0 - margin - 2.9, tab + 1.64, y0 + 1.88)
+                self.box(TM1, tab, y0 - margin - 2.9, tab + 1.64, y0 + inset + 1.64)
                 self.square(TV1, tab + 0.82, y0 - margin - 2.08, 0.42)
                 self.drops.append((dummy_net, tab + 0.3, y0 - margin - 0.55))
             else:
@@ -246,7 +249,7 @@ class Cell:
         # top plates: one TopMetal1 strap over the live units, down to a landing pad
         left, right = min(top_units), max(top_units) + side
         middle = y0 + side / 2
-        self.box(TM1, left + 0.24, middle - 0.82, right - 0.24, middle + 0.82)
+        self.box(TM1, left + inset, middle - 0.82, right - inset, middle + 0.82)
         centre = top_units[len(top_units) // 2] + side / 2
         pad = y0 - margin - 3.4
         self.box(TM1, centre - 0.82, pad - 0.82, centre + 0.82, middle)
@@ -331,7 +334,7 @@ def nblgen():
     c.ptap()
 
     # 2:1 bank, 2x halves either side of the 1x unit, dummies at the ends
-    c.bank(3.0, [None, "PLATE1", "PLATE0", "PLATE1", None], "NBL")
+    c.bank(3.5, [None, "PLATE1", "PLATE0", "PLATE1", None], "NBL")
     c.wire()
     c.ports(["WE2", "NBL_C0", "NBL_C1", "NBL_HOLD", "NBL", "VDDP", "VDD", "VSS"])
     c.save()

@@ -37,8 +37,8 @@ fast-NMOS dies. Everything is sg13_lv MOS and cap_cmim from the kit.
 
 Every figure in this table is from the schematic (xschem leaves, hand-written levels above
 them, estimated wire loads). The drawn core cells (nblgen, boost, writedriver) have their own
-rows in signoff/core.toml (datasheet, Drawn core): the boost step and write step 1 are met on
-the extraction, and the NBL depth on the drawn write drivers is open at 136.6 mV of 144 mV. The figures below were read from the report and
+rows in signoff/core.toml (datasheet, Drawn core), all three met on the extraction
+(NBL depth 164.0 mV against 144 mV at sf_cold). The figures below were read from the report and
 bench logs of the CI run on a clean clone started at 18:26 UTC on 2026-12-22, which ended
 SIGNOFF OPEN after 4,830 s. In that run the whole-macro runs at ff_hot, 0.76 V (at 1.67 us) and
 at tt, 0.8 V (at 4.61 us) stopped with "timestep too small" under gear with trtol=14 and

@@ -93,7 +93,7 @@ NBL generator the four drawn write drivers, also extracted.
 
 | Row | Cell | Corner | Limit | Extracted | Schematic |
 |---|---|---|---|---|---|
-| nbl_depth: NBL below VSS after WE2, code 3, four written cells fighting | nblgen | sf_cold | at least 144 mV | 136.6 mV (open) | 163.5 mV |
+| nbl_depth: NBL below VSS after WE2, code 3, four written cells fighting | nblgen | sf_cold | at least 144 mV | 164.0 mV | 195.2 mV |
 | boost_step: VDDA above VDD 2 to 5 ns after BST_EN, code 3, 256 cells and 40 fF | boost | fs_hot | at least 108 mV | 114.6 mV | 118.9 mV |
 | write_step1: WE1 to the low bitline at 10% of VDD, both data values | writedriver | ss_cold | at most 2 ns | 1.953 ns | 1.397 ns |
 
@@ -101,9 +101,13 @@ The limits come from the architecture's budgets: the code-3 depth of 180 mV and 
 each within 20%, and half of the 3.8 ns from wordline rise to WE2 at ss_cold for step 1. The
 extracted figures are from `signoff run signoff/core.toml` on 2026-12-23, and the schematic
 ones from `signoff sim signoff/core.toml BENCH --corner CORNER --schematic` on the same
-benches. The extraction adds 45 fF of wiring in the write driver, 79 fF in the NBL generator
+benches. The extraction adds 45 fF of wiring in the write driver, 80 fF in the NBL generator
 and 174 fF in the boost (signoff's pex figures); it costs the write driver 0.56 ns of its
-step 1. The NBL row is still open: the drawn wiring on the line, 6.7 fF in the generator and
-about 6 fF in each write driver, takes 27 mV of the depth. With the write drivers reduced to
-bare kit transistors of their output stage, the same bench gave 151.9 mV, so most of the loss
-is the drivers' own wiring.
+step 1. The drawn wiring on the NBL line, 6.7 fF in the generator and about 6 fF in each write
+driver, took 27 mV of the depth with the former 3 um bank units (136.6 mV), so the units are
+now 3.5 um (18.9 fF, 57 fF at code 3). That brings the extracted depth back to where the
+schematic stood before, which is why the schematic figure is now well above it. The deeper
+line leaves the column half-select hold margin at 297.6 mV (ss_cold, code 2) and 280.9 mV
+(sf_cold, code 3), mean - 3 sigma over 20 samples at 85 C, from `signoff sim
+signoff/agola.toml hsnm --samples 20` on 2026-12-23 with the generator and write drivers
+extracted.

@@ -195,8 +195,31 @@ gave them; all come from schematic simulations unless a note says otherwise.
   and the row reads the deepest level after WE2.
 - **The drawn write drivers take 27 mV of the NBL depth.** With the four drivers' output
   stage as bare kit transistors, the extracted generator reached 151.9 mV at sf_cold, code 3.
-  With the drawn drivers as its load it reaches 136.6 mV against 144 mV (163.5 mV on the
+  With the drawn drivers as its load it reached 136.6 mV against 144 mV (163.5 mV on the
   schematics): each driver adds 3.7 fF on NBL, mostly coupling to we1_n and dn_bl, which stand
-  still while the line falls, and 2.4 fF on WBL, which the pull-down ties to the line. Not fixed
-  yet: the bank's unit capacitor is set in the nblgen schematic.
-
+  still while the line falls, and 2.4 fF on WBL, which the pull-down ties to the line.
+  Fix: a larger bank unit, sized from the charge balance. At code 3 the plates couple
+  VDDP times the bank's capacitance onto the bank plus about 150 fF of drawn line, less the
+  charge that four cells fighting at sf_cold draw while the line is low. The 1x and 2x units
+  stay identical, with their dummies. The write drivers' wiring is left as drawn. Attempts,
+  each read with `signoff sim signoff/core.toml nbl --corner sf_cold` on the extraction on
+  2026-12-23:
+  1. Units of 3.3 um (16.9 fF, 51 fF at code 3) gave 153.3 mV. The balance had predicted
+     about 160 mV with 6 fC of fight, but the deeper line draws about 8 fC.
+  2. Units of 3.5 um (18.9 fF, 57 fF at code 3) gave 164.0 mV, which is the former schematic
+     depth, and 195.2 mV on the schematics (the same command with `--schematic`). Column
+     half-select hold margin with the extracted generator and drivers stays far above its
+     limit. Its mean - 3 sigma over 20 samples at 85 C (`signoff sim signoff/agola.toml hsnm
+     --samples 20`, generator and drivers extracted, cells schematic) is 297.6 mV at ss_cold
+     (code 2, bitline down to -119 mV) and 280.9 mV at sf_cold (code 3, down to -158 mV),
+     against 60 mV.
+- **The 3.5 um bank units broke TopMetal1 width at the dummies** (TM1.a, four markers). The
+  TopMetal1 that ties a dummy's top plate to its tab assumed the inset of the PCell's own
+  TopMetal1 at 3 um (0.24 um). At 3.5 um the inset is 0.49 um, because it follows the Vmim grid,
+  and the join left a 1.49 um neck. Fix: the bank reads the inset from the PCell.
+- **nbl_fight printed one write-sequence flip time for every code** (0.300 ns at sf_cold,
+  extracted cells). This is the circuit, not the measurement. In the macro's sequence the
+  four cells flip 0.2 to 0.5 ns after WL (0.3 ns at sf_cold, 0 C), before WE2 fires 2 ns after
+  WL, and nothing ahead of WE2 depends on the code, so the decks agree to the picosecond up to
+  the flip. The figure stays, with a comment in the bench. The sequence's depth and bitline
+  level, and the fight run's level at the flip, are the figures that read the code.
