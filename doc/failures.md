@@ -212,14 +212,20 @@ gave them; all come from schematic simulations unless a note says otherwise.
      limit. Its mean - 3 sigma over 20 samples at 85 C (`signoff sim signoff/agola.toml hsnm
      --samples 20`, generator and drivers extracted, cells schematic) is 297.6 mV at ss_cold
      (code 2, bitline down to -119 mV) and 280.9 mV at sf_cold (code 3, down to -158 mV),
-     against 60 mV.
+     against 60 mV. In the whole-macro bench (`signoff sim signoff/agola.toml nbl_fight
+     --corner sf_cold`, generator and drivers extracted) code 3 now reads -134.4 mV at the
+     flip and -172.3 mV deepest in the write sequence, against -120.7 and -144.3 mV with the
+     3 um units. The sequence depths of codes 1 to 3 are -64.4, -131.2 and -172.3 mV, close
+     to the architecture's steps, but at the flip code 1 gives only -14.8 mV and code 2
+     -113.1 mV.
 - **The 3.5 um bank units broke TopMetal1 width at the dummies** (TM1.a, four markers). The
   TopMetal1 that ties a dummy's top plate to its tab assumed the inset of the PCell's own
   TopMetal1 at 3 um (0.24 um). At 3.5 um the inset is 0.49 um, because it follows the Vmim grid,
   and the join left a 1.49 um neck. Fix: the bank reads the inset from the PCell.
 - **nbl_fight printed one write-sequence flip time for every code** (0.300 ns at sf_cold,
   extracted cells). This is the circuit, not the measurement. In the macro's sequence the
-  four cells flip 0.2 to 0.5 ns after WL (0.3 ns at sf_cold, 0 C), before WE2 fires 2 ns after
-  WL, and nothing ahead of WE2 depends on the code, so the decks agree to the picosecond up to
-  the flip. The figure stays, with a comment in the bench. The sequence's depth and bitline
+  four cells flip 0.3 ns after WL at sf_cold, 0 C (0.2 to 0.5 ns in the hsnm runs at 85 C),
+  well before WE2 fires 2 ns after WL, and nothing ahead of WE2 depends on the code, so the
+  decks agree to the picosecond up to the flip. With the 3.5 um units every code reads
+  0.301 ns. The figure stays, with a comment in the bench. The sequence's depth and bitline
   level, and the fight run's level at the flip, are the figures that read the code.
