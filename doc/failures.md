@@ -199,3 +199,69 @@ gave them; all come from schematic simulations unless a note says otherwise.
 - **The delay chain rippled back through 18 slow stages after every access**, and the
   simulator followed each edge: 205 accepted points an access cycle at tt. Fix: every chain
   stage is reset by ACT directly, and the chain is 16 stages; 172 points an access cycle.
+
+## Drawn core
+
+- **The first draw was two to three times too slow after extraction.** It put every device in
+  one row, PMOS groups in their wells beside the NMOS, with one Metal3 track a net in a channel
+  above. LVS matched and DRC was clean, but the extracted cells failed all three rows of
+  signoff/core.toml: step 1 took 3.1 ns against 1.4 ns on the schematic, the boost gave 1.7 mV
+  in its window and the NBL line had not fired when the cells flipped. A gate's NMOS and PMOS
+  sat 20 to 50 um apart, so the wiring came to 123 fF in the write driver, 167 fF in the NBL
+  generator and 380 fF in the boost (counted from `signoff extract`). Spacing the tracks at
+  0.8 um instead of 0.3 um made it worse, because every stub grew longer (boost -39 mV).
+  With every capacitor taken out of the extracted write driver, step 1 took 1.3 ns, which
+  showed the wiring was all of it. Fix: two rows with each gate's pair one above the other and
+  the channel between them, local nets sharing tracks end to end, ground under the NMOS row
+  and the PMOS supplies over the PMOS row, the NBL clamp next to the bank, and in the write
+  driver the step-1 path at the centre with its tracks lowest. Removing the capacitors on
+  we1_n or on dn_bl alone had saved 0.45 and 0.53 ns, so the WE1_N transistors of the two NORs
+  are drawn with source and drain swapped, which puts a quiet terminal beside the WE1_N gate
+  stub. Wiring is now 45, 79 and 174 fF, and the rows give 1.953 ns, 114.6 mV and 151.9 mV.
+- **The kit's DRC deck grows a buried layer under a wide NWell.** A common NWell over a PMOS
+  group that was 3 um or more across got a generated nBuLay, which merged with the ntap's own
+  into shapes under 1 um (NBL.a). Fix: the common well stays under 3 um high, and a taller
+  PMOS (2.4 um in the boost) keeps its PCell's own well.
+- **The first NBL bench measured the firing delay, not the depth.** It read the line when the
+  last of four cells flipped, with the wordline 1 ns after WE2. A cell flips within 0.1 to
+  0.3 ns once its wordline opens, so any cell that opened before the plates fell read a
+  positive level (+30 mV extracted). A load of four cells that never flip was tried next; it
+  read 105 mV on the schematic, because its fight charge over 3 ns is many times the 5 to 15 fC
+  that four real cells take before they flip. Fix: real cells whose wordline opens with WE2,
+  and the row reads the deepest level after WE2.
+- **The drawn write drivers take 27 mV of the NBL depth.** With the four drivers' output
+  stage as bare kit transistors, the extracted generator reached 151.9 mV at sf_cold, code 3.
+  With the drawn drivers as its load it reached 136.6 mV against 144 mV (163.5 mV on the
+  schematics): each driver adds 3.7 fF on NBL, mostly coupling to we1_n and dn_bl, which stand
+  still while the line falls, and 2.4 fF on WBL, which the pull-down ties to the line.
+  Fix: a larger bank unit, sized from the charge balance. At code 3 the plates couple
+  VDDP times the bank's capacitance onto the bank plus about 150 fF of drawn line, less the
+  charge that four cells fighting at sf_cold draw while the line is low. The 1x and 2x units
+  stay identical, with their dummies. The write drivers' wiring is left as drawn. Attempts,
+  each read with `signoff sim signoff/core.toml nbl --corner sf_cold` on the extraction on
+  2026-12-23:
+  1. Units of 3.3 um (16.9 fF, 51 fF at code 3) gave 153.3 mV. The balance had predicted
+     about 160 mV with 6 fC of fight, but the deeper line draws about 8 fC.
+  2. Units of 3.5 um (18.9 fF, 57 fF at code 3) gave 164.0 mV, which is the former schematic
+     depth, and 195.2 mV on the schematics (the same command with `--schematic`). Column
+     half-select hold margin with the extracted generator and drivers stays far above its
+     limit. Its mean - 3 sigma over 20 samples at 85 C (`signoff sim signoff/agola.toml hsnm
+     --samples 20`, generator and drivers extracted, cells schematic) is 297.6 mV at ss_cold
+     (code 2, bitline down to -119 mV) and 280.9 mV at sf_cold (code 3, down to -158 mV),
+     against 60 mV. In the whole-macro bench (`signoff sim signoff/agola.toml nbl_fight
+     --corner sf_cold`, generator and drivers extracted) code 3 now reads -134.4 mV at the
+     flip and -172.3 mV deepest in the write sequence, against -120.7 and -144.3 mV with the
+     3 um units. The sequence depths of codes 1 to 3 are -64.4, -131.2 and -172.3 mV, close
+     to the architecture's steps, but at the flip code 1 gives only -14.8 mV and code 2
+     -113.1 mV.
+- **The 3.5 um bank units broke TopMetal1 width at the dummies** (TM1.a, four markers). The
+  TopMetal1 that ties a dummy's top plate to its tab assumed the inset of the PCell's own
+  TopMetal1 at 3 um (0.24 um). At 3.5 um the inset is 0.49 um, because it follows the Vmim grid,
+  and the join left a 1.49 um neck. Fix: the bank reads the inset from the PCell.
+- **nbl_fight printed one write-sequence flip time for every code** (0.300 ns at sf_cold,
+  extracted cells). This is the circuit, not the measurement. In the macro's sequence the
+  four cells flip 0.3 ns after WL at sf_cold, 0 C (0.2 to 0.5 ns in the hsnm runs at 85 C),
+  well before WE2 fires 2 ns after WL, and nothing ahead of WE2 depends on the code, so the
+  decks agree to the picosecond up to the flip. With the 3.5 um units every code reads
+  0.301 ns. The figure stays, with a comment in the bench. The sequence's depth and bitline
+  level, and the fight run's level at the flip, are the figures that read the code.
