@@ -32,19 +32,20 @@ def waves(vdd, found):
     w.clock("clk", edge(ready_edge - 1), first_access + len(sequence) + 1 - (ready_edge - 1))
     w.set("rst_n", release, 1)
 
-    # start-up logic outputs, as the code emulation gives them
-    w.set("nbl_c0", edge(ready_edge - 1) + 0.5e-9, found.nbl & 1)
-    w.set("nbl_c1", edge(ready_edge - 1) + 0.5e-9, found.nbl >> 1 & 1)
-    w.set("bst_c0", edge(ready_edge - 1) + 0.5e-9, found.bst & 1)
-    w.set("bst_c1", edge(ready_edge - 1) + 0.5e-9, found.bst >> 1 & 1)
+    # start-up logic outputs, as the code emulation gives them, on the edge where the RTL sets them
+    w.set("nbl_c0", edge(ready_edge) + 0.5e-9, found.nbl & 1)
+    w.set("nbl_c1", edge(ready_edge) + 0.5e-9, found.nbl >> 1 & 1)
+    w.set("bst_c0", edge(ready_edge) + 0.5e-9, found.bst & 1)
+    w.set("bst_c1", edge(ready_edge) + 0.5e-9, found.bst >> 1 & 1)
     w.set("readyi", edge(ready_edge) + 0.5e-9, 1)
 
     # RO_EN stays low: the rings ran in the code emulation at this corner, and a microsecond
     # of their oscillation here would cost minutes and carry nothing that the pattern checks.
 
-    # inputs change at the falling edge before the access
+    # Inputs change at the falling edge before the access. The first access's strobe is already
+    # latched at the READY edge, so the macro must hold it over to the next edge.
     for index, access in enumerate(sequence):
-        t = edge(first_access + index) - PERIOD / 2
+        t = edge(first_access + index - (index == 0)) - PERIOD / 2
         w.set("rd", t, 0 if access.write else 1)
         w.set("wr", t, 1 if access.write else 0)
         for bit in range(6):
