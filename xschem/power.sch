@@ -42,13 +42,13 @@ C {lab_pin.sym} 960 -30 0 1 {name=l9 lab=PDH}
 C {lab_pin.sym} 920 0 0 0 {name=l10 lab=PDB}
 C {lab_pin.sym} 960 30 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 960 0 0 1 {name=l12 lab=VSS}
-T {always-on: drives the header gate} 880 50 0 0 0.18 0.18 {}
-C {devices/lvp.sym} 1260 0 0 0 {name=MP4 w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u spiceprefix=X}
+T {header off once PD is high and the logic is in reset} 880 50 0 0 0.18 0.18 {}
+C {devices/lvp.sym} 1260 0 0 0 {name=MP4 w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u spiceprefix=X}
 C {lab_pin.sym} 1280 -30 0 1 {name=l13 lab=PDH}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=PDB}
-C {lab_pin.sym} 1280 30 0 1 {name=l15 lab=VDD}
+C {lab_pin.sym} 1280 30 0 1 {name=l15 lab=PDH_t0}
 C {lab_pin.sym} 1280 0 0 1 {name=l16 lab=VDD}
-T {always-on: drives the header gate} 1200 50 0 0 0.18 0.18 {}
+T {header off once PD is high and the logic is in reset} 1200 50 0 0 0.18 0.18 {}
 C {devices/lvp.sym} 1580 0 0 0 {name=MPH1 w=12u l=0.13u ng=8 as=2.73p ad=2.28p ps=18.64u pd=15.04u spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 1 {name=l17 lab=VDDP}
 C {lab_pin.sym} 1560 0 0 0 {name=l18 lab=PDH}
@@ -141,13 +141,13 @@ C {lab_pin.sym} 320 720 0 1 {name=l76 lab=VDD}
 T {reset while RST_N low, PD high or VDDP not good} 240 770 0 0 0.18 0.18 {}
 C {devices/lvn.sym} 620 720 0 0 {name=MN17 w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u spiceprefix=X}
 C {lab_pin.sym} 640 690 0 1 {name=l77 lab=RSTC_N}
-C {lab_pin.sym} 600 720 0 0 {name=l78 lab=RSTC}
+C {lab_pin.sym} 600 720 0 0 {name=l78 lab=RSTC_D4}
 C {lab_pin.sym} 640 750 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 640 720 0 1 {name=l80 lab=VSS}
 T {drives the control block reset} 560 770 0 0 0.18 0.18 {}
 C {devices/lvp.sym} 940 720 0 0 {name=MP18 w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u spiceprefix=X}
 C {lab_pin.sym} 960 690 0 1 {name=l81 lab=RSTC_N}
-C {lab_pin.sym} 920 720 0 0 {name=l82 lab=RSTC}
+C {lab_pin.sym} 920 720 0 0 {name=l82 lab=RSTC_D4}
 C {lab_pin.sym} 960 750 0 1 {name=l83 lab=VDD}
 C {lab_pin.sym} 960 720 0 1 {name=l84 lab=VDD}
 T {drives the control block reset} 880 770 0 0 0.18 0.18 {}
@@ -259,18 +259,18 @@ C {lab_pin.sym} 920 1440 0 0 {name=l154 lab=RSTC}
 C {lab_pin.sym} 960 1470 0 1 {name=l155 lab=VDD}
 C {lab_pin.sym} 960 1440 0 1 {name=l156 lab=VDD}
 T {hold latch: logic standard} 880 1490 0 0 0.18 0.18 {}
-C {devices/lvn.sym} 1260 1440 0 0 {name=MN37 w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u spiceprefix=X}
+C {devices/lvn.sym} 1260 1440 0 0 {name=MN37 w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u spiceprefix=X}
 C {lab_pin.sym} 1280 1410 0 1 {name=l157 lab=WLCLAMP}
 C {lab_pin.sym} 1240 1440 0 0 {name=l158 lab=HOLD_N}
 C {lab_pin.sym} 1280 1470 0 1 {name=l159 lab=VSS}
 C {lab_pin.sym} 1280 1440 0 1 {name=l160 lab=VSS}
-T {drives 16 WL clamp gates and wire} 1200 1490 0 0 0.18 0.18 {}
-C {devices/lvp.sym} 1580 1440 0 0 {name=MP38 w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u spiceprefix=X}
+T {drives 16 clamps and 16 pull-up cuts, about 100 fF, in 0.3 ns} 1200 1490 0 0 0.18 0.18 {}
+C {devices/lvp.sym} 1580 1440 0 0 {name=MP38 w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u spiceprefix=X}
 C {lab_pin.sym} 1600 1410 0 1 {name=l161 lab=WLCLAMP}
 C {lab_pin.sym} 1560 1440 0 0 {name=l162 lab=HOLD_N}
 C {lab_pin.sym} 1600 1470 0 1 {name=l163 lab=VDD}
 C {lab_pin.sym} 1600 1440 0 1 {name=l164 lab=VDD}
-T {drives 16 WL clamp gates and wire} 1520 1490 0 0 0.18 0.18 {}
+T {drives 16 clamps and 16 pull-up cuts, about 100 fF, in 0.3 ns} 1520 1490 0 0 0.18 0.18 {}
 C {devices/lvn.sym} 1900 1440 0 0 {name=MN39 w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u spiceprefix=X}
 C {lab_pin.sym} 1920 1410 0 1 {name=l165 lab=NBL_HOLD}
 C {lab_pin.sym} 1880 1440 0 0 {name=l166 lab=HOLD_N}
@@ -511,3 +511,63 @@ C {lab_pin.sym} 920 3120 0 0 {name=l322 lab=READY_N}
 C {lab_pin.sym} 960 3150 0 1 {name=l323 lab=VDD}
 C {lab_pin.sym} 960 3120 0 1 {name=l324 lab=VDD}
 T {output driver into 10 fF} 880 3170 0 0 0.18 0.18 {}
+C {devices/lvn.sym} 300 3600 0 0 {name=MN79 w=0.15u l=0.8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u spiceprefix=X}
+C {lab_pin.sym} 320 3570 0 1 {name=l325 lab=RSTC_D1}
+C {lab_pin.sym} 280 3600 0 0 {name=l326 lab=RSTC}
+C {lab_pin.sym} 320 3630 0 1 {name=l327 lab=VSS}
+C {lab_pin.sym} 320 3600 0 1 {name=l328 lab=VSS}
+T {control reset waits for every WL to fall} 240 3650 0 0 0.18 0.18 {}
+C {devices/lvp.sym} 620 3600 0 0 {name=MP80 w=0.3u l=0.8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u spiceprefix=X}
+C {lab_pin.sym} 640 3570 0 1 {name=l329 lab=RSTC_D1}
+C {lab_pin.sym} 600 3600 0 0 {name=l330 lab=RSTC}
+C {lab_pin.sym} 640 3630 0 1 {name=l331 lab=VDD}
+C {lab_pin.sym} 640 3600 0 1 {name=l332 lab=VDD}
+T {control reset waits for every WL to fall} 560 3650 0 0 0.18 0.18 {}
+C {devices/lvn.sym} 940 3600 0 0 {name=MN81 w=0.15u l=0.8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u spiceprefix=X}
+C {lab_pin.sym} 960 3570 0 1 {name=l333 lab=RSTC_D2}
+C {lab_pin.sym} 920 3600 0 0 {name=l334 lab=RSTC_D1}
+C {lab_pin.sym} 960 3630 0 1 {name=l335 lab=VSS}
+C {lab_pin.sym} 960 3600 0 1 {name=l336 lab=VSS}
+T {control reset waits for every WL to fall} 880 3650 0 0 0.18 0.18 {}
+C {devices/lvp.sym} 1260 3600 0 0 {name=MP82 w=0.3u l=0.8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u spiceprefix=X}
+C {lab_pin.sym} 1280 3570 0 1 {name=l337 lab=RSTC_D2}
+C {lab_pin.sym} 1240 3600 0 0 {name=l338 lab=RSTC_D1}
+C {lab_pin.sym} 1280 3630 0 1 {name=l339 lab=VDD}
+C {lab_pin.sym} 1280 3600 0 1 {name=l340 lab=VDD}
+T {control reset waits for every WL to fall} 1200 3650 0 0 0.18 0.18 {}
+C {devices/lvn.sym} 1580 3600 0 0 {name=MN83 w=0.15u l=0.8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u spiceprefix=X}
+C {lab_pin.sym} 1600 3570 0 1 {name=l341 lab=RSTC_D3}
+C {lab_pin.sym} 1560 3600 0 0 {name=l342 lab=RSTC_D2}
+C {lab_pin.sym} 1600 3630 0 1 {name=l343 lab=VSS}
+C {lab_pin.sym} 1600 3600 0 1 {name=l344 lab=VSS}
+T {control reset waits for every WL to fall} 1520 3650 0 0 0.18 0.18 {}
+C {devices/lvp.sym} 1900 3600 0 0 {name=MP84 w=0.3u l=0.8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u spiceprefix=X}
+C {lab_pin.sym} 1920 3570 0 1 {name=l345 lab=RSTC_D3}
+C {lab_pin.sym} 1880 3600 0 0 {name=l346 lab=RSTC_D2}
+C {lab_pin.sym} 1920 3630 0 1 {name=l347 lab=VDD}
+C {lab_pin.sym} 1920 3600 0 1 {name=l348 lab=VDD}
+T {control reset waits for every WL to fall} 1840 3650 0 0 0.18 0.18 {}
+C {devices/lvn.sym} 300 3840 0 0 {name=MN85 w=0.15u l=0.8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u spiceprefix=X}
+C {lab_pin.sym} 320 3810 0 1 {name=l349 lab=RSTC_D4}
+C {lab_pin.sym} 280 3840 0 0 {name=l350 lab=RSTC_D3}
+C {lab_pin.sym} 320 3870 0 1 {name=l351 lab=VSS}
+C {lab_pin.sym} 320 3840 0 1 {name=l352 lab=VSS}
+T {control reset waits for every WL to fall} 240 3890 0 0 0.18 0.18 {}
+C {devices/lvp.sym} 620 3840 0 0 {name=MP86 w=0.3u l=0.8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u spiceprefix=X}
+C {lab_pin.sym} 640 3810 0 1 {name=l353 lab=RSTC_D4}
+C {lab_pin.sym} 600 3840 0 0 {name=l354 lab=RSTC_D3}
+C {lab_pin.sym} 640 3870 0 1 {name=l355 lab=VDD}
+C {lab_pin.sym} 640 3840 0 1 {name=l356 lab=VDD}
+T {control reset waits for every WL to fall} 560 3890 0 0 0.18 0.18 {}
+C {devices/lvn.sym} 940 3840 0 0 {name=MN87 w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u spiceprefix=X}
+C {lab_pin.sym} 960 3810 0 1 {name=l357 lab=PDH}
+C {lab_pin.sym} 920 3840 0 0 {name=l358 lab=RSTL_N}
+C {lab_pin.sym} 960 3870 0 1 {name=l359 lab=VSS}
+C {lab_pin.sym} 960 3840 0 1 {name=l360 lab=VSS}
+T {header off once PD is high and the logic is in reset} 880 3890 0 0 0.18 0.18 {}
+C {devices/lvp.sym} 1260 3840 0 0 {name=MP88 w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u spiceprefix=X}
+C {lab_pin.sym} 1280 3810 0 1 {name=l361 lab=PDH_t0}
+C {lab_pin.sym} 1240 3840 0 0 {name=l362 lab=RSTL_N}
+C {lab_pin.sym} 1280 3870 0 1 {name=l363 lab=VDD}
+C {lab_pin.sym} 1280 3840 0 1 {name=l364 lab=VDD}
+T {header off once PD is high and the logic is in reset} 1200 3890 0 0 0.18 0.18 {}

@@ -57,12 +57,18 @@ T {WL pull-down: 32 pass gates and 8 fF, under 1 ns} 240 290 0 0 0.18 0.18 {}
 C {devices/lvp.sym} 620 240 0 0 {name=MP10 w=1.6u l=0.13u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u spiceprefix=X}
 C {lab_pin.sym} 640 210 0 1 {name=l29 lab=WL}
 C {lab_pin.sym} 600 240 0 0 {name=l30 lab=WL_N}
-C {lab_pin.sym} 640 270 0 1 {name=l31 lab=VDDP}
+C {lab_pin.sym} 640 270 0 1 {name=l31 lab=WL_P}
 C {lab_pin.sym} 640 240 0 1 {name=l32 lab=VDDP}
 T {WL pull-up: rise under 2 ns at ss_cold into 15 fF} 560 290 0 0 0.18 0.18 {}
-C {devices/lvn.sym} 940 240 0 0 {name=MN11 w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u spiceprefix=X}
+C {devices/lvn.sym} 940 240 0 0 {name=MN11 w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u spiceprefix=X}
 C {lab_pin.sym} 960 210 0 1 {name=l33 lab=WL}
 C {lab_pin.sym} 920 240 0 0 {name=l34 lab=WLCLAMP}
 C {lab_pin.sym} 960 270 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 960 240 0 1 {name=l36 lab=VSS}
-T {WL clamp: holds WL low while VDDP is off} 880 290 0 0 0.18 0.18 {}
+T {WL clamp: alone pulls 15 fF down in about 0.4 ns once the pull-up is cut} 880 290 0 0 0.18 0.18 {}
+C {devices/lvp.sym} 300 720 0 0 {name=MP12 w=3.2u l=0.13u ng=4 as=0.848p ad=0.608p ps=6.92u pd=4.72u spiceprefix=X}
+C {lab_pin.sym} 320 690 0 1 {name=l37 lab=WL_P}
+C {lab_pin.sym} 280 720 0 0 {name=l38 lab=WLCLAMP}
+C {lab_pin.sym} 320 750 0 1 {name=l39 lab=VDDP}
+C {lab_pin.sym} 320 720 0 1 {name=l40 lab=VDDP}
+T {pull-up cut while clamped, so the clamp never fights the driver; twice MP10 to keep the rise} 240 770 0 0 0.18 0.18 {}
