@@ -39,3 +39,19 @@ class Waves:
             lines.append(f"V{name} {name}_src {ground} pwl({self.pwl(name)})")
             lines.append(f"Xdrv_{name} {node} {name}_src {supply} {ground} sg13g2_buf_2")
         return lines
+
+
+LOGIC = ("nbl_c0", "nbl_c1", "bst_c0", "bst_c1", "readyi", "ro_en")
+
+
+class LogicWaves(Waves):
+    """The start-up logic sits on the macro's VDDP and is reset by its RSTL_N, so its outputs come
+    through kit gates on VDDP that fall with it in power-down and clear when RSTL_N falls."""
+
+    def sources(self, pins, supply="vdrv", ground="0"):
+        lines = super().sources({name: node for name, node in pins.items() if name not in LOGIC}, supply, ground)
+        for name in LOGIC:
+            lines.append(f"V{name} {name}_src {ground} pwl({self.pwl(name)})")
+            lines.append(f"Xrst_{name} {name}_g {name}_src RSTL_N xdut.vddp {ground} sg13g2_and2_1")
+            lines.append(f"Xdrv_{name} {pins[name]} {name}_g xdut.vddp {ground} sg13g2_buf_2")
+        return lines

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""Standby current: power-down in the middle of a write, then wake, READY, and every cell checked."""
+"""Standby current: power-down in the middle of a write, CLK running, then wake, READY, and every cell checked."""
+import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from agola import codes, macro, ngspice, pattern
-from agola.stimulus import PERIOD, Waves
+from agola.stimulus import PERIOD, LogicWaves
 
 KEPT = 0x3C         # written before power-down, read back after wake
 LOST = 0x39         # the word whose write power-down interrupts
@@ -29,19 +30,18 @@ def plan(ready_cycles):
 def waves(vdd, found):
     first_ready, write_kept, write_lost, wake, second_ready, reads = plan(found.ready_cycles)
     edge = lambda k: PERIOD / 2 + k * PERIOD
-    w = Waves(vdd)
-    # CLK runs only where the macro latches something: reset, the accesses and a few cycles
-    # into power-down. It pauses through the calibration windows (their start-up logic is not
-    # simulated here; its outputs come from the code emulation) and through the rest of
-    # power-down, where a clock edge costs about 40 time points and reaches no powered latch.
-    for first, last in ((0, 2), (first_ready - 1, write_lost + 2), (second_ready - 1, reads[-1] + 1)):
+    w = LogicWaves(vdd)
+    # CLK runs through the whole power-down, as it may in use. It pauses only through the
+    # calibration windows, whose start-up logic is not simulated here (its outputs come from the
+    # code emulation, through gates on VDDP).
+    for first, last in ((0, 2), (first_ready - 1, wake + 1), (second_ready - 1, reads[-1] + 1)):
         w.clock("clk", edge(first), last - first + 1)
     w.set("rst_n", edge(1) + PERIOD / 2, 1)
 
     def logic(ready_at, on):
         for name, value in (("nbl_c0", found.nbl & 1), ("nbl_c1", found.nbl >> 1), ("bst_c0", found.bst & 1),
                             ("bst_c1", found.bst >> 1)):
-            w.set(name, edge(ready_at - 1) + 0.5e-9, value if on else 0)
+            w.set(name, edge(ready_at) + 0.5e-9, value if on else 0)
         w.set("readyi", edge(ready_at) + 0.5e-9, 1 if on else 0)
 
     logic(first_ready, True)
@@ -54,19 +54,21 @@ def waves(vdd, found):
         for bit in range(4):
             w.set(f"d{bit}", t, data >> bit & 1)
 
-    # power-down in the middle of the second write; the start-up logic loses VDDP with the periphery
+    # Power-down in the middle of the second write. The logic's outputs clear through RSTL_N and
+    # fall with VDDP; their sources follow a cycle later.
     pd_on = edge(write_lost) + PD_AT
     w.set("pd", pd_on, 1)
-    w.set("wr", pd_on + 1e-9, 0)
-    w.set("readyi", pd_on + 2e-9, 0)
+    w.set("wr", edge(write_lost) + PERIOD / 2, 0)
+    w.set("readyi", edge(write_lost + 1), 0)
     for name in ("nbl_c0", "nbl_c1", "bst_c0", "bst_c1"):
-        w.set(name, pd_on + 2e-9, 0)
+        w.set(name, edge(write_lost + 1), 0)
     w.set("pd", edge(wake) - PERIOD / 2, 0)
 
     # the wake sequencer releases the logic within a cycle; READY follows a calibration
+    # the first read's strobe is latched at the READY edge and must wait for the next one
     logic(second_ready, True)
     for k, address in zip(reads, (KEPT, 0x00, 0x17, 0x2E)):
-        t = edge(k) - PERIOD / 2
+        t = edge(k - (k == reads[0])) - PERIOD / 2
         w.set("rd", t, 1)
         for bit in range(6):
             w.set(f"a{bit}", t, address >> bit & 1)
@@ -94,6 +96,7 @@ def main():
             lines.append(f".meas tran r{index}_{bit} find v(Q{bit}) at={edge(k) + PERIOD - 2e-9:.4e}")
     lines += macro.cell_measures(stop - 1e-9)
     lines += macro.saves()
+    lines.append(".options acct")
     log = ngspice.run_either(macro.decks(lines, stop), env["dir"], "standby", minutes=60)
     names = ["q_standby"] + macro.cell_names() + [f"r{i}_{b}" for i in range(len(reads)) for b in range(4)]
     values = ngspice.measures(log, names)
@@ -111,6 +114,9 @@ def main():
     if lost == 0 and wrong_reads == 0:
         current = -values["q_standby"] / (PD_LENGTH - 0.3e-6 - SETTLE)
         print(f"i_standby_ua = {current * 1e6:.4f}")
+    cpu = re.search(r"^Total analysis time \(seconds\)\s*=\s*([\d.]+)", log, re.M)
+    if cpu:
+        print(f"cpu_s = {float(cpu.group(1)):.1f}")
 
 
 if __name__ == "__main__":

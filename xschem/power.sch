@@ -49,12 +49,12 @@ C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=PDB}
 C {lab_pin.sym} 1280 30 0 1 {name=l15 lab=PDH_t0}
 C {lab_pin.sym} 1280 0 0 1 {name=l16 lab=VDD}
 T {header off once PD is high and the logic is in reset} 1200 50 0 0 0.18 0.18 {}
-C {devices/lvp.sym} 1580 0 0 0 {name=MPH1 w=12u l=0.13u ng=8 as=2.73p ad=2.28p ps=18.64u pd=15.04u spiceprefix=X}
+C {devices/lvp.sym} 1580 0 0 0 {name=MPH1 w=30u l=0.13u ng=20 as=6.15p ad=5.7p ps=41.2u pd=37.6u spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 1 {name=l17 lab=VDDP}
 C {lab_pin.sym} 1560 0 0 0 {name=l18 lab=PDH}
 C {lab_pin.sym} 1600 30 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 1600 0 0 1 {name=l20 lab=VDD}
-T {header: 12 um carries the precharge peak with under 30 mV drop; 8 fingers} 1520 50 0 0 0.18 0.18 {}
+T {header: 30 um, 20 fingers, with the decoupling holds the access droop under 20 mV} 1520 50 0 0 0.18 0.18 {}
 C {devices/lvn.sym} 1900 0 0 0 {name=MNG1 w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u spiceprefix=X}
 C {lab_pin.sym} 1920 -30 0 1 {name=l21 lab=VGOOD_N}
 C {lab_pin.sym} 1880 0 0 0 {name=l22 lab=VDDP}
@@ -571,3 +571,19 @@ C {lab_pin.sym} 1240 3840 0 0 {name=l362 lab=RSTL_N}
 C {lab_pin.sym} 1280 3870 0 1 {name=l363 lab=VDD}
 C {lab_pin.sym} 1280 3840 0 1 {name=l364 lab=VDD}
 T {header off once PD is high and the logic is in reset} 1200 3890 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 300 4200 0 0 {name=CD0 model=cap_cmim w=22.4e-6 l=22.4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 4170 0 1 {name=l365 lab=VDDP}
+C {lab_pin.sym} 300 4230 0 1 {name=l366 lab=VSS}
+T {VDDP decoupling: a quarter of 3 pF, cmim over the periphery, so no silicon area and no leak} 240 4250 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 620 4200 0 0 {name=CD1 model=cap_cmim w=22.4e-6 l=22.4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 620 4170 0 1 {name=l367 lab=VDDP}
+C {lab_pin.sym} 620 4230 0 1 {name=l368 lab=VSS}
+T {VDDP decoupling: a quarter of 3 pF, cmim over the periphery, so no silicon area and no leak} 560 4250 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 940 4200 0 0 {name=CD2 model=cap_cmim w=22.4e-6 l=22.4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 940 4170 0 1 {name=l369 lab=VDDP}
+C {lab_pin.sym} 940 4230 0 1 {name=l370 lab=VSS}
+T {VDDP decoupling: a quarter of 3 pF, cmim over the periphery, so no silicon area and no leak} 880 4250 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 4200 0 0 {name=CD3 model=cap_cmim w=22.4e-6 l=22.4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1260 4170 0 1 {name=l371 lab=VDDP}
+C {lab_pin.sym} 1260 4230 0 1 {name=l372 lab=VSS}
+T {VDDP decoupling: a quarter of 3 pF, cmim over the periphery, so no silicon area and no leak} 1200 4250 0 0 0.18 0.18 {}
