@@ -91,6 +91,20 @@ def weak_array(netlist, folder, value):
     return path
 
 
+def count_disturbed(levels, expected, skipped):
+    """Cells whose q - qb disagrees with the value they should hold, the skipped word aside."""
+    missing = set(expected) - set(levels)
+    if missing:
+        raise ValueError(f"no level for {len(missing)} cells")
+    return sum((levels[cell] > 0) != bool(want) for cell, want in expected.items() if cell not in skipped)
+
+
+def worst_droop(before, lowest):
+    if not before or len(before) != len(lowest):
+        raise ValueError("one level before and one minimum for each access")
+    return max(b - m for b, m in zip(before, lowest))
+
+
 def main():
     env = ngspice.environment()
     vdd, half = env["vdd"], env["vdd"] / 2
@@ -124,9 +138,9 @@ def main():
     names += [f"{n}{i}" for i in range(len(CUTS)) for n in ("boost_drop", "wl_at_drop", "wl_low")]
     values = ngspice.measures(log, names + macro.cell_names())
     levels = macro.cell_levels(values)
-    word = {pattern.cell_of(WORD, bit) for bit in range(4)}
-    disturbed = sum((levels[cell] > 0) != bool(want) for cell, want in cells.items() if cell not in word)
-    droop = max(values[f"vddp_before{i}"] - values[f"vddp_min{i}"] for i in range(len(NORMAL)))
+    disturbed = count_disturbed(levels, cells, {pattern.cell_of(WORD, bit) for bit in range(4)})
+    droop = worst_droop([values[f"vddp_before{i}"] for i in range(len(NORMAL))],
+                        [values[f"vddp_min{i}"] for i in range(len(NORMAL))])
     for index, (kind, k, pin, delay) in enumerate(CUTS):
         lead = values[f"boost_drop{index}"] - values[f"wl_low{index}"]
         print(f"{pin}_{kind}_wl_low_before_boost_ns = {lead * 1e9:.3f}")

@@ -82,11 +82,75 @@ The table keeps each case, what we changed, and the run that covers it now.
      - Any reset clamps the wordlines at once and stops the access. The boost override and the
        start-up logic's reset (which clears the codes) lag the clamp by two to three
        long-channel stages.
-     - Still open: the bench that asserts PD and RST_N mid-access at fs_hot with a weak
-       half-selected cell is pending.
+     - Replaced by R13 below, which found that the clamp does not act first.
    * - C3
      - Codes are set at the wake-up temperature but must hold from 0 to 85 C afterwards.
      - medium
      - The table rule covers 0 to 85 C whatever the wake-up temperature. The model grid will
        check calibration and operating temperatures independently.
      - Not built yet: pending with the margin model.
+
+The first cut, built at transistor level, was reviewed in turn by reading its netlists,
+benches and run logs. The rows below are the findings that concern control and power. Each
+test named runs with `signoff sim` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - RD = WR = 1 is a write, but SAE had no write term: the sense amplifier fired on its
+       cut-off sense lines and overwrote Q, and the wordline ended at tap 6, halving the write.
+       Control bench at tt, 0.8 V: SAE reached 833 mV, Q changed by 800 mV, and the wordline
+       was 3.99 ns wide against 8.10 ns for a plain write.
+     - medium
+     - SAE is gated by a read-only term (RD latched and WR not), so the read's wordline end
+       never comes in a write.
+     - Control bench, case RD = WR = 1 with bit 0's column group and a cell on each column:
+       SAE stays at 1 mV, Q holds, the wordline is 8.07 ns against 8.05 ns, and the cell takes
+       the data. The bench fails otherwise.
+   * - R10
+     - A strobe held while READYI rose let GO start an access without a clock edge, in the
+       cycle where the codes change and while the boost override still held. Control bench
+       at tt, 0.8 V: the wordline reached 822 mV in the cycle of the READYI edge.
+     - medium
+     - READYI passes a latch in control that is open while CLK is low, like the strobes, and
+       cleared by the control reset. An access therefore starts one clock after READY rises.
+       The start-up logic is unchanged.
+     - Control bench, READYI rising 0.5 ns after an edge with RD held: no wordline in that
+       cycle, the read at the next edge (4.65 ns after it). The pattern bench holds its first
+       strobe across the READY edge, and the standby bench its first read after the wake;
+       both drive codes and READYI on the edge where the logic sets them.
+   * - R11
+     - The start-up logic had no gated supply, and the standby figure was taken with CLK
+       stopped and without the logic.
+     - high
+     - The logic is on VDDP, off in power-down, and recalibrates at every wake. The power
+       block's holds keep the wordlines, the NBL line, the boost switch, Q and READY safe
+       while the logic's outputs fall with VDDP.
+     - Standby bench with CLK running through power-down and the logic's outputs driven by
+       kit gates on VDDP, cleared by RSTL_N. The synthesised logic netlist itself is not yet
+       in the deck (pending).
+   * - R13
+     - PD or RST_N mid-access at fs_hot: the 0.3 um clamp only dragged the wordline to about
+       0.55 V against the driver, and BST_EN dropped the boost before the wordline fell.
+       Mid-access bench before the fix: the wordline stood at 585 mV when the boost dropped,
+       and fell 0.74 to 1.35 ns after it.
+     - high
+     - The clamp signal also cuts the wordline driver's pull-up, so the clamp no longer fights
+       it. The control reset waits four long-channel stages after the clamp, and the logic
+       reset and the header's turn-off wait for the control reset, so the boost and the codes
+       hold until every wordline is low.
+     - Bench pd_midaccess at fs_hot, 0.76 V: PD and RST_N each mid-read and mid-write, a
+       half-selected cell with one pull-down 3 sigma weak. Row pd_midaccess, 0 cells disturbed;
+       the wordline is low 3.24 to 3.35 ns before the boost drops (4.7 mV at the drop).
+   * - R15
+     - VDDP drooped 53 mV at each access (tt, 0.76 V) with only a 30 fF wire estimate on it.
+     - medium
+     - A 3 pF cap_cmim bank on VDDP and a 40 um header.
+     - Row vddp_droop, from the normal accesses of bench pd_midaccess.

@@ -11,18 +11,20 @@ half-selected, with one bitline at the negative-bitline level.
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 0.76 to 0.84 V, the only rail |
-| CLK | in | 16 MHz; inputs are latched at the rising edge |
+| CLK | in | 16 MHz; inputs are latched at the rising edge; may run or stop in power-down |
 | RST_N | in | asynchronous reset of control and start-up logic; its release starts a calibration |
 | A[5:0] | in | address: A[5:2] row, A[1:0] column in each group |
 | D[3:0] | in | write data |
-| RD, WR | in | read and write strobes, latched at the rising CLK; both high is a write; ignored while READY is low |
+| RD, WR | in | read and write strobes, latched at the rising CLK; both high is a write (no sensing, Q kept); ignored until a clock after READY rises |
 | PD | in | power-down, asynchronous: periphery, monitor and logic off, array kept |
 | Q[3:0] | out | read data, held until the next read; 0 from PD until READY |
 | READY | out | high once the codes are set; low during reset, calibration and power-down |
 
 ## Operation
 
-An access starts at the rising CLK when a strobe was latched and READY is high. Its phases come
+An access starts at the rising CLK when a strobe was latched and READY was already high at the
+falling CLK before it. READY is latched like the strobes, so a strobe held across the edge where
+READY rises waits for the next edge. Its phases come
 from a self-timed chain of 16 long-channel stages, so the access does not depend on the clock's
 duty cycle, but CLK must stay high until it ends. The input latches are open while CLK is low,
 so A, D, RD and WR must be stable from the falling edge before the access to the rising edge.
@@ -69,3 +71,14 @@ forces the boost switch on, and holds Q and READY at 0. On PD release the wake s
 control and the start-up logic in reset until VDDP is good, then releases them into a new
 calibration; the clamps, the boost override and the output isolation stay until READY rises.
 An access in flight when PD rises is abandoned, and only its own word may be lost.
+
+PD and RST_N end an access in a fixed order. The wordline clamp comes first and cuts each
+wordline driver's pull-up, so every wordline is low within about a nanosecond. Four
+long-channel stages later the control block is reset, which ends the boost and the write
+step, and after that the start-up logic is reset and, for PD, the header turns off. The boost
+and the codes therefore hold until the wordlines are low (3.2 ns of margin at fs_hot, 0.76 V,
+from the pd_midaccess bench on the schematic).
+
+The start-up logic runs from VDDP, so it is off in power-down and calibrates again at every
+wake. CLK may keep running in power-down; the periphery it reaches is unpowered. VDDP carries
+a 3 pF decoupling capacitor, and its header is 40 um wide.

@@ -151,9 +151,12 @@ gave them; all come from schematic simulations unless a note says otherwise.
   accepted points against 14,848: the chain's stages are not what costs points, so it was set
   aside. Still open.
 - **VDDP droops at the start of every access.** At tt, 0.76 V, the gated periphery supply fell
-  53 mV within 2 ns of the rising CLK (read from a pattern run to 1.7 us on 2026-12-22): the header drives
-  VDDP with only its 30 fF wire estimate on it. A decoupling capacitor is not in the schematic
-  yet; it stands in the pending list.
+  53 mV within 2 ns of the rising CLK (read from a pattern run to 1.7 us on 2026-12-22): the
+  header drove VDDP with only its 30 fF wire estimate on it. The mid-access bench measures it
+  in a normal write and read at fs_hot, 0.76 V: 59.7 mV. A 2 pF cap_cmim bank alone brought it
+  only to 42.3 mV, so most of the droop is the header's resistance under the access current,
+  not a short charge step. With a 30 um header and 3 pF it was 22.2 mV. Fix: the header
+  widened to 40 um with the 3 pF bank (see the figure in the design review).
 - **The code emulation took most of each SNM sample.** Its 500 ns ring run cost 18 to 24 s of a
   25 to 35 s sample. Fix: the run stops at 200 ns, which holds five periods of every ring at
   0.76 V and above, and only a slower ring (0.7 V) is run again to 600 ns; the spans are the same.
@@ -163,3 +166,26 @@ gave them; all come from schematic simulations unless a note says otherwise.
 - **The delay chain rippled back through 18 slow stages after every access**, and the
   simulator followed each edge: 205 accepted points an access cycle at tt. Fix: every chain
   stage is reset by ACT directly, and the chain is 16 stages; 172 points an access cycle.
+
+## Control and power
+
+- **A write with RD high fired the sense amplifier.** SAE was gated by RD alone, so with
+  RD = WR = 1 it fired on sense lines that the write had cut off and overwrote Q, and the
+  read's wordline end cut the write to half. Control bench at tt, 0.8 V: SAE 833 mV, Q moved
+  800 mV, wordline 3.99 ns against 8.10 ns. Fix: SAE takes a read-only term (RD and not WR);
+  after it SAE stays at 1 mV and the wordline is 8.07 ns against 8.05 ns for a plain write.
+- **READYI started an access without a clock edge.** GO took READYI directly, so a strobe
+  latched at the edge where READYI rose ran at once, in the cycle where the codes change and
+  before the boost override had let go. Control bench at tt, 0.8 V: the wordline reached
+  822 mV in that cycle. Fix: READYI passes a latch open while CLK is low, cleared in reset;
+  the wordline stays at 0 mV in that cycle and the read runs at the next edge.
+- **The wordline clamp fought the driver, and the boost left first.** On PD or RST_N mid-access
+  the 0.3 um clamp pulled against the 1.6 um pull-up until the control reset reached the
+  driver, and BST_EN fell before the wordline. Mid-access bench at fs_hot, 0.76 V, before the
+  fix: the wordline stood at 585 mV when the boost dropped and fell 0.74 to 1.35 ns after it.
+  The 3-sigma weak half-selected cell kept its data even so, at -760 mV, so the order figure
+  is what the bench reads first. Fix: the clamp signal cuts the driver's pull-up (a series
+  PMOS twice the pull-up's width, 50 ps on the wordline rise at tt), the clamp is 0.6 um, and
+  the control reset follows the clamp by four long-channel stages; the logic reset and the
+  header's turn-off come after the control reset. The wordline is now low 3.24 to 3.35 ns
+  before the boost drops.
