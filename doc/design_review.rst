@@ -148,9 +148,12 @@ test named runs with `signoff sim` on the schematic.
        hold until every wordline is low.
      - Bench pd_midaccess at fs_hot, 0.76 V: PD and RST_N each mid-read and mid-write, a
        half-selected cell with one pull-down 3 sigma weak. Row pd_midaccess, 0 cells disturbed;
-       the wordline is low 3.24 to 3.35 ns before the boost drops (4.7 mV at the drop).
+       the wordline is low 3.20 to 3.27 ns before the boost drops (0.8 mV at the drop).
    * - R15
      - VDDP drooped 53 mV at each access (tt, 0.76 V) with only a 30 fF wire estimate on it.
      - medium
      - A 3 pF cap_cmim bank on VDDP and a 40 um header.
-     - Row vddp_droop, from the normal accesses of bench pd_midaccess.
+     - Row vddp_droop, from the normal write and read of bench pd_midaccess at fs_hot,
+       0.76 V: 18.4 mV (59.7 mV before; 22.2 mV with a 30 um header). reset_to_ready is
+       unchanged at tt, ss_cold and ff_hot (1.374 us), and the standby bench wakes through the
+       new VDDP load.

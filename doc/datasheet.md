@@ -32,18 +32,19 @@ Every chain stage is reset by the access signal itself, so the chain clears at o
 access ends.
 
 The table gives each phase in ns after the rising CLK, from the control bench (schematic,
-`signoff sim signoff/agola.toml control`, with 15 fF on the wordline and 40 fF on PRE_N).
+`signoff sim signoff/agola.toml control`, with 15 fF on the wordline, 40 fF on PRE_N and bit 0's
+column group with a cell on each column). A write with RD high has the same phases as a write.
 
 | Phase | tt, 0.76 V | ss_cold, 0.76 V | ff_hot, 0.84 V |
 |---|---|---|---|
-| read: wordline rises | 5.05 | 7.64 | 2.92 |
-| read: sense amplifier fires (chain tap 6) | 8.39 | 11.78 | 5.45 |
-| read: wordline falls | 9.44 | 13.50 | 5.98 |
-| write: wordline rises | 5.03 | 7.56 | 2.92 |
-| write: NBL fires, WE2 (tap 6) | 8.17 | 11.39 | 5.33 |
-| write: wordline falls (tap 12) | 14.05 | 19.37 | 9.45 |
-| write: boost ends | 16.84 | 23.06 | 11.50 |
-| write: step 1 ends, access over (tap 16) | 17.75 | 24.60 | 11.92 |
+| read: wordline rises | 5.14 | 7.80 | 2.96 |
+| read: sense amplifier fires (chain tap 6) | 8.49 | 11.91 | 5.51 |
+| read: wordline falls | 9.48 | 13.57 | 5.99 |
+| write: wordline rises | 5.11 | 7.73 | 2.96 |
+| write: NBL fires, WE2 (tap 6) | 8.18 | 11.42 | 5.34 |
+| write: wordline falls (tap 12) | 14.09 | 19.44 | 9.49 |
+| write: boost ends | 16.86 | 23.09 | 11.51 |
+| write: step 1 ends, access over (tap 16) | 17.84 | 24.76 | 11.98 |
 
 Precharge and the boost switch open as the access starts, and the boost plates rise before
 the wordline. Write step 1 (the low bitline to the clamped NBL line, the high bitline to VDD)

@@ -187,5 +187,5 @@ gave them; all come from schematic simulations unless a note says otherwise.
   is what the bench reads first. Fix: the clamp signal cuts the driver's pull-up (a series
   PMOS twice the pull-up's width, 50 ps on the wordline rise at tt), the clamp is 0.6 um, and
   the control reset follows the clamp by four long-channel stages; the logic reset and the
-  header's turn-off come after the control reset. The wordline is now low 3.24 to 3.35 ns
-  before the boost drops.
+  header's turn-off come after the control reset. The wordline is now low 3.20 to 3.27 ns
+  before the boost drops (final circuit, 40 um header).
