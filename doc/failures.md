@@ -189,3 +189,9 @@ gave them; all come from schematic simulations unless a note says otherwise.
   the control reset follows the clamp by four long-channel stages; the logic reset and the
   header's turn-off come after the control reset. The wordline is now low 3.20 to 3.27 ns
   before the boost drops (final circuit, 40 um header).
+- **Standby rose from 0.366 to 1.194 uA** at ff_hot, 0.84 V, once CLK ran through power-down,
+  the logic's outputs came from gates on VDDP and the header grew from 12 to 40 um for the
+  droop row. Still under the 2 uA row, with every cell kept and the words read back. The
+  first integration setting stopped with "timestep too small" at 4.92 us, in power-down with
+  CLK running (628 s), and the rerun with gear at trtol=7 finished (1,065 s, 7,426 accepted
+  and 2,041 rejected points), so the run cost about 28 CPU minutes under load.
