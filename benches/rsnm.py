@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Row half-select read SNM on the boosted array supply, one mismatch sample a run."""
+import re
 import sys
 from pathlib import Path
 
@@ -21,15 +22,35 @@ STOP = 16.0
 # The 240 idle cells are one cell of kit devices with m = 240, which the kit's mismatch
 # model treats as one large device. Against 240 separate cells at tt it gives the same
 # VDDA capacitance and leakage (300.8 fF and 1.465 nA both) and the same boosted level
-# (893.6 mV at code 3) in about a twentieth of the CPU time.
-IDLE = [
-    ("MPD1", "IQ", "IQB", "0", "0", "sg13_lv_nmos", 0.30, 0.051, 0.051, 0.64, 0.64),
-    ("MPD2", "IQB", "IQ", "0", "0", "sg13_lv_nmos", 0.30, 0.051, 0.051, 0.64, 0.64),
-    ("MPG1", "VDDP", "0", "IQ", "0", "sg13_lv_nmos", 0.15, 0.0255, 0.0255, 0.49, 0.49),
-    ("MPG2", "VDDP", "0", "IQB", "0", "sg13_lv_nmos", 0.15, 0.0255, 0.0255, 0.49, 0.49),
-    ("MPU1", "IQ", "IQB", "VDDA", "VDDA", "sg13_lv_pmos", 0.15, 0.0255, 0.036, 0.49, 0.78),
-    ("MPU2", "IQB", "IQ", "VDDA", "VDDA", "sg13_lv_pmos", 0.15, 0.0255, 0.036, 0.49, 0.78),
-]
+# (893.6 mV at code 3) in about a twentieth of the CPU time. The devices are copied from
+# the bit cell in the netlist, so the load follows the cell's sizes.
+IDLE_NODES = {"Q": "IQ", "QB": "IQB", "BL": "VDDP", "BLB": "VDDP", "WL": "0", "VDDA": "VDDA", "VSS": "0"}
+
+
+def idle_cells(netlist):
+    """The bit cell's devices, each repeated over the idle cells with m."""
+    text = Path(netlist).read_text()
+    match = re.search(r"^\.subckt\s+bitcell\s+(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise ngspice.SimulationError(f"{netlist} has no bitcell")
+    lines = []
+    for line in match.group(1).splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("X") or len(words) < 6:
+            continue
+        name, pins, model, values = words[0], words[1:5], words[5], words[6:]
+        if not model.startswith("sg13_lv_"):
+            raise ngspice.SimulationError(f"bitcell device {name} is not an lv MOS")
+        try:
+            nodes = [IDLE_NODES[pin.upper()] for pin in pins]
+        except KeyError as missing:
+            raise ngspice.SimulationError(f"bitcell device {name} on an unknown node {missing}") from None
+        if any(value.lower().startswith("m=") for value in values):
+            raise ngspice.SimulationError(f"bitcell device {name} already has m")
+        lines.append(f"Xidle_{name} {' '.join(nodes)} {model} {' '.join(values)} m={IDLE_CELLS}")
+    if len(lines) != 6:
+        raise ngspice.SimulationError(f"bitcell has {len(lines)} MOS, six expected")
+    return lines
 
 
 def boost_deck(env, code):
@@ -66,9 +87,7 @@ def boost_deck(env, code):
         lines.append(f"Xrow{column} VDDP VDDP WL VDDA 0 bitcell")
         high = column % 2
         states.append(f"v(xrow{column}.q)={'{vdd}' if high else 0} v(xrow{column}.qb)={0 if high else '{vdd}'}")
-    for name, d, g, s, b, model, w, area_s, area_d, perim_s, perim_d in IDLE:
-        lines.append(f"Xidle_{name} {d} {g} {s} {b} {model} w={w}u l=0.13u ng=1 m={IDLE_CELLS} "
-                     f"as={area_s}p ad={area_d}p ps={perim_s}u pd={perim_d}u")
+    lines += idle_cells(env["netlist"])
     lines += [
         ".ic " + " ".join(states),
         f".tran 50p {STOP}n",
