@@ -4,7 +4,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from agola import ngspice  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from agola import codes, ngspice  # noqa: E402
+from nbl_fight import run_fight  # noqa: E402
 
 NBL_LEVELS_MV = (0, -60, -120, -180)
 OVERDRIVE = 0.4  # V above VDD, so that a cell needing more than VDD still flips and reads negative
@@ -57,15 +59,57 @@ def margins(env):
     return found
 
 
+def leak_deck(env):
+    """Hold with WL low and both bitlines precharged; Q high."""
+    vdd = env["vdd"]
+    return f"""* cell leakage
+.include {env['header']}
+.include {env['netlist']}
+Vdda VDDA 0 {vdd}
+Vbl BL 0 {vdd}
+Vblb BLB 0 {vdd}
+Vwl WL 0 0
+Xcell BL BLB WL VDDA 0 bitcell
+.nodeset v(xcell.q)={vdd} v(xcell.qb)=0
+.control
+op
+let leak = -(i(vdda) + i(vbl) + i(vblb) + i(vwl))
+let hold = v(xcell.q)
+print hold leak
+.endc
+.end
+"""
+
+
+def leakage(env):
+    """Current drawn from every supply of one holding cell, in amperes."""
+    found = ngspice.measures(ngspice.run(leak_deck(env), env["dir"], "leak"), ["hold", "leak"])
+    if found["hold"] < 0.5 * env["vdd"]:
+        raise ngspice.SimulationError("leak: the cell did not hold Q high")
+    return found["leak"]
+
+
 def main():
     try:
-        found = margins(ngspice.environment())
-    except ngspice.SimulationError as failure:
+        env = ngspice.environment()
+        found = margins(env)
+
+        # The weak cell sees the line as loaded by four unflipped cells, so the margin
+        # under the calibrated code is taken at the fight level, not the unloaded depth.
+        code = codes.emulate(env["dir"]).nbl
+        level, _ = run_fight(env, code)
+        coded = min(write_margin(env, min(level, 0.0), one, f"wm_code_write{int(one)}") for one in (False, True))
+        leak = leakage(env)
+    except (ngspice.SimulationError, codes.CodesError) as failure:
         print(f"wm: {failure}", file=sys.stderr)
         return 1
-    for level, margin in found.items():
-        name = "margin_mv" if level == 0 else f"margin_nbl{-level}_mv"
+    for level_mv, margin in found.items():
+        name = "margin_mv" if level_mv == 0 else f"margin_nbl{-level_mv}_mv"
         print(f"{name} = {1e3 * margin:.1f}")
+    print(f"nbl_code = {code}")
+    print(f"nbl_level_mv = {1e3 * level:.1f}")
+    print(f"margin_code_mv = {1e3 * coded:.1f}")
+    print(f"leak_pa = {1e12 * leak:.1f}")
     return 0
 
 
