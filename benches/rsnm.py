@@ -20,9 +20,9 @@ BST_FALL = 13.0
 STOP = 16.0
 
 # The 240 idle cells are one cell of kit devices with m = 240, which the kit's mismatch
-# model treats as one large device. Against 240 separate cells at tt it gives the same
-# VDDA capacitance and leakage (300.8 fF and 1.465 nA both) and the same boosted level
-# (893.6 mV at code 3) in about a twentieth of the CPU time. The devices are copied from
+# model treats as one large device. Against 240 separate cells of the first-cut cell at tt
+# it gave the same VDDA capacitance and leakage (300.8 fF and 1.465 nA both) and the same
+# boosted level (893.6 mV at code 3) in about a twentieth of the CPU time. The devices are copied from
 # the bit cell in the netlist, so the load follows the cell's sizes.
 IDLE_NODES = {"Q": "IQ", "QB": "IQB", "BL": "VDDP", "BLB": "VDDP", "WL": "0", "VDDA": "VDDA", "VSS": "0"}
 

@@ -90,3 +90,31 @@ The table keeps each case, what we changed, and the run that covers it now.
      - The table rule covers 0 to 85 C whatever the wake-up temperature. The model grid will
        check calibration and operating temperatures independently.
      - Not built yet: pending with the margin model.
+   * - R12
+     - No binding row exercises the negative bitline: nominal cells flip before WE2 fires, so
+       its worth shows only on weak cells under mismatch, which no bench ran.
+     - medium
+     - A project row, nbl_write: four bits written on one NBL line at sf_cold, 0.76 V, with the
+       control's own write timing, fixed-seed samples, 0 failures with the calibrated code;
+       each sample also runs code 0 and prints its failures and slowest flip beside it.
+     - Row nbl_write, 25 samples. In 30 samples run while choosing, 0 fails with code 3 and
+       0 with code 0: every written cell flipped before WE2 (slowest 2.57 ns after WL), so the
+       assist's worth does not show at this count. Still open as a demonstration.
+   * - R14
+     - The cell was sized by width, but a 0.15 um lv NMOS carries 19.0 uA against 20.1 uA for
+       0.3 um, so the intended cell ratio of 2 was about 1.06.
+     - medium
+     - Three cells compared by mean - 3 sigma of RSNM, HSNM and write margin, and by leakage.
+       The chosen cell has a 0.6 um pull-down (40.1 uA) and 0.3 um pass gates (20.1 uA),
+       ratio 2 in current; its row half-select RSNM is 157.8 mV against 145.1 mV for the first
+       cut (30 samples), at 29% more cell leakage.
+     - The cell table in the bit cell notes; rows row_hs_rsnm, col_hs_hsnm and cell_wm; the
+       column slice at all five corners.
+   * - R15
+     - The planted fault boost_code_inverted is not caught (64.5 mV against 60 mV at fs_hot).
+     - medium
+     - A second boost fault that row_hs_rsnm catches: the bank's capacitors hang on the plate
+       NAND outputs, so the plates fall while BST_EN is high. The old fault stays, listed as a
+       miss. VDDP decoupling is not part of this fix.
+     - The faults check. Trial on a patched copy (rsnm, fs_hot, 15 samples): 53.9 mV with the
+       chosen cell, -24.2 mV with the first cut; caught, but by 6 mV with the chosen cell.

@@ -50,7 +50,27 @@ gave them; all come from schematic simulations unless a note says otherwise.
   row_hs_rsnm at fs_hot still reads 64.5 mV (mean - 3 sigma, 100 samples) against 143.7 mV
   without the fault, since the cell alone holds a mean of about 105 mV. The fault stays listed
   as a miss; a fault that hangs the plates on the wrong polarity (VDDA falling to about 625 mV)
-  was caught in a 10-sample trial (-26.7 mV).
+  was caught in a 10-sample trial (-26.7 mV). That slip is now planted as boost_plates_inverted
+  (the bank's capacitors on the plate NAND outputs). In a trial on a patched copy with the
+  chosen cell (rsnm at fs_hot, 0.76 V, 15 samples) VDDA fell to 673 mV during the wordline and
+  the row read 53.9 mV (mean 79.2, sigma 8.3), so it is caught, though by 6 mV only: the chosen
+  cell's larger VDDA load takes more of the plates' swing. With the first-cut cell the same
+  trial read -24.2 mV (VDDA 626 mV).
+- **The row half-select load kept the first cut's sizes.** The rsnm bench typed in the 240
+  idle cells' devices, so a new cell would have been judged against a VDDA load of the old
+  one. Fix: the load is copied from the bit cell in the netlist, with a test.
+- **The cell was sized by width.** A 0.15 um lv NMOS carries 19.0 uA against 20.1 uA for
+  0.3 um, so a 0.3 um pull-down against a 0.15 um pass gate gave a cell ratio of about 1.06.
+  Fix: a 0.6 um pull-down and 0.3 um pass gates, ratio 2 in current, chosen from three cells
+  (see the bit cell notes). Its wider pull-down loads the boost: VDDA at fs_hot, code 3, fell
+  from 883 to 841 mV, so the RSNM mean stayed at 182 mV and only its sigma improved.
+- **A write that never flips crashed the write bench.** ngspice prints a failed `.meas when`
+  as an error line, which voids the run, so a failed write would have read as a broken run,
+  not as a fail. Fix: nbl_write accepts that error for the flip measures alone, counts the cell
+  from its levels at the judging time, and fails on any other error.
+- **The first write-under-mismatch deck cost 19 s a run.** With `.tran 50p` the step was held
+  at 50 ps, and all 16 cells of each column were simulated. Fix: a 0.2 ns step limit and four
+  cells a column, the other twelve as drain capacitance: 3 s a run.
 
 ## Read path
 
