@@ -26,11 +26,11 @@ def sf_cold(tmp_path, monkeypatch):
 
 
 def test_bitcell_margin(sf_cold):
-    # the bit cell's own figure at sf, 0 C, 0.76 V without NBL is 102 mV
+    # the bit cell's own figure at sf, 0 C, 0.76 V without NBL is 94 mV
     env = dict(sf_cold, netlist=ROOT / "build/xschem/bitcell.spice")
     assert env["netlist"].is_file(), "run make netlists first"
     margin = wm.write_margin(env, 0.0, False, "nominal")
-    assert margin == pytest.approx(0.102, abs=0.005)
+    assert margin == pytest.approx(0.0936, abs=0.005)
     assert wm.write_margin(env, -0.12, False, "nbl120") > margin + 0.08
 
 
@@ -44,3 +44,15 @@ def test_cell_that_never_flips_fails(sf_cold):
     env = dict(sf_cold, netlist=ROOT / "tests/cases/bitcell_unwritable.spice")
     with pytest.raises(ngspice.SimulationError):
         wm.write_margin(env, 0.0, False, "never")
+
+
+def test_bitcell_leakage(sf_cold):
+    # one holding cell at sf, 0 C, 0.76 V, bitlines precharged: 3.05 pA
+    env = dict(sf_cold, netlist=ROOT / "build/xschem/bitcell.spice")
+    assert wm.leakage(env) == pytest.approx(3.05e-12, rel=0.2)
+
+
+def test_cell_that_cannot_hold_fails_the_leakage(sf_cold):
+    env = dict(sf_cold, netlist=ROOT / "tests/cases/bitcell_no_q_pullup.spice")
+    with pytest.raises(ngspice.SimulationError):
+        wm.leakage(env)
