@@ -57,10 +57,13 @@ Cell C leaks 29% more than A. Over 256 cells that is 0.43 against 0.34 uA at ff_
 
 ## Rows that hold the chosen cell
 
+Each figure below is from the schematic with cell C, run with `signoff sim` at the row's own
+corners and sample count.
+
 | Row | Limit | Cell C | Run |
 |---|---|---|---|
 | row_hs_rsnm | at least 60 mV | 156.9 mV (mean 182.4, sigma 8.5; first cut in CI 143.7) | rsnm, fs_hot, 0.76 V, 100 samples |
-| col_hs_hsnm | at least 60 mV | tt 284.4, ss_cold 286.7, ff_hot 271.6, sf_cold 289.9, fs_hot FS_HSNM mV (first cut in CI: 289.0, 295.6, 271.4, 276.9, 264.5) | hsnm, every corner at 85 C, 0.76 V, 60 samples each |
+| col_hs_hsnm | at least 60 mV | tt 284.4, ss_cold 286.7, ff_hot 271.6, sf_cold 289.9, fs_hot 255.7 mV (first cut in CI: 289.0, 295.6, 271.4, 276.9, 264.5) | hsnm, every corner at 85 C, 0.76 V, 60 samples each |
 | cell_wm (project) | at least 0 mV | 182.3 mV | wm, sf_cold, 0.76 V, 30 samples |
 | column slice | 0 fails, 0 disturbed | 0 and 0 at all five corners | `signoff sim signoff/agola.toml slice --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --at vdd=0.76` |
 
