@@ -91,8 +91,9 @@ The table keeps each case, what we changed, and the run that covers it now.
      - Not built yet: pending with the margin model.
 
 The first cut, built at transistor level, was reviewed in turn by reading its netlists,
-benches and run logs. The rows below are the findings that concern control and power. Each
-test named runs with `signoff sim` on the schematic.
+benches and run logs, with a reproduction of its simulator stops. The table below keeps those
+findings (R8 to R15). Each test named runs with `signoff sim` on the schematic unless it says
+extracted.
 
 .. list-table::
    :header-rows: 1
@@ -103,6 +104,20 @@ test named runs with `signoff sim` on the schematic.
      - Severity
      - Fix
      - Covered by
+   * - R8
+     - Whole-macro runs stopped with "timestep too small" at some corners (ff_hot 0.76 V,
+       tt 0.8 V, three corners at 0.7 V) and were run again under other settings, at up to
+       40 CPU minutes each. On a long step Newton diverges, the kit's PSP model (no voltage
+       limiting through OSDI) returns NaN, and ngspice retries from that NaN: a simulator
+       fault, not a circuit one.
+     - high
+     - Breakpoints every nanosecond through the first 22 ns after each rising CLK keep the
+       steps short while the circuit switches; gear with reltol=1e-3 and trtol=1.4 first.
+       The pattern runs as four segments side by side from their expected cell states, so a
+       stop costs one segment's rerun under gear, reltol=1e-4, trtol=7.
+     - Every pattern run of CI, its segments rerun printed (segments_rerun); CPU per run and
+       CI's CPU time in the README. The CPU target of a pattern run is still missed
+       (pattern_cpu in the pending list).
    * - R9
      - RD = WR = 1 is a write, but SAE had no write term: the sense amplifier fired on its
        cut-off sense lines and overwrote Q, and the wordline ended at tap 6, halving the write.
