@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all build netlists rtl layout test pattern-tt clean
+.PHONY: all build netlists rtl layout test pattern-tt crossings clean
 
 all: build pattern-tt
 
@@ -40,6 +40,13 @@ $(CORE:%=build/layout/%.gds) &: layout/core.py
 
 pattern-tt: netlists
 	signoff sim signoff/agola.toml pattern --corner tt
+
+# Crossings outside CI: the column slice and the half-select hold at corners beyond the five.
+# A miss is recorded with the rest, so the run's own verdict does not stop the target.
+crossings: build
+	-signoff run crossings/crossings.toml -j 2 --out build/signoff/crossings
+	{ echo "# Crossings"; echo; echo "Written by \`make crossings\` from the table of \`signoff run crossings/crossings.toml\`, $$(date -u +%Y-%m-%d)."; \
+	  echo; cat spec/table.md; } > doc/crossings.md
 
 test: build
 	bash tests/run_all.sh

@@ -1,7 +1,11 @@
 """Running ngspice from a bench and reading back its measures."""
+import contextlib
+import fcntl
 import os
 import re
 import subprocess
+import tempfile
+import time
 from pathlib import Path
 
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
@@ -31,16 +35,52 @@ def environment():
 STIFF = re.compile(r"timestep too small", re.I)
 
 
-def run_either(decks, folder, name, minutes=60):
+# Whole-macro runs share the machine through lock files, one a slot. With more of them running
+# than there are cores, each ran up to four times slower for the same Newton iterations.
+SLOTS = Path(tempfile.gettempdir()) / f"agola-macro-slots-{os.getuid()}"
+
+
+def macro_slots():
+    """Slots for whole-macro runs: all cores but two, so the short benches keep running."""
+    return max(1, len(os.sched_getaffinity(0)) - 2)
+
+
+@contextlib.contextmanager
+def slot(count=None, folder=SLOTS, poll=0.5):
+    """Hold one of count lock files while the block runs; wait while all are held."""
+    count = count or macro_slots()
+    folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(count):
+            handle = open(folder / f"slot{index}.lock", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(poll)
+
+
+def run_either(decks, folder, name, minutes=60, macro=False):
     """Run the first deck; only where it stops with 'timestep too small', run the next.
     Returns the log of the first that finishes."""
-    return run_first(decks, folder, name, minutes)[1]
+    return run_first(decks, folder, name, minutes, macro)[1]
 
 
-def run_first(decks, folder, name, minutes=60):
-    """As run_either, but returns (index of the deck that finished, its log)."""
+def run_first(decks, folder, name, minutes=60, macro=False):
+    """As run_either, but returns (index of the deck that finished, its log). A whole-macro
+    deck (macro=True) waits for a free slot first."""
     for index, deck in enumerate(decks):
         try:
+            if macro:
+                with slot():
+                    return index, run(deck, folder, name if index == 0 else f"{name}_{index}", minutes)
             return index, run(deck, folder, name if index == 0 else f"{name}_{index}", minutes)
         except SimulationError as error:
             if not STIFF.search(str(error)) or index == len(decks) - 1:

@@ -10,7 +10,7 @@ from agola.stimulus import PERIOD, Waves
 
 RELEASE_CYCLES = 2          # RST_N low for the first two cycles
 SEGMENTS = 4                # writes, reads, inverse writes, inverse reads
-SEGMENT_MINUTES = 45
+SEGMENT_MINUTES = 120        # a hang guard only: the bench itself has 180 minutes
 
 
 def timeline():
@@ -96,7 +96,7 @@ def run_segment(env, found, first, stop):
     folder = env["dir"] / f"segment{first:02d}"
     folder.mkdir(exist_ok=True)
     decks = deck(env, found, first, stop)
-    setting, log = ngspice.run_first(decks, folder, "pattern", minutes=SEGMENT_MINUTES)
+    setting, log = ngspice.run_first(decks, folder, "pattern", minutes=SEGMENT_MINUTES, macro=True)
     return log, setting
 
 

@@ -1,3 +1,5 @@
+import os
+
 import pytest
 
 from agola import macro, ngspice, pattern
@@ -214,3 +216,22 @@ def test_accounting_reads_points_and_seconds_and_fails_without_them():
     assert found == {"accepted": 4351, "rejected": 923, "iterations": 19142, "seconds": pytest.approx(465.459)}
     with pytest.raises(ngspice.SimulationError):
         ngspice.accounting(log.replace("Accepted", "Taken"))
+
+
+def test_slot_waits_while_every_slot_is_held(tmp_path):
+    import threading
+    order = []
+    with ngspice.slot(1, tmp_path, poll=0.01) as first:
+        waiter = threading.Thread(target=lambda: order.append(("second", ngspice.slot(1, tmp_path, poll=0.01).__enter__())))
+        waiter.start()
+        waiter.join(0.2)
+        assert waiter.is_alive()
+        order.append(("first", first))
+    waiter.join(2)
+    assert not waiter.is_alive()
+    assert order == [("first", 0), ("second", 0)]
+
+
+def test_slots_leave_two_cores_and_never_fewer_than_one():
+    assert ngspice.macro_slots() == max(1, len(os.sched_getaffinity(0)) - 2)
+    assert ngspice.macro_slots() >= 1

@@ -81,6 +81,9 @@ On a fresh machine with the kit under `$PDK_ROOT` (ihp-sg13g2) and the EDA tools
     make        # netlists every schematic, compiles the RTL, runs the pattern at tt
     make test   # unit tests, then signoff run on every configuration in signoff/
 
+The crossing runs are outside CI: `make crossings` runs the column slice and the half-select
+hold at six corners beyond the specification's five and writes doc/crossings.md.
+
 The project needs `signoff`, the sign-off command installed on the machine, which judges every
 row of the AGOLA specification. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN
 means that everything failing is on the list in `signoff/pending`, which CI prints.
@@ -95,6 +98,7 @@ means that everything failing is on the list in `signoff/pending`, which CI prin
 | rtl/ | the start-up logic and its code table |
 | tb/ | the Icarus testbench of the start-up logic |
 | agola/ | measurement code used by the benches (code emulation, SNM, pattern) |
-| benches/ | one bench a file, listed in signoff/agola.toml |
+| benches/ | one bench a file, listed in signoff/agola.toml and signoff/core.toml |
+| crossings/ | the configuration of the crossing runs outside CI (`make crossings`) |
 | tests/ | unit tests, test cases and planted faults |
-| doc/ | datasheet, design review and design failures |
+| doc/ | datasheet, bit cell notes, design review, design failures and the recorded crossings |
