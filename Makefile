@@ -45,8 +45,7 @@ pattern-tt: netlists
 # A miss is recorded with the rest, so the run's own verdict does not stop the target.
 crossings: build
 	-signoff run crossings/crossings.toml -j 2 --out build/signoff/crossings
-	{ echo "# Crossings"; echo; echo "Written by \`make crossings\` from the table of \`signoff run crossings/crossings.toml\`, $$(date -u +%Y-%m-%d)."; \
-	  echo; cat spec/table.md; } > doc/crossings.md
+	python3 crossings/record.py build/signoff/crossings > doc/crossings.md
 
 test: build
 	bash tests/run_all.sh
