@@ -41,8 +41,8 @@ SLOTS = Path(tempfile.gettempdir()) / f"agola-macro-slots-{os.getuid()}"
 
 
 def macro_slots():
-    """Slots for whole-macro runs: all cores but two, so the short benches keep running."""
-    return max(1, len(os.sched_getaffinity(0)) - 2)
+    """Slots for whole-macro runs: one a core."""
+    return len(os.sched_getaffinity(0))
 
 
 @contextlib.contextmanager

@@ -232,6 +232,5 @@ def test_slot_waits_while_every_slot_is_held(tmp_path):
     assert order == [("first", 0), ("second", 0)]
 
 
-def test_slots_leave_two_cores_and_never_fewer_than_one():
-    assert ngspice.macro_slots() == max(1, len(os.sched_getaffinity(0)) - 2)
-    assert ngspice.macro_slots() >= 1
+def test_one_slot_a_core():
+    assert ngspice.macro_slots() == len(os.sched_getaffinity(0))
