@@ -64,6 +64,22 @@ def rising_edges(waves, name="clk"):
     return [time for (time, level), (_, before) in zip(wave[1:], wave) if level and not before]
 
 
+def level_at(waves, name, time):
+    """The level that waves drives on name at time (edges count from their start)."""
+    found = 0
+    for start, level in waves.points.get(name, [(0.0, 0)]):
+        if start > time:
+            break
+        found = level
+    return found
+
+
+def access_edges(waves):
+    """Rising CLK edges with a strobe up: the edges that start an access. Reset, calibration and
+    power-down cycles switch little and get no breakpoints."""
+    return [time for time in rising_edges(waves) if level_at(waves, "rd", time) or level_at(waves, "wr", time)]
+
+
 def breakpoints(edges, window, step=BREAK_STEP):
     """A PWL source on a node of its own with a corner every step through each access window.
     It drives nothing but its resistor; ngspice only takes its corners as breakpoints."""
@@ -80,7 +96,7 @@ def transient(stop, integration):
 
 def decks(lines, stop, waves=None):
     """The deck once for each integration setting, in the order they are tried."""
-    edges = rising_edges(waves) if waves else []
+    edges = access_edges(waves) if waves else []
     found = []
     for setting, window in INTEGRATION:
         extra = breakpoints(edges, window) if edges else []

@@ -164,17 +164,28 @@ def test_macro_decks_try_loose_newton_first_then_tighter_gear():
     assert ".tran 0.1n 1.0000e-06 0 5n uic" in first and "Vbreak" not in first
 
 
-def test_breakpoints_follow_each_rising_clock_through_the_window():
+def test_breakpoints_follow_each_access_edge_through_the_window():
     w = Waves(0.8)
-    w.clock("clk", 10e-9, 2)
-    assert macro.rising_edges(w) == pytest.approx([10e-9, 72.5e-9])
+    w.clock("clk", 10e-9, 3)
+    w.set("rd", 50e-9, 1)
+    w.set("rd", 110e-9, 0)
+    assert macro.rising_edges(w) == pytest.approx([10e-9, 72.5e-9, 135e-9])
+    assert macro.access_edges(w) == pytest.approx([72.5e-9])
     first, second = macro.decks(["* t"], 1e-6, w)
     corners = first.split("pwl(")[1].split(")")[0].split()[2::2]
     times = [float(t) for t in corners]
-    assert len(times) == 2 * 23
-    assert times[0] == pytest.approx(10e-9) and times[22] == pytest.approx(32e-9)
-    assert times[23] == pytest.approx(72.5e-9)
-    assert second.count(" ", second.index("Vbreak"), second.index("Rbreak")) > first.count(" ", first.index("Vbreak"), first.index("Rbreak"))
+    assert len(times) == 23
+    assert times[0] == pytest.approx(72.5e-9) and times[-1] == pytest.approx(94.5e-9)
+    second_times = second.split("pwl(")[1].split(")")[0].split()[2::2]
+    assert len(second_times) == 37
+
+
+def test_level_at_takes_the_last_edge_not_after_the_time():
+    w = Waves(0.8)
+    w.set("wr", 20e-9, 1)
+    w.set("wr", 40e-9, 0)
+    assert [macro.level_at(w, "wr", t) for t in (10e-9, 20e-9, 30e-9, 45e-9)] == [0, 1, 1, 0]
+    assert macro.level_at(w, "rd", 30e-9) == 0
 
 
 def test_segments_split_evenly_and_refuse_a_remainder():
