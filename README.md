@@ -35,44 +35,37 @@ fast-NMOS dies. Everything is sg13_lv MOS and cap_cmim from the kit.
 
 ## Results
 
-Every figure in this table is from the schematic (xschem leaves, hand-written levels above
-them, estimated wire loads). The drawn core cells (nblgen, boost, writedriver) have their own
-rows in signoff/core.toml (datasheet, Drawn core), all three met on the extraction
-(NBL depth 164.0 mV against 144 mV at sf_cold). The figures below were read from the report and
-bench logs of the CI run on a clean clone started at 18:26 UTC on 2026-12-22, which ended
-SIGNOFF OPEN after 4,830 s. In that run the whole-macro runs at ff_hot, 0.76 V (at 1.67 us) and
-at tt, 0.8 V (at 4.61 us) stopped with "timestep too small" under gear with trtol=14 and
-finished on their trtol=7 reruns; an earlier CI run (07:50 UTC) stopped in the same runs and
-gave the same figures. `signoff/pending` lists every row that is
-still open.
+The figures below come from the clean-clone run of `.ci/run` started at 04:23 UTC on
+2026-12-23 (commit 3a51814), read from its bench logs (build/signoff/agola/spec) while it ran;
+RUNSTATE The pattern rows simulate the drawn core (nblgen, boost, writedriver) from its
+extraction and every other block from its schematic with estimated wire loads; the sampled rows
+are schematic except that rsnm's boost and hsnm's NBL generator and write drivers are
+extracted. `signoff/pending` lists every row and part that is still open.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| pattern (fails) | 0 bits | 0 at tt, ss_cold, ff_hot, sf_cold and fs_hot | 0.76 V |
-| pattern_tt (fails) | 0 bits | 0 | tt, 0.76 V |
-| read_access | at most 12 ns | 5.39 ns (tt 4.01, ff_hot 3.29, sf_cold 3.87, fs_hot 4.30) | ss_cold, 0.76 V |
-| row_hs_rsnm | at least 60 mV | 143.7 mV (mean 182.3, sigma 12.9, 100 samples) | fs_hot, 0.76 V |
-| col_hs_hsnm | at least 60 mV | tt 289.0, ss_cold 295.6, ff_hot 271.4, sf_cold 276.9, fs_hot 264.5 mV (60 samples each) | 85 C, 0.76 V |
-| reset_to_ready | at most 2 us | 1.374 us at every corner, codes equal to the table's | all five |
-| standby | at most 2 uA | 0.366 uA, every cell but the interrupted word kept, 4 words read back | ff_hot, 0.84 V |
-| energy | at most 2 pJ | 0.578 pJ (0.56 pJ at tt 0.76 V) | tt, 0.8 V |
-| logic_bench, logic_reset | 0, 0 | 0 failures of 84 cases, 0 unknowns | RTL |
-| pattern_0v70 (stretch) | 0 bits | 0 at ss_cold and fs_hot; tt, ff_hot and sf_cold stopped ("timestep too small" at 2.35, 1.73 and 5.55 us), not measured | 0.7 V |
-| model_wm, vmin_gain, flow_* | | not built | pending |
+ROWS
 
-The code emulation gave these codes (NBL, boost): tt 1/3, ss_cold 2/0, ff_hot 0/2, sf_cold 3/0,
-fs_hot 0/3 at 0.76 V.
+The code emulation gave these codes (NBL, boost) at 0.76 V: tt 1/3, ss_cold 2/0, ff_hot 0/2,
+sf_cold 3/0, fs_hot 0/3.
 
-A whole-macro pattern run (2,615 MOS in the macro and 100 in the bench drivers and loads, 90
-cycles of 62.5 ns) takes about 226 accepted time points in an access cycle: 43 around the
-falling CLK edge where the inputs change and about 180 from the rising edge to the end of the
-access. At tt, 0.76 V, it took 43 CPU minutes on one thread under a full 8-core load, and 28.5
-CPU minutes in a run of 2026-12-22 with nine runs sharing the eight cores (14,848 accepted and 5,709
-rejected points, about 4.4 Newton iterations each, in runs with ngspice's accounting on and the
-settings of the benches). That is over the 25 CPU minutes planned, and the looser tolerances
-that would cut it stop with "timestep too small" (see the design notes), so it stays on the
-pending list. A run that stops is run again with gear at trtol=7, then trtol=10; each rerun
-adds up to about 40 minutes to CI.
+The drawn core has its own configuration, signoff/core.toml (datasheet, Drawn core): DRC 0
+errors, LVS matched and extracted for all three cells, NBL depth 164.0 mV (at least 144) at
+sf_cold, boost step 114.6 mV (at least 108) at fs_hot and write step 1 in 1.953 ns (at most 2)
+at ss_cold, all extracted, from `signoff run signoff/core.toml` on 2026-12-23.
+
+### Run cost
+
+A pattern run is four segments (writes, reads, inverse writes, inverse reads), each started
+from the cell states that the accesses before it leave and run side by side; the bench prints
+its CPU minutes and how many segments needed the second integration setting. At tt, 0.76 V,
+the four segments took 99,318 Newton iterations (21,641 accepted and 4,741 rejected time
+points) and 53.7 CPU minutes in a run of 02:42 UTC with about ten runs on the eight cores, 16
+minutes of wall time. The same deck in one piece took 35.9 CPU minutes at lighter load, so the
+20 CPU-minute target of a pattern run is missed (pending). The CPU time of an iteration grows
+with the load on the machine (about 24 ms with six runs, 32 to 37 ms with nine or ten), so
+figures of different runs compare by their iterations. Whole-macro runs take one of eight
+lock-file slots, so no more of them run than there are cores. CICOST
 
 ## Set-up and tests
 

@@ -206,6 +206,14 @@ gave them; all come from schematic simulations unless a note says otherwise.
   the 20-minute target, each recorded above: an eight-stage delay chain (same points), reltol=1e-3
   with trtol=1.4 (same points, about 10% fewer iterations), looser step control (stops), a maximum
   step in place of breakpoints (stops). Still open.
+- **Every pattern run at 0.76 V timed out in a clean-clone CI run.** The run started at 03:35 UTC
+  on 2026-12-23 put all five 0.76 V pattern runs up at once, twenty segments with the short
+  benches beside them, about 25 runs on eight cores. A segment then took 2,650 CPU seconds for
+  22,600 Newton iterations (117 ms an iteration, against 24 ms with six runs on the machine and
+  17 ms alone), so most segments passed the bench's 45-minute guard and the run was stopped.
+  Fix: whole-macro runs wait for one of a fixed number of lock-file slots, one a core, and a
+  segment's guard is 120 minutes (the bench's own limit is 180). In the next run, with six
+  slots, a segment took 880 to 960 CPU seconds.
 - **VDDP droops at the start of every access.** At tt, 0.76 V, the gated periphery supply fell
   53 mV within 2 ns of the rising CLK (read from a pattern run to 1.7 us on 2026-12-22): the
   header drove VDDP with only its 30 fF wire estimate on it. The mid-access bench measures it
