@@ -50,11 +50,12 @@ def head(env, title, waves, cells):
 # The stops come from a Newton iteration that diverges on a long step while the circuit
 # switches: the kit's PSP model has no voltage limiting, the iterate runs to megavolts and
 # returns NaN, and ngspice retries from that NaN (see the design notes). A breakpoint every
-# nanosecond through each access window keeps the steps short there. reltol=1e-3 with
+# nanosecond from 6 to 20 ns after each access edge, where the stops came (END and the
+# written cells' flip), keeps the steps short there. reltol=1e-3 with
 # trtol=1.4 takes the time points of reltol=1e-4 with trtol=14 with fewer Newton iterations.
 INTEGRATION = (
-    ("method=gear reltol=1e-3 trtol=1.4", 22e-9),
-    ("method=gear reltol=1e-4 trtol=7", 36e-9),
+    ("method=gear reltol=1e-3 trtol=1.4", (6e-9, 20e-9)),
+    ("method=gear reltol=1e-4 trtol=7", (0.0, 36e-9)),
 )
 BREAK_STEP = 1e-9
 
@@ -81,9 +82,12 @@ def access_edges(waves):
 
 
 def breakpoints(edges, window, step=BREAK_STEP):
-    """A PWL source on a node of its own with a corner every step through each access window.
-    It drives nothing but its resistor; ngspice only takes its corners as breakpoints."""
-    times = sorted({round(edge + k * step, 13) for edge in edges for k in range(int(window / step + 0.5) + 1)})
+    """A PWL source on a node of its own with a corner every step from window[0] to window[1]
+    after each edge. It drives nothing but its resistor; ngspice only takes its corners as
+    breakpoints."""
+    start, end = window
+    count = int((end - start) / step + 0.5) + 1
+    times = sorted({round(edge + start + k * step, 13) for edge in edges for k in range(count)})
     points = " ".join(f"{time:.5e} {index % 2}" for index, time in enumerate(times))
     return [f"Vbreak break 0 pwl(0 0 {points})", "Rbreak break 0 1k"]
 

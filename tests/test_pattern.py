@@ -174,8 +174,8 @@ def test_breakpoints_follow_each_access_edge_through_the_window():
     first, second = macro.decks(["* t"], 1e-6, w)
     corners = first.split("pwl(")[1].split(")")[0].split()[2::2]
     times = [float(t) for t in corners]
-    assert len(times) == 23
-    assert times[0] == pytest.approx(72.5e-9) and times[-1] == pytest.approx(94.5e-9)
+    assert len(times) == 15
+    assert times[0] == pytest.approx(78.5e-9) and times[-1] == pytest.approx(92.5e-9)
     second_times = second.split("pwl(")[1].split(")")[0].split()[2::2]
     assert len(second_times) == 37
 
