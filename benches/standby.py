@@ -95,7 +95,7 @@ def main():
             lines.append(f".meas tran r{index}_{bit} find v(Q{bit}) at={edge(k) + PERIOD - 2e-9:.4e}")
     lines += macro.cell_measures(stop - 1e-9)
     lines += macro.saves()
-    log = ngspice.run_either(macro.decks(lines, stop, w), env["dir"], "standby", minutes=60)
+    log = ngspice.run_either(macro.decks(lines, stop, w), env["dir"], "standby", minutes=150)
     names = ["q_standby"] + macro.cell_names() + [f"r{i}_{b}" for i in range(len(reads)) for b in range(4)]
     values = ngspice.measures(log, names)
 
