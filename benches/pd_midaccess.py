@@ -131,7 +131,7 @@ def main():
         meas.append(f".meas tran wl_low{index} when {wl}={0.1 * vdd:g} fall=1 td={cut:.4e}")
     meas += macro.cell_measures(stop - 1e-9)
     meas += macro.saves([wl, "v(xdut.vdda)", "v(xdut.vddp)"])
-    log = ngspice.run_either(macro.decks(lines + meas, stop, w), env["dir"], "pd_midaccess", minutes=40)
+    log = ngspice.run_either(macro.decks(lines + meas, stop, w), env["dir"], "pd_midaccess", minutes=80)
 
     names = [f"{n}{i}" for i in range(len(NORMAL)) for n in ("vddp_before", "vddp_min")]
     names += [f"{n}{i}" for i in range(len(CUTS)) for n in ("boost_drop", "wl_at_drop", "wl_low")]
