@@ -37,14 +37,31 @@ fast-NMOS dies. Everything is sg13_lv MOS and cap_cmim from the kit.
 
 The figures below come from the clean-clone run of `.ci/run` started at 04:23 UTC on
 2026-12-23 (commit 3a51814), read from its bench logs (build/signoff/agola/spec) while it ran;
-RUNSTATE The pattern rows simulate the drawn core (nblgen, boost, writedriver) from its
+the run had not ended when this was written, so rows whose runs had not finished give the figure of the
+run named beside them. The pattern rows simulate the drawn core (nblgen, boost, writedriver) from its
 extraction and every other block from its schematic with estimated wire loads; the sampled rows
 are schematic except that rsnm's boost and hsnm's NBL generator and write drivers are
-extracted. `signoff/pending` lists every row and part that is still open.
+extracted. After that run the breakpoints were narrowed to 6 to 20 ns after each access edge
+(about 5% fewer Newton iterations on two tt segments, both finished), the standby run was taken
+out of the slots and the hang guards were lengthened; no figure below comes from those settings.
+`signoff/pending` lists every row and part that is still open.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-ROWS
+| pattern (fails) | 0 bits | 0 at tt, ss_cold, ff_hot and sf_cold; fs_hot not finished | 0.76 V, extracted core |
+| pattern_tt (fails) | 0 bits | 0 | tt, 0.76 V, extracted core |
+| read_access | at most 12 ns | 5.02 ns (tt 3.82, ff_hot 3.17, sf_cold 3.70) | ss_cold, 0.76 V, extracted core |
+| row_hs_rsnm | at least 60 mV | 142.4 mV (mean 167.7, sigma 8.5, 100 samples) | fs_hot, 0.76 V |
+| col_hs_hsnm | at least 60 mV | tt 284.4, ss_cold 286.7, ff_hot 271.6, sf_cold 289.9, fs_hot 255.7 mV (60 samples each) | 85 C, 0.76 V |
+| reset_to_ready | at most 2 us | 1.374 us at every corner, codes equal to the table's | all five |
+| standby | at most 2 uA | not finished; 1.194 uA in a run of the control and power repairs before the new cell and the drawn core (schematic, CLK running through power-down) | ff_hot, 0.84 V |
+| energy | at most 2 pJ | not finished; 0.763 pJ at tt, 0.76 V in the same run | tt, 0.8 V |
+| logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknowns | RTL |
+| pattern_0v70 (stretch) | 0 bits | not finished; 0 at tt in the run of 03:09 UTC (schematic) | 0.7 V |
+| pd_midaccess (project) | 0 cells | not finished; 0, with every wordline low 3.2 ns before the boost drops, in the bench's own run (schematic) | fs_hot, 0.76 V |
+| vddp_droop (project) | at most 20 mV | not finished; 18.4 mV in the same bench run | fs_hot, 0.76 V |
+| cell_wm, nbl_write, read_mc (project) | | not finished; 182.3 mV, 0 fails (0 at code 0 too), 0 fails in the bit cell study's runs (doc/bitcell.md) | sf_cold, sf_cold, ss_cold |
+| model_wm, vmin_gain, flow_* | | not built | pending |
 
 The code emulation gave these codes (NBL, boost) at 0.76 V: tt 1/3, ss_cold 2/0, ff_hot 0/2,
 sf_cold 3/0, fs_hot 0/3.
@@ -65,7 +82,10 @@ minutes of wall time. The same deck in one piece took 35.9 CPU minutes at lighte
 20 CPU-minute target of a pattern run is missed (pending). The CPU time of an iteration grows
 with the load on the machine (about 24 ms with six runs, 32 to 37 ms with nine or ten), so
 figures of different runs compare by their iterations. Whole-macro runs take one of eight
-lock-file slots, so no more of them run than there are cores. CICOST
+lock-file slots, so no more of them run than there are cores. That run had finished 24 of its 44 pattern
+segments after 69 minutes with six slots, so the whole of CI is well over the 240 CPU-minute
+budget and close to or over its 120-minute limit on eight cores (pending, ci_time); on a
+machine of two cores it cannot finish in time.
 
 ## Set-up and tests
 
