@@ -120,13 +120,15 @@ def main():
         reads = {i: [values[f"r{i}_{b}"] for b in range(4)] for i in range(first, stop) if not sequence[i].write}
         fails += pattern.segment_fails(first, stop, reads, macro.cell_levels(values), env["vdd"])
         charge += values["q_supply"]
-        timing |= ngspice.measures(log, [f"t{i}_{b}" for i in timed_reads(first, stop) for b in range(4)])
         cpu += ngspice.accounting(log)["seconds"]
         retried += setting > 0
 
     print(f"fails = {fails}")
     print(f"energy_pj = {-charge * env['vdd'] / len(sequence) * 1e12:.4f}")
+    # access times only once every read is right: a wrong read never crosses, so its measure fails
     if fails == 0:
+        for (first, stop), (log, _) in zip(parts, logs):
+            timing |= ngspice.measures(log, [f"t{i}_{b}" for i in timed_reads(first, stop) for b in range(4)])
         print(f"t_access_ns = {pattern.worst_access(timing) * 1e9:.4f}")
     print(f"cpu_min = {cpu / 60:.1f}")
     print(f"segments_rerun = {retried}")
