@@ -57,7 +57,7 @@ out of the slots and the hang guards were lengthened; no figure below comes from
 | standby | at most 2 uA | not finished; 1.194 uA in a run of the control and power repairs before the new cell and the drawn core (schematic, CLK running through power-down) | ff_hot, 0.84 V |
 | energy | at most 2 pJ | not finished; 0.763 pJ at tt, 0.76 V in the same run | tt, 0.8 V |
 | logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknowns | RTL |
-| pattern_0v70 (stretch) | 0 bits | not finished; 0 at tt in the run of 03:09 UTC (schematic) | 0.7 V |
+| pattern_0v70 (stretch) | 0 bits | 0 at fs_hot (access 4.87 ns); the other four not finished, 0 at tt in a run of 03:09 UTC before the merges (schematic) | 0.7 V, extracted core |
 | pd_midaccess (project) | 0 cells | not finished; 0, with every wordline low 3.2 ns before the boost drops, in the bench's own run (schematic) | fs_hot, 0.76 V |
 | vddp_droop (project) | at most 20 mV | not finished; 18.4 mV in the same bench run | fs_hot, 0.76 V |
 | cell_wm, nbl_write, read_mc (project) | | not finished; 182.3 mV, 0 fails (0 at code 0 too), 0 fails in the bit cell study's runs (doc/bitcell.md) | sf_cold, sf_cold, ss_cold |
@@ -83,7 +83,8 @@ minutes of wall time. The same deck in one piece took 35.9 CPU minutes at lighte
 with the load on the machine (about 24 ms with six runs, 32 to 37 ms with nine or ten), so
 figures of different runs compare by their iterations. Whole-macro runs take one of eight
 lock-file slots, so no more of them run than there are cores. That run had finished 24 of its 44 pattern
-segments after 69 minutes with six slots, so the whole of CI is well over the 240 CPU-minute
+segments after 69 minutes and 35 after 90 minutes with six slots, every one on the first
+integration setting, so the whole of CI is well over the 240 CPU-minute
 budget and close to or over its 120-minute limit on eight cores (pending, ci_time); on a
 machine of two cores it cannot finish in time.
 
