@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from agola import codes, ngspice  # noqa: E402
+from agola import codes, column, ngspice  # noqa: E402
 
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 EDGE = 0.2
@@ -91,24 +91,8 @@ def deck(env, code):
         "Xnbl WE2 C0 C1 HOLD NBL VDD VDD 0 nblgen",
     ]
 
-    states = []
-    for bit in range(BITS):
-        columns = " ".join(f"BL{bit}_{k} BLB{bit}_{k}" for k in range(4))
-        lines += [
-            f"Xwd{bit} D{bit} WE1 WBL{bit} WBLB{bit} NBL VDD 0 writedriver",
-            f"Xmux{bit} {columns} VDD VDD VDD VDD WSEL WOFF WOFF WOFF WSEL_N WOFF_N WOFF_N WOFF_N "
-            f"SL{bit} SLB{bit} WBL{bit} WBLB{bit} VDD 0 colmux",
-            f"Xpre{bit} BL{bit}_0 BLB{bit}_0 PRE_N VDD precharge",
-            f"Xsl{bit} SL{bit} 0 cparasitic c=10f",
-            f"Xslb{bit} SLB{bit} 0 cparasitic c=10f",
-        ]
-        states += [f"v(SL{bit})={{vdd}}", f"v(SLB{bit})={{vdd}}"]
-        for side in ("BL", "BLB"):
-            lines.append(f"Xwire_{side}{bit} {side}{bit}_0 0 cparasitic c={WIRE_AND_DRAINS}")
-            states.append(f"v({side}{bit}_0)={{vdd}}")
-            for k in (1, 2, 3):
-                lines.append(f"Xload_{side}{bit}_{k} {side}{bit}_{k} 0 cparasitic c=8f")
-                states.append(f"v({side}{bit}_{k})={{vdd}}")
+    groups, states = column.write_groups(BITS, "VDD", lambda bit: f"D{bit}", WIRE_AND_DRAINS)
+    lines += groups
     for (bit, row), value in sorted(cells().items()):
         word = "WL" if row == 0 else "WLOFF"
         lines.append(f"Xc{bit}_{row} BL{bit}_0 BLB{bit}_0 {word} VDD 0 bitcell")
