@@ -214,18 +214,18 @@ C {lab_pin.sym} 920 1200 0 0 {name=l130 lab=BST_C0}
 C {lab_pin.sym} 960 1230 0 1 {name=l131 lab=VDDP}
 C {lab_pin.sym} 960 1200 0 1 {name=l132 lab=VDDP}
 T {unit 1x falls with BST_EN} 880 1250 0 0 0.18 0.18 {}
-C {devices/lvn.sym} 1260 1200 0 0 {name=MNDRIVE0 w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u spiceprefix=X}
+C {devices/lvn.sym} 1260 1200 0 0 {name=MNDRIVE0 w=1.8u l=0.13u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u spiceprefix=X}
 C {lab_pin.sym} 1280 1170 0 1 {name=l133 lab=PLATE0}
 C {lab_pin.sym} 1240 1200 0 0 {name=l134 lab=RISE0_N}
 C {lab_pin.sym} 1280 1230 0 1 {name=l135 lab=VSS}
 C {lab_pin.sym} 1280 1200 0 1 {name=l136 lab=VSS}
-T {plate driver 1x: falls well before DLY} 1200 1250 0 0 0.18 0.18 {}
-C {devices/lvp.sym} 1580 1200 0 0 {name=MPDRIVE0 w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u spiceprefix=X}
+T {plate driver 1x: 180 uA at fs_hot, 45 fF down well before DLY} 1200 1250 0 0 0.18 0.18 {}
+C {devices/lvp.sym} 1580 1200 0 0 {name=MPDRIVE0 w=4.5u l=0.13u ng=3 as=1.08p ad=1.08p ps=7.44u pd=7.44u spiceprefix=X}
 C {lab_pin.sym} 1600 1170 0 1 {name=l137 lab=PLATE0}
 C {lab_pin.sym} 1560 1200 0 0 {name=l138 lab=RISE0_N}
 C {lab_pin.sym} 1600 1230 0 1 {name=l139 lab=VDDP}
 C {lab_pin.sym} 1600 1200 0 1 {name=l140 lab=VDDP}
-T {plate driver 1x: up before WL} 1520 1250 0 0 0.18 0.18 {}
+T {plate driver 1x: 170 uA at fs_hot, 45 fF up within 0.7 ns of RISE0_N} 1520 1250 0 0 0.18 0.18 {}
 C {devices/lvn.sym} 1900 1200 0 0 {name=MNRISE1A w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u spiceprefix=X}
 C {lab_pin.sym} 1920 1170 0 1 {name=l141 lab=RISE1_N}
 C {lab_pin.sym} 1880 1200 0 0 {name=l142 lab=BST_EN}
@@ -262,27 +262,28 @@ C {lab_pin.sym} 1560 1440 0 0 {name=l162 lab=BST_C1}
 C {lab_pin.sym} 1600 1470 0 1 {name=l163 lab=VDDP}
 C {lab_pin.sym} 1600 1440 0 1 {name=l164 lab=VDDP}
 T {unit 2x falls with BST_EN} 1520 1490 0 0 0.18 0.18 {}
-C {devices/lvn.sym} 1900 1440 0 0 {name=MNDRIVE1 w=2.4u l=0.13u ng=2 as=0.816p ad=0.456p ps=6.16u pd=3.16u spiceprefix=X}
+C {devices/lvn.sym} 1900 1440 0 0 {name=MNDRIVE1 w=3.6u l=0.13u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u spiceprefix=X}
 C {lab_pin.sym} 1920 1410 0 1 {name=l165 lab=PLATE1}
 C {lab_pin.sym} 1880 1440 0 0 {name=l166 lab=RISE1_N}
 C {lab_pin.sym} 1920 1470 0 1 {name=l167 lab=VSS}
 C {lab_pin.sym} 1920 1440 0 1 {name=l168 lab=VSS}
-T {plate driver 2x: falls well before DLY} 1840 1490 0 0 0.18 0.18 {}
-C {devices/lvp.sym} 300 1680 0 0 {name=MPDRIVE1 w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u spiceprefix=X}
+T {plate driver 2x: 360 uA at fs_hot, 90 fF down well before DLY} 1840 1490 0 0 0.18 0.18 {}
+C {devices/lvp.sym} 300 1680 0 0 {name=MPDRIVE1 w=9u l=0.13u ng=6 as=2.16p ad=1.71p ps=14.88u pd=11.28u spiceprefix=X}
 C {lab_pin.sym} 320 1650 0 1 {name=l169 lab=PLATE1}
 C {lab_pin.sym} 280 1680 0 0 {name=l170 lab=RISE1_N}
 C {lab_pin.sym} 320 1710 0 1 {name=l171 lab=VDDP}
 C {lab_pin.sym} 320 1680 0 1 {name=l172 lab=VDDP}
-T {plate driver 2x: up before WL} 240 1730 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 620 1680 0 0 {name=C0 model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
+T {plate driver 2x: 350 uA at fs_hot, 90 fF up within 0.7 ns of RISE1_N} 240 1730 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 620 1680 0 0 {name=C0 model=cap_cmim w=5.4e-6 l=5.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 620 1650 0 1 {name=l173 lab=VDDA}
 C {lab_pin.sym} 620 1710 0 1 {name=l174 lab=PLATE0}
-T {unit 1x: 26 fF, +45 mV on the array at 0.76 V} 560 1730 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 940 1680 0 0 {name=C1A model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
+T {unit 1x: 5.4 um, 45 fF. The array and wire on VDDA come to about 570 fF at fs_hot,
+so code 3 (135 fF) gives about 120 mV at 0.76 V.} 560 1730 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 940 1680 0 0 {name=C1A model=cap_cmim w=5.4e-6 l=5.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 940 1650 0 1 {name=l175 lab=VDDA}
 C {lab_pin.sym} 940 1710 0 1 {name=l176 lab=PLATE1}
 T {unit 2x, first half} 880 1730 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 1680 0 0 {name=C1B model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1260 1680 0 0 {name=C1B model=cap_cmim w=5.4e-6 l=5.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1260 1650 0 1 {name=l177 lab=VDDA}
 C {lab_pin.sym} 1260 1710 0 1 {name=l178 lab=PLATE1}
 T {unit 2x, second half} 1200 1730 0 0 0.18 0.18 {}

@@ -177,17 +177,17 @@ C {lab_pin.sym} 920 960 0 0 {name=l106 lab=FIRE1}
 C {lab_pin.sym} 960 990 0 1 {name=l107 lab=VDDP}
 C {lab_pin.sym} 960 960 0 1 {name=l108 lab=VDDP}
 T {plate driver 2x: slow rise is fine} 880 1010 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 960 0 0 {name=C0 model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1260 960 0 0 {name=C0 model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1260 930 0 1 {name=l109 lab=NBL}
 C {lab_pin.sym} 1260 990 0 1 {name=l110 lab=PLATE0}
-T {unit 1x: 3.5 um, 18.9 fF.
-Code 3 puts 43 fC on 57 fF of bank and about 150 fF of drawn line.
-Four cells fighting at sf_cold take about 9 fC, so the line reaches about 165 mV.} 1200 1010 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1580 960 0 0 {name=C1A model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
+T {unit 1x: 4.2 um, 27 fF.
+Code 3 couples 62 fC into the line through 81 fF of bank.
+The 0.3 um pass gates add bitline load and fight current, which 3.5 um units no longer covered.} 1200 1010 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1580 960 0 0 {name=C1A model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1580 930 0 1 {name=l111 lab=NBL}
 C {lab_pin.sym} 1580 990 0 1 {name=l112 lab=PLATE1}
 T {unit 2x, first half} 1520 1010 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1900 960 0 0 {name=C1B model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 960 0 0 {name=C1B model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 930 0 1 {name=l113 lab=NBL}
 C {lab_pin.sym} 1900 990 0 1 {name=l114 lab=PLATE1}
 T {unit 2x, second half} 1840 1010 0 0 0.18 0.18 {}
