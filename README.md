@@ -67,9 +67,11 @@ The code emulation gave these codes (NBL, boost) at 0.76 V: tt 1/3, ss_cold 2/0,
 sf_cold 3/0, fs_hot 0/3.
 
 The drawn core has its own configuration, signoff/core.toml (datasheet, Drawn core): DRC 0
-errors, LVS matched and extracted for all three cells, NBL depth 164.0 mV (at least 144) at
-sf_cold, boost step 114.6 mV (at least 108) at fs_hot and write step 1 in 1.953 ns (at most 2)
-at ss_cold, all extracted, from `signoff run signoff/core.toml` on 2026-12-23.
+errors, LVS matched and extracted for all three cells, NBL depth 161.6 mV (at least 144) at
+sf_cold, boost step 119.6 mV (at least 108) at fs_hot and write step 1 in 1.646 ns (at most 2)
+at ss_cold, all extracted, from `signoff run signoff/core.toml` started at 08:30 UTC on
+2026-12-23, with the core resized for the chosen bit cell. The pattern rows above were run
+before that resize, on the former core.
 
 ### Run cost
 

@@ -107,21 +107,25 @@ NBL generator the four drawn write drivers, also extracted.
 
 | Row | Cell | Corner | Limit | Extracted | Schematic |
 |---|---|---|---|---|---|
-| nbl_depth: NBL below VSS after WE2, code 3, four written cells fighting | nblgen | sf_cold | at least 144 mV | 164.0 mV | 195.2 mV |
-| boost_step: VDDA above VDD 2 to 5 ns after BST_EN, code 3, 256 cells and 40 fF | boost | fs_hot | at least 108 mV | 114.6 mV | 118.9 mV |
-| write_step1: WE1 to the low bitline at 10% of VDD, both data values | writedriver | ss_cold | at most 2 ns | 1.953 ns | 1.397 ns |
+| nbl_depth: NBL below VSS after WE2, code 3, four written cells fighting | nblgen | sf_cold | at least 144 mV | 161.6 mV | 181.0 mV |
+| boost_step: VDDA above VDD 2 to 5 ns after BST_EN, code 3, 256 cells and 40 fF | boost | fs_hot | at least 108 mV | 119.6 mV | 122.7 mV |
+| write_step1: WE1 to the low bitline at 10% of VDD, both data values | writedriver | ss_cold | at most 2 ns | 1.646 ns | 1.261 ns |
 
 The limits come from the architecture's budgets: the code-3 depth of 180 mV and step of 135 mV,
 each within 20%, and half of the 3.8 ns from wordline rise to WE2 at ss_cold for step 1. The
-extracted figures are from `signoff run signoff/core.toml` on 2026-12-23, and the schematic
-ones from `signoff sim signoff/core.toml BENCH --corner CORNER --schematic` on the same
-benches. The extraction adds 45 fF of wiring in the write driver, 80 fF in the NBL generator
-and 174 fF in the boost (signoff's pex figures); it costs the write driver 0.56 ns of its
-step 1. The drawn wiring on the NBL line, 6.7 fF in the generator and about 6 fF in each write
-driver, took 27 mV of the depth with the former 3 um bank units (136.6 mV), so the units are
-now 3.5 um (18.9 fF, 57 fF at code 3). That brings the extracted depth back to where the
-schematic stood before, which is why the schematic figure is now well above it. The deeper
-line leaves the column half-select hold margin at 297.6 mV (ss_cold, code 2) and 280.9 mV
-(sf_cold, code 3), mean - 3 sigma over 20 samples at 85 C, from `signoff sim
-signoff/agola.toml hsnm --samples 20` on 2026-12-23 with the generator and write drivers
-extracted.
+extracted figures are from `signoff run signoff/core.toml` started at 08:30 UTC on
+2026-12-23, and the schematic ones from `signoff sim signoff/core.toml BENCH --corner CORNER --schematic` on
+the same benches and day. The extraction adds 52 fF of wiring in the write driver, 82 fF in
+the NBL generator and 181 fF in the boost (signoff's pex figures). It costs the write driver
+0.39 ns of its step 1 and the NBL line about 19 mV of depth.
+
+The cells are sized for the chosen bit cell (0.6 um pull-downs, 0.3 um pass gates), which
+loads all three harder than the first cut did. VDDA carries about 570 fF at fs_hot, so the
+boost units are 5.4 um (45 fF, 134 fF at code 3) and the plate drivers 4.5 and 9 um, which
+lift the plates within 0.7 ns. The NBL units are 4.2 um (27 fF, 81 fF at code 3). In the
+write driver the pass devices to NBL are 2.4 um, four times the mux NMOS, the NOR pull-ups
+2 um and the WE1 inverter 0.9/1.8 um, so step 1 is set by the mux and the bitline. The
+column half-select hold was last run with the 3.5 um NBL units and the first-cut write driver,
+at an extracted depth of 164.0 mV: 297.6 mV (ss_cold, code 2) and 280.9 mV (sf_cold, code 3),
+mean - 3 sigma over 20 samples at 85 C, from `signoff sim signoff/agola.toml hsnm --samples
+20` on 2026-12-23. The present line is no deeper, so that margin is expected to hold.

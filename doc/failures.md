@@ -296,6 +296,34 @@ gave them; all come from schematic simulations unless a note says otherwise.
   decks agree to the picosecond up to the flip. With the 3.5 um units every code reads
   0.301 ns. The figure stays, with a comment in the bench. The sequence's depth and bitline
   level, and the fight run's level at the flip, are the figures that read the code.
+- **The core was sized against the first-cut cell and not rerun after the cell change.** With
+  the chosen cell as its load, `signoff run signoff/core.toml` (extracted) read an NBL depth of
+  138.5 mV at sf_cold (at least 144), a boost step of 76 mV at fs_hot (at least 108) and write
+  step 1 in 2.081 ns at ss_cold (at most 2), against 164.0 mV, 114.6 mV and 1.953 ns with the
+  first cut. The boost lost most, because each cell's high node now carries a 0.6 um pull-down
+  gate: VDDA comes to about 570 fF at fs_hot. The NBL line carries heavier bitlines and a
+  stronger fight. In the write, WE1_N took 0.4 ns and DN_BL another 0.5 ns before WBL moved,
+  and the bitline then fell through the mux. We tried sizes on the extracted netlists of that
+  run, in copies of the benches' own decks:
+
+  | Change | Figure |
+  |---|---|
+  | boost units 5.3 um | 113.4 mV |
+  | boost units 5.6 um | 123.5 mV |
+  | boost units 5.6 um, plate PMOS 1.5 times as wide | 127.2 mV |
+  | NBL units 4.2 um, first-cut write drivers | 172.6 mV |
+  | write: NBL pass devices 2.4 um | 1.917 ns |
+  | write: also WE1 inverter 1.2/2.4 um | 1.714 ns |
+  | write: also NOR pull-ups 2 um | 1.460 ns |
+  | write: pass devices 2.4 um, WE1 inverter 0.9/1.8 um, NOR pull-ups 2 um | 1.533 ns |
+
+  With only the units enlarged, the boost plates were still rising when the bench's window
+  opened, so the plate drivers grew with them. Fix: boost units 5.4 um with plate drivers of
+  4.5 and 9 um (PMOS) and 1.8 and 3.6 um (NMOS), NBL units 4.2 um, and the last write-driver row
+  of the table. The drawn cells read 161.6 mV, 119.6 mV and 1.646 ns (extracted, `signoff run
+  signoff/core.toml` started at 08:30 UTC on 2026-12-23, DRC clean, LVS matched). With the
+  new write drivers, whose larger pass devices load the line, 4.0 um NBL units gave 153.0 mV,
+  too little margin for the macro benches.
 
 ## Control and power
 
