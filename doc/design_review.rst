@@ -168,11 +168,13 @@ extracted.
    * - R15
      - VDDP drooped 53 mV at each access (tt, 0.76 V) with only a 30 fF wire estimate on it.
      - medium
-     - A 3 pF cap_cmim bank on VDDP and a 40 um header.
+     - A 3 pF cap_cmim bank on VDDP and a 70 um header. The header was 40 um until the chosen
+       bit cell raised the droop to 24.8 mV (a 320 ns copy of the bench's deck).
      - Row vddp_droop, from the normal write and read of bench pd_midaccess at fs_hot,
-       0.76 V: 18.4 mV (59.7 mV before; 22.2 mV with a 30 um header). reset_to_ready is
-       unchanged at tt, ss_cold and ff_hot (1.374 us), and the standby bench wakes through the
-       new VDDP load.
+       0.76 V, schematic periphery and extracted core: 16.2 mV (run of 2026-12-23, 08:29 UTC;
+       59.7 mV before the fix, 18.4 mV with 40 um and the first-cut cell). reset_to_ready was
+       unchanged at tt, ss_cold and ff_hot (1.374 us) with the 40 um header, and the standby
+       bench woke through the new VDDP load; neither has run with 70 um.
    * - R12
      - No binding row exercises the negative bitline: nominal cells flip before WE2 fires, so
        its worth shows only on weak cells under mismatch, which no bench ran.

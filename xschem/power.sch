@@ -49,12 +49,12 @@ C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=PDB}
 C {lab_pin.sym} 1280 30 0 1 {name=l15 lab=PDH_t0}
 C {lab_pin.sym} 1280 0 0 1 {name=l16 lab=VDD}
 T {header off once PD is high and the logic is in reset} 1200 50 0 0 0.18 0.18 {}
-C {devices/lvp.sym} 1580 0 0 0 {name=MPH1 w=40u l=0.13u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u spiceprefix=X}
+C {devices/lvp.sym} 1580 0 0 0 {name=MPH1 w=70u l=0.13u ng=35 as=13.52p ad=13.68p ps=85.52u pd=85.68u spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 1 {name=l17 lab=VDDP}
 C {lab_pin.sym} 1560 0 0 0 {name=l18 lab=PDH}
 C {lab_pin.sym} 1600 30 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 1600 0 0 1 {name=l20 lab=VDD}
-T {header: 40 um, 20 fingers; 30 um left 22 mV of access droop with the decoupling} 1520 50 0 0 0.18 0.18 {}
+T {header: 70 um, 35 fingers; with the 0.3 um pass gates 40 um left 25 mV of access droop and 60 um 18 mV, at fs_hot} 1520 50 0 0 0.18 0.18 {}
 C {devices/lvn.sym} 1900 0 0 0 {name=MNG1 w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u spiceprefix=X}
 C {lab_pin.sym} 1920 -30 0 1 {name=l21 lab=VGOOD_N}
 C {lab_pin.sym} 1880 0 0 0 {name=l22 lab=VDDP}

@@ -54,12 +54,12 @@ out of the slots and the hang guards were lengthened; no figure below comes from
 | row_hs_rsnm | at least 60 mV | 142.4 mV (mean 167.7, sigma 8.5, 100 samples) | fs_hot, 0.76 V |
 | col_hs_hsnm | at least 60 mV | tt 284.4, ss_cold 286.7, ff_hot 271.6, sf_cold 289.9, fs_hot 255.7 mV (60 samples each) | 85 C, 0.76 V |
 | reset_to_ready | at most 2 us | 1.374 us at every corner, codes equal to the table's | all five |
-| standby | at most 2 uA | not finished; 1.194 uA in a run of the control and power repairs before the new cell and the drawn core (schematic, CLK running through power-down) | ff_hot, 0.84 V |
+| standby | at most 2 uA | not finished; 1.194 uA in a run of the control and power repairs before the new cell and the drawn core (schematic, CLK running through power-down); the 70 um header adds at most 78 nA (a deck of the header alone, design notes) | ff_hot, 0.84 V |
 | energy | at most 2 pJ | not finished; 0.763 pJ at tt, 0.76 V in the same run | tt, 0.8 V |
 | logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknowns | RTL |
 | pattern_0v70 (stretch) | 0 bits | 0 at fs_hot (access 4.87 ns); the other four not finished, 0 at tt in a run of 03:09 UTC before the merges (schematic) | 0.7 V, extracted core |
-| pd_midaccess (project) | 0 cells | not finished; 0, with every wordline low 3.2 ns before the boost drops, in the bench's own run (schematic) | fs_hot, 0.76 V |
-| vddp_droop (project) | at most 20 mV | not finished; 18.4 mV in the same bench run | fs_hot, 0.76 V |
+| pd_midaccess (project) | 0 cells | 0, with every wordline low 3.46 ns or more before the boost drops, in the same run as vddp_droop below (extracted core) | fs_hot, 0.76 V |
+| vddp_droop (project) | at most 20 mV | 16.2 mV with the 70 um header, in `signoff sim signoff/agola.toml pd_midaccess` started at 08:29 UTC, after the CI run (24.8 mV with 40 um in a 320 ns copy of that deck) | fs_hot, 0.76 V, extracted core |
 | cell_wm, nbl_write, read_mc (project) | | not finished; 182.3 mV, 0 fails (0 at code 0 too), 0 fails in the bit cell study's runs (doc/bitcell.md) | sf_cold, sf_cold, ss_cold |
 | model_wm, vmin_gain, flow_* | | not built | pending |
 

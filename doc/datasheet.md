@@ -82,7 +82,7 @@ from the pd_midaccess bench on the schematic).
 
 The start-up logic runs from VDDP, so it is off in power-down and calibrates again at every
 wake. CLK may keep running in power-down; the periphery it reaches is unpowered. VDDP carries
-a 3 pF decoupling capacitor, and its header is 40 um wide.
+a 3 pF decoupling capacitor, and its header is 70 um wide.
 
 ## Drawn core
 

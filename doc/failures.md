@@ -353,3 +353,25 @@ gave them; all come from schematic simulations unless a note says otherwise.
   first integration setting stopped with "timestep too small" at 4.92 us, in power-down with
   CLK running (628 s), and the rerun with gear at trtol=7 finished (1,065 s, 7,426 accepted
   and 2,041 rejected points), so the run cost about 28 CPU minutes under load.
+- **VDDP drooped 24.1 mV with the chosen cell** in the last CI run (fs_hot, 0.76 V), against
+  the 20 mV row and 18.4 mV with the first-cut cell. The resized core adds little: a copy of the
+  pd_midaccess deck stopped after the two normal accesses (320 ns, schematic periphery,
+  extracted core, 2026-12-23) read 24.8 mV with the 40 um header, at its deepest about 20 ns
+  after the rising CLK. More decoupling does little and a wider header much, so it is still the
+  header's resistance under the access current:
+
+  | Header | Decoupling | Droop |
+  |---|---|---|
+  | 40 um | 3 pF | 24.8 mV |
+  | 60 um | 3 pF | 18.2 mV |
+  | 60 um | 4 pF | 17.7 mV |
+  | 70 um | 3 pF | 16.2 mV |
+
+  Fix: a 70 um header (35 fingers) with the 3 pF bank. The whole bench, `signoff sim
+  signoff/agola.toml pd_midaccess --corner fs_hot -j 2` started at 08:29 UTC on 2026-12-23
+  (schematic periphery, extracted core), reads 16.2 mV, 0 cells disturbed, and every
+  wordline low 3.46 to 3.54 ns before the boost drops. A wider header leaks more in
+  power-down. In a deck of the header alone at ff_hot, 0.84 V, gate at VDD and VDDP at 0 V,
+  it leaks 181 nA at 70 um against 103 nA at 40 um. The real VDDP sits above 0 V in
+  power-down, so standby rises by at most 78 nA over the 1.194 uA of the last standby run
+  (first-cut cell), well inside the 2 uA row. The standby bench has not been run with the new header.
