@@ -125,7 +125,7 @@ boost units are 5.4 um (45 fF, 134 fF at code 3) and the plate drivers 4.5 and 9
 lift the plates within 0.7 ns. The NBL units are 4.2 um (27 fF, 81 fF at code 3). In the
 write driver the pass devices to NBL are 2.4 um, four times the mux NMOS, the NOR pull-ups
 2 um and the WE1 inverter 0.9/1.8 um, so step 1 is set by the mux and the bitline. The
-column half-select hold was last run with the 3.5 um NBL units and the first-cut write driver,
-at an extracted depth of 164.0 mV: 297.6 mV (ss_cold, code 2) and 280.9 mV (sf_cold, code 3),
-mean - 3 sigma over 20 samples at 85 C, from `signoff sim signoff/agola.toml hsnm --samples
-20` on 2026-12-23. The present line is no deeper, so that margin is expected to hold.
+column half-select hold stays far above its 60 mV row with the resized generator and drivers:
+292.0 mV at sf_cold (code 3, bitline down to -151 mV), mean - 3 sigma over 20 samples at 85 C,
+from `signoff sim signoff/agola.toml hsnm --corner sf_cold --samples 20` started at 08:35 UTC
+on 2026-12-23 with the generator and write drivers extracted.
