@@ -51,9 +51,11 @@ def head(env, title, waves, cells):
 # switches: the kit's PSP model has no voltage limiting, the iterate runs to megavolts and
 # returns NaN, and ngspice retries from that NaN (see the design notes). A breakpoint every
 # nanosecond from 6 to 20 ns after each access edge, where the stops came (END and the
-# written cells' flip), keeps the steps short there. reltol=1e-3 with
-# trtol=1.4 takes the time points of reltol=1e-4 with trtol=14 with fewer Newton iterations.
+# written cells' flip), keeps the steps short there. With those breakpoints ngspice's own
+# truncation-error tolerance (trtol=7) finished both kinds of segment with a third fewer
+# Newton iterations than trtol=1.4, and without them it stopped.
 INTEGRATION = (
+    ("method=gear reltol=1e-3 trtol=7", (6e-9, 20e-9)),
     ("method=gear reltol=1e-3 trtol=1.4", (6e-9, 20e-9)),
     ("method=gear reltol=1e-4 trtol=7", (0.0, 36e-9)),
 )

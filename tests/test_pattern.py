@@ -157,10 +157,11 @@ def test_run_either_moves_on_only_after_a_stiff_stop(tmp_path, monkeypatch):
         ngspice.run_either(["first"], tmp_path, "z")
 
 
-def test_macro_decks_try_loose_newton_first_then_tighter_gear():
-    first, second = macro.decks(["* t"], 1e-6)
-    assert ".options method=gear reltol=1e-3 trtol=1.4\n" in first
-    assert ".options method=gear reltol=1e-4 trtol=7\n" in second
+def test_macro_decks_try_default_step_control_first_then_tighter():
+    first, second, third = macro.decks(["* t"], 1e-6)
+    assert ".options method=gear reltol=1e-3 trtol=7\n" in first
+    assert ".options method=gear reltol=1e-3 trtol=1.4\n" in second
+    assert ".options method=gear reltol=1e-4 trtol=7\n" in third
     assert ".tran 0.1n 1.0000e-06 0 5n uic" in first and "Vbreak" not in first
 
 
@@ -171,13 +172,14 @@ def test_breakpoints_follow_each_access_edge_through_the_window():
     w.set("rd", 110e-9, 0)
     assert macro.rising_edges(w) == pytest.approx([10e-9, 72.5e-9, 135e-9])
     assert macro.access_edges(w) == pytest.approx([72.5e-9])
-    first, second = macro.decks(["* t"], 1e-6, w)
+    first, second, third = macro.decks(["* t"], 1e-6, w)
     corners = first.split("pwl(")[1].split(")")[0].split()[2::2]
     times = [float(t) for t in corners]
     assert len(times) == 15
     assert times[0] == pytest.approx(78.5e-9) and times[-1] == pytest.approx(92.5e-9)
-    second_times = second.split("pwl(")[1].split(")")[0].split()[2::2]
-    assert len(second_times) == 37
+    assert second.split("pwl(")[1].split(")")[0] == first.split("pwl(")[1].split(")")[0]
+    third_times = third.split("pwl(")[1].split(")")[0].split()[2::2]
+    assert len(third_times) == 37
 
 
 def test_level_at_takes_the_last_edge_not_after_the_time():
