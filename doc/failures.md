@@ -375,3 +375,12 @@ gave them; all come from schematic simulations unless a note says otherwise.
   it leaks 181 nA at 70 um against 103 nA at 40 um. The real VDDP sits above 0 V in
   power-down, so standby rises by at most 78 nA over the 1.194 uA of the last standby run
   (first-cut cell), well inside the 2 uA row. The standby bench has not been run with the new header.
+- **boost_plates_inverted was not caught in the last CI run.** The patch rewired the bank in
+  the boost schematic only, while the macro benches simulate the boost from its drawn
+  layout, so the faulted copy ran the same circuit as the clean one (row_hs_rsnm 142.35 mV in
+  both). Fix: the patch now rewires the drawn bank as well, so LVS still matches and the
+  extracted boost carries the slip, and the fault builds the layout (`make build`). In a
+  15-sample trial at fs_hot (signoff sim, 2026-12-23, extracted boost) VDDA fell to about
+  624 mV during the wordline and row_hs_rsnm read 19.1 mV, far under its 60 mV row.
+  boost_code_inverted got the same treatment and is still not caught (106.8 mV, VDDA 752 mV),
+  so it stays a listed miss.
