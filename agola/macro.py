@@ -50,13 +50,13 @@ def head(env, title, waves, cells):
 # The stops come from a Newton iteration that diverges on a long step while the circuit
 # switches: the kit's PSP model has no voltage limiting, the iterate runs to megavolts and
 # returns NaN, and ngspice retries from that NaN (see the design notes). A breakpoint every
-# nanosecond from 6 to 20 ns after each access edge, where the stops came (END and the
-# written cells' flip), keeps the steps short there. With those breakpoints ngspice's own
-# truncation-error tolerance (trtol=7) finished both kinds of segment with a third fewer
-# Newton iterations than trtol=1.4, and without them it stopped.
+# nanosecond through the first 20 ns after each access edge, and through the first 20 ns of
+# the run, keeps the steps short where the stops came. With them, ngspice's own truncation
+# tolerance (trtol=7) takes a third fewer Newton iterations than trtol=1.4; the stops are
+# chaotic, so the fallbacks change both the step control and the window.
 INTEGRATION = (
-    ("method=gear reltol=1e-3 trtol=7", (6e-9, 20e-9)),
-    ("method=gear reltol=1e-3 trtol=1.4", (6e-9, 20e-9)),
+    ("method=gear reltol=1e-3 trtol=7", (0.0, 20e-9)),
+    ("method=gear reltol=1e-3 trtol=1.4", (0.0, 36e-9)),
     ("method=gear reltol=1e-4 trtol=7", (0.0, 36e-9)),
 )
 BREAK_STEP = 1e-9
@@ -85,11 +85,13 @@ def access_edges(waves):
 
 def breakpoints(edges, window, step=BREAK_STEP):
     """A PWL source on a node of its own with a corner every step from window[0] to window[1]
-    after each edge. It drives nothing but its resistor; ngspice only takes its corners as
-    breakpoints."""
+    after each edge, and from the first step to window[1] after the start. It drives nothing
+    but its resistor; ngspice only takes its corners as breakpoints."""
     start, end = window
     count = int((end - start) / step + 0.5) + 1
-    times = sorted({round(edge + start + k * step, 13) for edge in edges for k in range(count)})
+    times = {round(edge + start + k * step, 13) for edge in edges for k in range(count)}
+    times |= {round(k * step, 13) for k in range(1, int(end / step + 0.5) + 1)}
+    times = sorted(times)
     points = " ".join(f"{time:.5e} {index % 2}" for index, time in enumerate(times))
     return [f"Vbreak break 0 pwl(0 0 {points})", "Rbreak break 0 1k"]
 

@@ -175,11 +175,21 @@ def test_breakpoints_follow_each_access_edge_through_the_window():
     first, second, third = macro.decks(["* t"], 1e-6, w)
     corners = first.split("pwl(")[1].split(")")[0].split()[2::2]
     times = [float(t) for t in corners]
-    assert len(times) == 15
-    assert times[0] == pytest.approx(78.5e-9) and times[-1] == pytest.approx(92.5e-9)
-    assert second.split("pwl(")[1].split(")")[0] == first.split("pwl(")[1].split(")")[0]
-    third_times = third.split("pwl(")[1].split(")")[0].split()[2::2]
-    assert len(third_times) == 37
+    # 1 to 20 ns after the start, then 0 to 20 ns after the access edge
+    assert len(times) == 20 + 21
+    assert times[0] == pytest.approx(1e-9) and times[19] == pytest.approx(20e-9)
+    assert times[20] == pytest.approx(72.5e-9) and times[-1] == pytest.approx(92.5e-9)
+    assert times == sorted(times)
+    second_times = second.split("pwl(")[1].split(")")[0].split()[2::2]
+    assert len(second_times) == 36 + 37
+    assert third.split("pwl(")[1].split(")")[0] == second.split("pwl(")[1].split(")")[0]
+
+
+def test_breakpoints_merge_where_windows_overlap():
+    lines = macro.breakpoints([5e-9], (0.0, 20e-9))
+    corners = [float(t) for t in lines[0].split("pwl(")[1].split(")")[0].split()[2::2]]
+    assert len(corners) == len(set(corners)) == 25
+    assert corners[-1] == pytest.approx(25e-9)
 
 
 def test_level_at_takes_the_last_edge_not_after_the_time():

@@ -206,6 +206,30 @@ gave them; all come from schematic simulations unless a note says otherwise.
   the 20-minute target, each recorded above: an eight-stage delay chain (same points), reltol=1e-3
   with trtol=1.4 (same points, about 10% fewer iterations), looser step control (stops), a maximum
   step in place of breakpoints (stops). Still open.
+- **Step control, measured on two segments.** On the tt, 0.76 V segments of accesses 16 to 31
+  (reads) and 32 to 47 (writes), decks of the 04:23 UTC run of 2026-12-23, run side by side:
+
+  | Setting (gear, reltol=1e-3, breakpoints 6 to 20 ns) | Reads | Writes |
+  |---|---|---|
+  | trtol=1.4 | 23,388 iterations | 23,883 |
+  | trtol=3.5 | 17,637 | 17,779 |
+  | trtol=7 | 15,003 | 15,160 |
+  | trtol=14 | stop at 752 ns | |
+  | trtol=7, no breakpoints | stop at 353 ns | |
+  | trtol=1.4, no breakpoints | 21,604 | |
+  | trap, trtol=1.4 | 17,088 | 17,832 |
+  | trap, trtol=7 | stop at 347 ns | stop at 474 ns |
+
+  Loosening the Newton tolerance (vntol=1e-5, abstol=1e-10) saved 3% and maxord=3 nothing.
+  With trtol=7 both segments read 0 fails, and the mean access time moved by 80 ps (1.5%).
+  That setting came first, but with the resized core it stopped in a quarter of the segments
+  of a seven-run trial (tt at 0.7 and 0.76 V, fs_hot and ss_cold), at 1.8 ns after the start,
+  2.5 ns after an access edge and 22 ns after one, all outside the 6 to 20 ns window, and at
+  tt, 0.7 V trtol=1.4 stopped as well. A truncated deck (the first two accesses at tt, 0.76 V)
+  that stopped at 288.6 ns with the 6 to 20 ns window ran through with breakpoints from 0 to
+  20 ns, and with 0.5 ns spacing. gmin=1e-10 and maxord=1 did not help. The windows now run
+  from 0 to 20 ns after each access edge and through the first 20 ns of the run, with trtol=1.4
+  and a 36 ns window as the first fallback.
 - **Every pattern run at 0.76 V timed out in a clean-clone CI run.** The run started at 03:35 UTC
   on 2026-12-23 put all five 0.76 V pattern runs up at once, twenty segments with the short
   benches beside them, about 25 runs on eight cores. A segment then took 2,650 CPU seconds for
