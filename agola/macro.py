@@ -60,6 +60,15 @@ INTEGRATION = (
     ("method=gear reltol=1e-4 trtol=7", (0.0, 36e-9)),
 )
 BREAK_STEP = 1e-9
+SUPPLY_RANGE = (0.76, 0.84)     # the specification's rail
+
+
+def settings_for(vdd, decks):
+    """The decks to try at a supply: every setting on the specification's rail; below it (the
+    0.7 V stretch row, which gates nothing) the first setting alone. There nearly every segment
+    stopped on the first setting and many on the second (design notes), and the fallbacks of
+    five such runs cost more than CI's time limit, so a stop there ends the run as not finished."""
+    return list(decks) if vdd >= SUPPLY_RANGE[0] - 1e-9 else list(decks)[:1]
 
 
 def rising_edges(waves, name="clk"):

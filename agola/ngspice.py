@@ -35,36 +35,63 @@ def environment():
 STIFF = re.compile(r"timestep too small", re.I)
 
 
-# Whole-macro runs share the machine through lock files, one a slot. With more of them running
-# than there are cores, each ran up to four times slower for the same Newton iterations.
+# Every ngspice run of the benches takes one of a core's lock files, so no more of them run than
+# there are cores: with more runs than cores, each ran up to four times slower for the same
+# Newton iterations. Short runs (the sampled benches' decks) go first: while one waits, it holds
+# the queue file shared, and whole-macro runs take no slot until no short run waits.
 SLOTS = Path(tempfile.gettempdir()) / f"agola-macro-slots-{os.getuid()}"
 
 
 def macro_slots():
-    """Slots for whole-macro runs: one a core."""
+    """Slots for ngspice runs: one a core."""
     return len(os.sched_getaffinity(0))
 
 
+def _take(folder, count):
+    """The lock file of a free slot, held, or None."""
+    for index in range(count):
+        handle = open(folder / f"slot{index}.lock", "w")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            continue
+        return index, handle
+    return None
+
+
 @contextlib.contextmanager
-def slot(count=None, folder=SLOTS, poll=0.5):
-    """Hold one of count lock files while the block runs; wait while all are held."""
+def slot(count=None, folder=SLOTS, poll=0.5, first=False):
+    """Hold one of count lock files while the block runs; wait while all are held. A run with
+    first=True is taken before any waiting run without it."""
     count = count or macro_slots()
     folder.mkdir(parents=True, exist_ok=True)
-    while True:
-        for index in range(count):
-            handle = open(folder / f"slot{index}.lock", "w")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield index
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
-        time.sleep(poll)
+    queue = open(folder / "queue.lock", "w")
+    try:
+        if first:
+            fcntl.flock(queue, fcntl.LOCK_SH)
+        while True:
+            if not first:
+                try:
+                    fcntl.flock(queue, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    time.sleep(poll)
+                    continue
+                fcntl.flock(queue, fcntl.LOCK_UN)
+            taken = _take(folder, count)
+            if taken:
+                break
+            time.sleep(poll)
+        if first:
+            fcntl.flock(queue, fcntl.LOCK_UN)
+        index, handle = taken
+        try:
+            yield index
+        finally:
+            fcntl.flock(handle, fcntl.LOCK_UN)
+            handle.close()
+    finally:
+        queue.close()
 
 
 def run_either(decks, folder, name, minutes=60, macro=False):
@@ -75,13 +102,10 @@ def run_either(decks, folder, name, minutes=60, macro=False):
 
 def run_first(decks, folder, name, minutes=60, macro=False):
     """As run_either, but returns (index of the deck that finished, its log). A whole-macro
-    deck (macro=True) waits for a free slot first."""
+    deck (macro=True) gives way to waiting short runs."""
     for index, deck in enumerate(decks):
         try:
-            if macro:
-                with slot():
-                    return index, run(deck, folder, name if index == 0 else f"{name}_{index}", minutes)
-            return index, run(deck, folder, name if index == 0 else f"{name}_{index}", minutes)
+            return index, run(deck, folder, name if index == 0 else f"{name}_{index}", minutes, macro)
         except SimulationError as error:
             if not STIFF.search(str(error)) or index == len(decks) - 1:
                 raise
@@ -103,16 +127,18 @@ def accounting(text):
     return found
 
 
-def run(deck, folder, name, minutes=60):
-    """Write and run one deck; return its log. Any error or failed measure raises."""
+def run(deck, folder, name, minutes=60, macro=False):
+    """Write and run one deck in a slot of its own; return its log. Any error or failed measure
+    raises. The time limit counts from the start of the run, not from the wait for a slot."""
     folder = Path(folder)
     path, log = folder / f"{name}.sp", folder / f"{name}.log"
     path.write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{path.name} ran past {minutes} minutes") from None
+    with slot(first=not macro):
+        try:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                                  timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{path.name} ran past {minutes} minutes") from None
     text = done.stdout + done.stderr
     log.write_text(text)
     bad = ERROR.search(text)

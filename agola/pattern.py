@@ -81,6 +81,16 @@ def segments(count):
     return [(k * size, (k + 1) * size) for k in range(count)]
 
 
+def lead_in(first):
+    """Index that a segment starting at access first runs from: one access earlier when both it
+    and the one before are reads, so that the read before sets Q and the first read's access time
+    can be taken. That leading read is run, not judged: the segment before judges it."""
+    sequence = accesses()
+    if 0 < first < len(sequence) and not sequence[first].write and not sequence[first - 1].write:
+        return first - 1
+    return first
+
+
 def toggling_reads():
     """Indices of reads whose every output bit differs from the read before, so Q must move."""
     previous, found = None, []
@@ -91,6 +101,15 @@ def toggling_reads():
             found.append(index)
         previous = access.data
     return found
+
+
+def timed_reads(first, stop):
+    """Toggling reads of accesses first to stop - 1 whose previous read runs in the same deck
+    (its lead-in read included), so Q starts from known data and must move."""
+    reads = [i for i, a in enumerate(accesses()) if not a.write]
+    previous = {later: earlier for earlier, later in zip(reads, reads[1:])}
+    lead = lead_in(first)
+    return [i for i in toggling_reads() if first <= i < stop and lead <= previous[i]]
 
 
 def fails(read_levels, cell_levels, vdd):

@@ -9,7 +9,7 @@ from agola import codes, macro, ngspice, pattern
 from agola.stimulus import PERIOD, Waves
 
 RELEASE_CYCLES = 2          # RST_N low for the first two cycles
-SEGMENTS = 4                # writes, reads, inverse writes, inverse reads
+SEGMENTS = 8                # eight accesses each: half the writes, reads, inverse writes, inverse reads
 SEGMENT_MINUTES = 120        # a hang guard only: the bench itself has 180 minutes
 
 
@@ -56,47 +56,46 @@ def waves(vdd, found, sequence):
     return w, edge, first_access
 
 
-def timed_reads(first, stop):
-    """Toggling reads whose previous read runs in the same segment, so Q starts from known data."""
-    reads = [i for i, a in enumerate(pattern.accesses()) if not a.write]
-    previous = {later: earlier for earlier, later in zip(reads, reads[1:])}
-    return [i for i in pattern.toggling_reads() if first <= i < stop and first <= previous[i]]
-
-
 def deck(env, found, first, stop):
     """One segment of the pattern: accesses first to stop - 1, from the cell states the
-    accesses before it leave."""
+    accesses before it leave, after its lead-in read where it has one."""
     vdd = env["vdd"]
-    sequence = pattern.accesses()[first:stop]
+    lead = pattern.lead_in(first)
+    sequence = pattern.accesses()[lead:stop]
     w, edge, first_access = waves(vdd, found, sequence)
     end = edge(first_access + len(sequence)) + 2e-9
     half = vdd / 2
     lines = macro.head(env, f"AGOLA checkerboard pattern, accesses {first} to {stop - 1}", w,
-                       pattern.cells_before(first))
+                       pattern.cells_before(lead))
     meas = []
     for offset, access in enumerate(sequence):
-        if access.write:
+        index, t = lead + offset, edge(first_access + offset)
+        if access.write or index < first:
             continue
-        index, t = first + offset, edge(first_access + offset)
         for bit in range(4):
             meas.append(f".meas tran r{index}_{bit} find v(Q{bit}) at={t + PERIOD - 2e-9:.4e}")
-        if index in timed_reads(first, stop):
+        if index in pattern.timed_reads(first, stop):
             for bit in range(4):
                 meas.append(f".meas tran t{index}_{bit} trig v(xdut.wl{access.row}) val={half:g} rise=1 td={t:.4e}"
                             f" targ v(xdut.qi{bit}) val={half:g} cross=1 td={t:.4e}")
     meas += macro.cell_measures(end - 1e-9)
     meas += macro.saves([f"v(xdut.qi{b})" for b in range(4)] + [f"v(xdut.wl{r})" for r in range(16)])
-    meas.append(f".meas tran q_supply integ i(VDD) from={edge(first_access):.4e}"
+    # the supply charge of the judged accesses only: the lead-in read is the segment before's
+    meas.append(f".meas tran q_supply integ i(VDD) from={edge(first_access + first - lead):.4e}"
                 f" to={edge(first_access + len(sequence)):.4e}")
     return macro.decks(lines + meas, end, w)
 
 
 def run_segment(env, found, first, stop):
-    """Run one segment, tighter settings only after a stop; returns its log and the setting used."""
+    """Run one segment, tighter settings only after a stop; returns its log and the setting used,
+    or the error of its last setting."""
     folder = env["dir"] / f"segment{first:02d}"
     folder.mkdir(exist_ok=True)
-    decks = deck(env, found, first, stop)
-    setting, log = ngspice.run_first(decks, folder, "pattern", minutes=SEGMENT_MINUTES, macro=True)
+    decks = macro.settings_for(env["vdd"], deck(env, found, first, stop))
+    try:
+        setting, log = ngspice.run_first(decks, folder, "pattern", minutes=SEGMENT_MINUTES, macro=True)
+    except ngspice.SimulationError as error:
+        return error, len(decks) - 1
     return log, setting
 
 
@@ -111,6 +110,13 @@ def main():
     parts = pattern.segments(SEGMENTS)
     with ThreadPoolExecutor(len(parts)) as pool:
         logs = list(pool.map(lambda part: run_segment(env, found, *part), parts))
+
+    stopped = [(part, log) for part, (log, _) in zip(parts, logs) if isinstance(log, Exception)]
+    if stopped:
+        for (first, stop), error in stopped:
+            print(f"segment of accesses {first} to {stop - 1} did not finish: {error}")
+        print(f"segments_stopped = {len(stopped)}")
+        sys.exit(1)
 
     sequence = pattern.accesses()
     fails, charge, timing, cpu, retried = 0, 0.0, {}, 0.0, 0
@@ -128,7 +134,7 @@ def main():
     # access times only once every read is right: a wrong read never crosses, so its measure fails
     if fails == 0:
         for (first, stop), (log, _) in zip(parts, logs):
-            timing |= ngspice.measures(log, [f"t{i}_{b}" for i in timed_reads(first, stop) for b in range(4)])
+            timing |= ngspice.measures(log, [f"t{i}_{b}" for i in pattern.timed_reads(first, stop) for b in range(4)])
         print(f"t_access_ns = {pattern.worst_access(timing) * 1e9:.4f}")
     print(f"cpu_min = {cpu / 60:.1f}")
     print(f"segments_rerun = {retried}")

@@ -114,8 +114,10 @@ extracted.
      - Breakpoints every nanosecond through the first 20 ns after each access edge and after
        the start keep the steps short while the circuit switches; gear with reltol=1e-3 and
        ngspice's own trtol=7 first, then trtol=1.4 and reltol=1e-4 with a 36 ns window.
-       The stops are not removed, only made cheap: the pattern runs as four segments side by
-       side from their expected cell states, so a stop costs one segment's rerun.
+       The stops are not removed, only made cheap: the pattern runs as eight segments side by
+       side from their expected cell states, so a stop costs one segment's rerun. Below the
+       0.76 V rail (the 0.7 V stretch row) only the first setting runs, and a stop there
+       ends the run as not finished.
      - Every pattern run of CI, its segments rerun printed (segments_rerun); CPU per run and
        CI's CPU time in the README. The CPU target of a pattern run is still missed
        (pattern_cpu in the pending list).

@@ -133,7 +133,7 @@ def test_cell_levels_is_q_minus_qb():
 def test_run_either_moves_on_only_after_a_stiff_stop(tmp_path, monkeypatch):
     ran = []
 
-    def fake_run(deck, folder, name, minutes=60):
+    def fake_run(deck, folder, name, minutes=60, macro=False):
         ran.append(deck)
         if deck == "first":
             raise ngspice.SimulationError(f"{name}.sp: doAnalyses: TRAN:  Timestep too small; time = 3e-06")
@@ -146,7 +146,7 @@ def test_run_either_moves_on_only_after_a_stiff_stop(tmp_path, monkeypatch):
     assert ngspice.run_either(["first", "first", "second"], tmp_path, "w") == "second"
     assert ran == ["first", "first", "second"]
 
-    def other(deck, folder, name, minutes=60):
+    def other(deck, folder, name, minutes=60, macro=False):
         raise ngspice.SimulationError("x.sp: Error: unknown subckt")
 
     monkeypatch.setattr(ngspice, "run", other)
@@ -206,6 +206,19 @@ def test_segments_split_evenly_and_refuse_a_remainder():
         pattern.segments(3)
 
 
+def test_a_read_segment_after_a_read_leads_in_with_that_read():
+    # writes 0-15, reads 16-31, inverse writes 32-47, inverse reads 48-63
+    assert [pattern.lead_in(k) for k in (0, 8, 16, 24, 32, 40, 48, 56)] == [0, 8, 16, 23, 32, 40, 48, 55]
+
+
+def test_eight_segments_time_every_toggling_read_once():
+    timed = [i for first, stop in pattern.segments(8) for i in pattern.timed_reads(first, stop)]
+    assert timed == pattern.toggling_reads()
+    assert len(timed) == 30
+    # without the lead-in, the first read of a read segment could not be timed
+    assert 24 in pattern.timed_reads(24, 32) and 23 not in pattern.timed_reads(24, 32)
+
+
 def test_cells_before_applies_only_earlier_writes():
     assert pattern.cells_before(0) == pattern.initial_cells()
     after_one = pattern.cells_before(1)
@@ -257,3 +270,40 @@ def test_slot_waits_while_every_slot_is_held(tmp_path):
 
 def test_one_slot_a_core():
     assert ngspice.macro_slots() == len(os.sched_getaffinity(0))
+
+
+def test_a_short_run_takes_the_free_slot_before_a_waiting_macro_run(tmp_path):
+    import threading
+    import time
+    order = []
+
+    def wait(name, first):
+        with ngspice.slot(1, tmp_path, poll=0.01, first=first):
+            order.append(name)
+            time.sleep(0.05)
+
+    with ngspice.slot(1, tmp_path, poll=0.01):
+        macro_run = threading.Thread(target=wait, args=("macro", False))
+        macro_run.start()
+        time.sleep(0.1)
+        short_run = threading.Thread(target=wait, args=("short", True))
+        short_run.start()
+        time.sleep(0.1)
+        assert order == []
+    macro_run.join(2)
+    short_run.join(2)
+    assert order == ["short", "macro"]
+
+
+def test_a_macro_run_takes_a_free_slot_when_no_short_run_waits(tmp_path):
+    with ngspice.slot(2, tmp_path, poll=0.01):
+        with ngspice.slot(2, tmp_path, poll=0.01) as second:
+            assert second == 1
+
+
+def test_every_setting_on_the_rail_and_the_first_alone_below_it():
+    decks = ["first", "second", "third"]
+    assert macro.settings_for(0.76, decks) == decks
+    assert macro.settings_for(0.84, decks) == decks
+    assert macro.settings_for(0.8, decks) == decks
+    assert macro.settings_for(0.7, decks) == ["first"]

@@ -230,6 +230,34 @@ gave them; all come from schematic simulations unless a note says otherwise.
   20 ns, and with 0.5 ns spacing. gmin=1e-10 and maxord=1 did not help. The windows now run
   from 0 to 20 ns after each access edge and through the first 20 ns of the run, with trtol=1.4
   and a 36 ns window as the first fallback.
+- **A stop cost a sixteen-access rerun, and the last reruns set CI's wall time.** With four
+  segments a stop at the end of a segment cost a whole segment again on a dearer setting, and
+  the 0.7 V runs, which start last, stopped most. Fix: the pattern runs as eight segments of
+  eight accesses. A read segment that follows a read starts with that read again (run, not
+  judged), so that every toggling read keeps its access time. At tt, 0.76 V (`signoff sim
+  signoff/agola.toml pattern --corner tt --at vdd=0.76`, 15:46 UTC on 2026-12-23) the eight
+  segments took 8,664 to 9,578 Newton iterations each, 71,486 in all against about 60,000 for
+  four segments (each segment's reset cycles and start window add about 2,000), 45.3 CPU
+  minutes with eight runs on the eight cores and 6.3 minutes of wall time, 0 fails, access
+  3.851 ns, energy 0.8184 pJ, no segment rerun. The slots now hold every ngspice run of the
+  benches, not only the whole-macro ones, and a short run waiting for a slot goes before a
+  waiting segment, so the machine is never asked for more runs than it has cores.
+- **At 0.7 V nearly every segment stops.** At tt, 0.7 V (same command at 0.7 V, 15:58 UTC)
+  seven of the eight segments stopped on the first setting and every one of the four that had
+  reached the second stopped on it too. The stops fall about 1.2 ns after a falling CLK edge,
+  where the address, data and strobes change, and about 9.4 ns after the rising edge of a write,
+  where the boosted VDDA comes back down and the written column's bitline recovers. Tried on
+  700 ns cuts of the write segments: breakpoints from 0 to 4 ns after each falling edge (one cut
+  went on from 251 to 540.7 ns and stopped, the other stopped at 290.6 ns), from 0 to 8 ns (stops
+  at 290.6 and 540.7 ns), and reltol=1e-4 with trtol=70, which keeps the first setting's time
+  points with a tighter Newton tolerance (stops at 540.7 and 251.3 ns). The third setting
+  (reltol=1e-4, trtol=7) took one cut through in 15,159 iterations; the other cut was ended from
+  outside before it finished. The same cut with every node saved went through, so the stops
+  are chaotic, as before. With the fallbacks, five 0.7 V runs would cost more than CI's time
+  limit on their own. Fix, for the cost only: below the specification's 0.76 to 0.84 V rail the
+  bench runs the first setting alone, and a segment that stops ends the run as not finished,
+  which the stretch row prints as a miss (pending, pattern_0v70). Not fixed: the stops
+  themselves, a simulator fault (NaN from PSP without voltage limiting, see above).
 - **Every pattern run at 0.76 V timed out in a clean-clone CI run.** The run started at 03:35 UTC
   on 2026-12-23 put all five 0.76 V pattern runs up at once, twenty segments with the short
   benches beside them, about 25 runs on eight cores. A segment then took 2,650 CPU seconds for
