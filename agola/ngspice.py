@@ -18,6 +18,10 @@ class SimulationError(RuntimeError):
     pass
 
 
+class Cancelled(SimulationError):
+    """A run given up because its bench no longer needs it."""
+
+
 def environment():
     """The bench's corner as signoff sets it; raises if a variable is missing."""
     names = ("HEADER", "NETLIST", "DIR", "VDD", "TEMP", "CORNER")
@@ -61,9 +65,9 @@ def _take(folder, count):
 
 
 @contextlib.contextmanager
-def slot(count=None, folder=SLOTS, poll=0.5, first=False):
+def slot(count=None, folder=SLOTS, poll=0.5, first=False, cancel=None):
     """Hold one of count lock files while the block runs; wait while all are held. A run with
-    first=True is taken before any waiting run without it."""
+    first=True is taken before any waiting run without it. A set cancel event ends the wait."""
     count = count or macro_slots()
     folder.mkdir(parents=True, exist_ok=True)
     queue = open(folder / "queue.lock", "w")
@@ -71,6 +75,8 @@ def slot(count=None, folder=SLOTS, poll=0.5, first=False):
         if first:
             fcntl.flock(queue, fcntl.LOCK_SH)
         while True:
+            if cancel is not None and cancel.is_set():
+                raise Cancelled("given up before it started")
             if not first:
                 try:
                     fcntl.flock(queue, fcntl.LOCK_EX | fcntl.LOCK_NB)
@@ -100,12 +106,12 @@ def run_either(decks, folder, name, minutes=60, macro=False):
     return run_first(decks, folder, name, minutes, macro)[1]
 
 
-def run_first(decks, folder, name, minutes=60, macro=False):
+def run_first(decks, folder, name, minutes=60, macro=False, cancel=None):
     """As run_either, but returns (index of the deck that finished, its log). A whole-macro
     deck (macro=True) gives way to waiting short runs."""
     for index, deck in enumerate(decks):
         try:
-            return index, run(deck, folder, name if index == 0 else f"{name}_{index}", minutes, macro)
+            return index, run(deck, folder, name if index == 0 else f"{name}_{index}", minutes, macro, cancel)
         except SimulationError as error:
             if not STIFF.search(str(error)) or index == len(decks) - 1:
                 raise
@@ -127,26 +133,39 @@ def accounting(text):
     return found
 
 
-def run(deck, folder, name, minutes=60, macro=False):
+def run(deck, folder, name, minutes=60, macro=False, cancel=None):
     """Write and run one deck in a slot of its own; return its log. Any error or failed measure
-    raises. The time limit counts from the start of the run, not from the wait for a slot."""
+    raises. The time limit counts from the start of the run, not from the wait for a slot; a set
+    cancel event ends the run (Cancelled)."""
     folder = Path(folder)
     path, log = folder / f"{name}.sp", folder / f"{name}.log"
     path.write_text(deck)
-    with slot(first=not macro):
-        try:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                                  timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise SimulationError(f"{path.name} ran past {minutes} minutes") from None
-    text = done.stdout + done.stderr
+    with slot(first=not macro, cancel=cancel):
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.PIPE, text=True)
+        deadline = time.monotonic() + minutes * 60
+        while True:
+            try:
+                stdout, stderr = process.communicate(timeout=1)
+                break
+            except subprocess.TimeoutExpired:
+                given_up = cancel is not None and cancel.is_set()
+                if given_up or time.monotonic() > deadline:
+                    process.kill()
+                    process.wait()
+                    process.stdout.close()
+                    process.stderr.close()
+                    if given_up:
+                        raise Cancelled(f"{path.name} was given up while it ran") from None
+                    raise SimulationError(f"{path.name} ran past {minutes} minutes") from None
+    text = stdout + stderr
     log.write_text(text)
     bad = ERROR.search(text)
     if bad:
         line = text[bad.start():].split("\n", 1)[0]
         raise SimulationError(f"{path.name}: {line.strip()[:160]}; see {log}")
-    if done.returncode:
-        raise SimulationError(f"{path.name} ended with code {done.returncode}; see {log}")
+    if process.returncode:
+        raise SimulationError(f"{path.name} ended with code {process.returncode}; see {log}")
     return text
 
 

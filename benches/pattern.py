@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Checkerboard pattern on the whole macro at the bench's corner, after the code emulation."""
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -86,15 +87,19 @@ def deck(env, found, first, stop):
     return macro.decks(lines + meas, end, w)
 
 
-def run_segment(env, found, first, stop):
+def run_segment(env, found, first, stop, cancel=None):
     """Run one segment, tighter settings only after a stop; returns its log and the setting used,
-    or the error of its last setting."""
+    or the error of its last setting. With a cancel event, a segment that cannot finish sets it,
+    and the other segments are given up, since the run cannot finish either."""
     folder = env["dir"] / f"segment{first:02d}"
     folder.mkdir(exist_ok=True)
     decks = macro.settings_for(env["vdd"], deck(env, found, first, stop))
     try:
-        setting, log = ngspice.run_first(decks, folder, "pattern", minutes=SEGMENT_MINUTES, macro=True)
+        setting, log = ngspice.run_first(decks, folder, "pattern", minutes=SEGMENT_MINUTES, macro=True,
+                                         cancel=cancel)
     except ngspice.SimulationError as error:
+        if cancel is not None:
+            cancel.set()
         return error, len(decks) - 1
     return log, setting
 
@@ -107,15 +112,19 @@ def main():
 
     # The segments start from their expected cell states and run side by side, so a stop
     # costs one segment's rerun, not the whole pattern's.
+    # Below the rail a stop ends the run (macro.settings_for), so the other segments are given up.
     parts = pattern.segments(SEGMENTS)
+    cancel = threading.Event() if len(macro.settings_for(env["vdd"], [0, 1])) == 1 else None
     with ThreadPoolExecutor(len(parts)) as pool:
-        logs = list(pool.map(lambda part: run_segment(env, found, *part), parts))
+        logs = list(pool.map(lambda part: run_segment(env, found, *part, cancel), parts))
 
-    stopped = [(part, log) for part, (log, _) in zip(parts, logs) if isinstance(log, Exception)]
-    if stopped:
-        for (first, stop), error in stopped:
+    failed = [(part, log) for part, (log, _) in zip(parts, logs) if isinstance(log, Exception)]
+    if failed:
+        for (first, stop), error in failed:
             print(f"segment of accesses {first} to {stop - 1} did not finish: {error}")
-        print(f"segments_stopped = {len(stopped)}")
+        given_up = sum(isinstance(error, ngspice.Cancelled) for _, error in failed)
+        print(f"segments_stopped = {len(failed) - given_up}")
+        print(f"segments_given_up = {given_up}")
         sys.exit(1)
 
     sequence = pattern.accesses()

@@ -133,7 +133,7 @@ def test_cell_levels_is_q_minus_qb():
 def test_run_either_moves_on_only_after_a_stiff_stop(tmp_path, monkeypatch):
     ran = []
 
-    def fake_run(deck, folder, name, minutes=60, macro=False):
+    def fake_run(deck, folder, name, minutes=60, macro=False, cancel=None):
         ran.append(deck)
         if deck == "first":
             raise ngspice.SimulationError(f"{name}.sp: doAnalyses: TRAN:  Timestep too small; time = 3e-06")
@@ -146,7 +146,7 @@ def test_run_either_moves_on_only_after_a_stiff_stop(tmp_path, monkeypatch):
     assert ngspice.run_either(["first", "first", "second"], tmp_path, "w") == "second"
     assert ran == ["first", "first", "second"]
 
-    def other(deck, folder, name, minutes=60, macro=False):
+    def other(deck, folder, name, minutes=60, macro=False, cancel=None):
         raise ngspice.SimulationError("x.sp: Error: unknown subckt")
 
     monkeypatch.setattr(ngspice, "run", other)
@@ -307,3 +307,39 @@ def test_every_setting_on_the_rail_and_the_first_alone_below_it():
     assert macro.settings_for(0.84, decks) == decks
     assert macro.settings_for(0.8, decks) == decks
     assert macro.settings_for(0.7, decks) == ["first"]
+
+
+def test_a_set_cancel_event_ends_a_slot_wait_and_a_running_deck(tmp_path, monkeypatch):
+    import threading
+    cancel = threading.Event()
+    cancel.set()
+    with pytest.raises(ngspice.Cancelled):
+        with ngspice.slot(1, tmp_path, poll=0.01, cancel=cancel):
+            pass
+    # a running "ngspice" that would take a minute is killed within seconds
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text("#!/bin/sh\nsleep 60\n")
+    (fake / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
+    monkeypatch.setattr(ngspice, "SLOTS", tmp_path / "slots")
+    later = threading.Event()
+    threading.Timer(0.5, later.set).start()
+    import time
+    start = time.monotonic()
+    with pytest.raises(ngspice.Cancelled):
+        ngspice.run("* deck", tmp_path, "x", cancel=later)
+    assert time.monotonic() - start < 10
+
+
+def test_a_cancelled_run_is_not_retried_on_another_setting(tmp_path, monkeypatch):
+    ran = []
+
+    def cancelled(deck, folder, name, minutes=60, macro=False, cancel=None):
+        ran.append(deck)
+        raise ngspice.Cancelled(f"{name}.sp was given up while it ran")
+
+    monkeypatch.setattr(ngspice, "run", cancelled)
+    with pytest.raises(ngspice.Cancelled):
+        ngspice.run_first(["first", "second"], tmp_path, "x")
+    assert ran == ["first"]

@@ -256,7 +256,12 @@ gave them; all come from schematic simulations unless a note says otherwise.
   are chaotic, as before. With the fallbacks, five 0.7 V runs would cost more than CI's time
   limit on their own. Fix, for the cost only: below the specification's 0.76 to 0.84 V rail the
   bench runs the first setting alone, and a segment that stops ends the run as not finished,
-  which the stretch row prints as a miss (pending, pattern_0v70). Not fixed: the stops
+  which the stretch row prints as a miss (pending, pattern_0v70). In the clean-clone CI run
+  started at 17:07 UTC on 2026-12-23, ff_hot and fs_hot at 0.7 V finished on it with 0 fails,
+  while tt, ss_cold and sf_cold stopped in six or seven of their eight segments; the last
+  segment of ss_cold then ran alone for more than fifteen minutes at the end of the run,
+  although the run could no longer finish. So below the rail a stop now also gives up the
+  run's other segments, waiting or running. Not fixed: the stops
   themselves, a simulator fault (NaN from PSP without voltage limiting, see above).
 - **Every pattern run at 0.76 V timed out in a clean-clone CI run.** The run started at 03:35 UTC
   on 2026-12-23 put all five 0.76 V pattern runs up at once, twenty segments with the short
