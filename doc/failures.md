@@ -259,10 +259,14 @@ gave them; all come from schematic simulations unless a note says otherwise.
   which the stretch row prints as a miss (pending, pattern_0v70). In the clean-clone CI run
   started at 17:07 UTC on 2026-12-23, ff_hot and fs_hot at 0.7 V finished on it with 0 fails,
   while tt, ss_cold and sf_cold stopped in six or seven of their eight segments; the last
-  segment of ss_cold then ran alone for more than fifteen minutes at the end of the run,
-  although the run could no longer finish. So below the rail a stop now also gives up the
+  segment of ss_cold then ran alone for 24 minutes at the end of the run, although the run
+  could no longer finish, until it was ended from outside; CI took 7,211 s, at its 120-minute
+  limit. So below the rail a stop now also gives up the
   run's other segments, waiting or running. Not fixed: the stops
   themselves, a simulator fault (NaN from PSP without voltage limiting, see above).
+- **CI printed 0.0 CPU minutes.** `.ci/run` piped the shell's `times` into `tail`, so it ran in
+  a subshell, which has no children of its own to account for. Fix: `times` writes to a file
+  from the script's own shell, which is then read.
 - **Every pattern run at 0.76 V timed out in a clean-clone CI run.** The run started at 03:35 UTC
   on 2026-12-23 put all five 0.76 V pattern runs up at once, twenty segments with the short
   benches beside them, about 25 runs on eight cores. A segment then took 2,650 CPU seconds for
