@@ -40,9 +40,9 @@ The figures below come from the clean-clone run of `.ci/run` started at 17:07 UT
 (build/signoff/agola/spec) and its verdicts. The pattern and mid-access rows simulate the drawn
 core (nblgen, boost, writedriver) from its extraction and every other block from its schematic
 with estimated wire loads; of the sampled rows, rsnm's boost and the NBL generator and write
-drivers of hsnm, wm and nbl_write are extracted, the rest schematic. One change came after
-that run: below the 0.76 V rail a stopped segment now gives up the run's other segments
-(commit e036199); it was run at tt, 0.7 V only (`signoff sim signoff/agola.toml pattern
+drivers of hsnm, wm and nbl_write are extracted, the rest schematic. Two changes came after
+that run: CI's CPU line (Run cost), and below the 0.76 V rail a stopped segment now gives up
+the run's other segments (commit e036199), which was run at tt, 0.7 V only (`signoff sim signoff/agola.toml pattern
 --corner tt --at vdd=0.7`, 18:47 UTC: one segment stopped, seven given up, 2.5 minutes).
 `signoff/pending` lists every row and part that is still open.
 
