@@ -39,8 +39,9 @@ def environment():
 STIFF = re.compile(r"timestep too small", re.I)
 
 
-# Every ngspice run of the benches takes one of a core's lock files, so no more of them run than
-# there are cores: with more runs than cores, each ran up to four times slower for the same
+# Every ngspice run made through run() takes one of a core's lock files, so no more of them run
+# than there are cores (the code emulation's ring runs and the ready bench's deck, each well under
+# a minute, start ngspice themselves and take none): with more runs than cores, each ran up to four times slower for the same
 # Newton iterations. Short runs (the sampled benches' decks) go first: while one waits, it holds
 # the queue file shared, and whole-macro runs take no slot until no short run waits.
 SLOTS = Path(tempfile.gettempdir()) / f"agola-macro-slots-{os.getuid()}"

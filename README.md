@@ -78,8 +78,9 @@ that fails is on the pending list.
 
 A pattern run is eight segments of eight accesses, each started from the cell states that the
 accesses before it leave and run side by side; a read segment that follows a read runs that
-read first so that every toggling read is timed. Every ngspice run of the benches takes one of
-a core's lock-file slots, short runs first. The bench prints its CPU minutes and how many
+read first so that every toggling read is timed. Every ngspice run made through the bench
+library takes one of a core's lock-file slots, short runs first (the code emulation's ring runs
+and the ready bench's deck take none; the load still reached 10 to 12 on eight cores). The bench prints its CPU minutes and how many
 segments needed a second integration setting. In the CI run above:
 
 | Pattern run | CPU minutes printed (finished decks) | With the stopped tries | Segments rerun |
@@ -95,7 +96,8 @@ segments needed a second integration setting. In the CI run above:
 | tt, ss_cold, sf_cold, 0.7 V | not finished | 28.8, 22.1, 24.0 | first setting only |
 
 A clean tt segment takes 8,664 to 9,578 Newton iterations (71,486 for the run) at about 40 ms
-an iteration with eight runs on the eight cores (26 ms alone, on a 500 ns cut of a segment), so
+an iteration with eight runs on the eight cores (26 ms alone, on a 500 ns cut of a tt, 0.76 V segment run at
+15:25 UTC the same day), so
 the 20 CPU-minute target of a pattern run is missed (pending, pattern_cpu). At 0.76 V the
 first-setting stops fell 1.4 to 2.7 ns after a falling CLK edge, where the inputs change
 (ff_hot, sf_cold), 21.6 ns after an access edge, just past the breakpoint window (ss_cold), and

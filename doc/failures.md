@@ -239,15 +239,17 @@ gave them; all come from schematic simulations unless a note says otherwise.
   segments took 8,664 to 9,578 Newton iterations each, 71,486 in all against about 60,000 for
   four segments (each segment's reset cycles and start window add about 2,000), 45.3 CPU
   minutes with eight runs on the eight cores and 6.3 minutes of wall time, 0 fails, access
-  3.851 ns, energy 0.8184 pJ, no segment rerun. The slots now hold every ngspice run of the
+  3.851 ns, energy 0.8184 pJ, no segment rerun. The slots now hold every ngspice run made through the bench library of the
   benches, not only the whole-macro ones, and a short run waiting for a slot goes before a
-  waiting segment, so the machine is never asked for more runs than it has cores.
+  waiting segment; the code emulation's ring runs and the ready bench's deck start ngspice
+  themselves, outside the slots.
 - **At 0.7 V nearly every segment stops.** At tt, 0.7 V (same command at 0.7 V, 15:58 UTC)
   seven of the eight segments stopped on the first setting and every one of the four that had
   reached the second stopped on it too. The stops fall about 1.2 ns after a falling CLK edge,
   where the address, data and strobes change, and about 9.4 ns after the rising edge of a write,
   where the boosted VDDA comes back down and the written column's bitline recovers. Tried on
-  700 ns cuts of the write segments: breakpoints from 0 to 4 ns after each falling edge (one cut
+  700 ns cuts of that run's write decks (accesses 0 to 7 and 8 to 15), alone or
+  side by side: breakpoints from 0 to 4 ns after each falling edge (one cut
   went on from 251 to 540.7 ns and stopped, the other stopped at 290.6 ns), from 0 to 8 ns (stops
   at 290.6 and 540.7 ns), and reltol=1e-4 with trtol=70, which keeps the first setting's time
   points with a tighter Newton tolerance (stops at 540.7 and 251.3 ns). The third setting
