@@ -43,8 +43,9 @@ pattern-tt: netlists
 
 # Crossings outside CI: the column slice and the half-select hold at corners beyond the five.
 # A miss is recorded with the rest, so the run's own verdict does not stop the target.
+CROSSING_JOBS ?= 2
 crossings: build
-	-signoff run crossings/crossings.toml -j 2 --out build/signoff/crossings
+	-signoff run crossings/crossings.toml -j $(CROSSING_JOBS) --out build/signoff/crossings
 	python3 crossings/record.py build/signoff/crossings > doc/crossings.md
 
 test: build

@@ -12,7 +12,7 @@ INPUTS = {"clk": "CLK", "rst_n": "RST_N", "rd": "RD", "wr": "WR", "pd": "PD",
           "readyi": "READYI", "ro_en": "RO_EN"}
 INPUTS |= {f"a{i}": f"A{i}" for i in range(6)} | {f"d{i}": f"D{i}" for i in range(4)}
 PORTS = ("VDD VSS CLK RST_N A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 RD WR PD Q0 Q1 Q2 Q3 READY "
-         "NBL_C0 NBL_C1 BST_C0 BST_C1 READYI RO_EN RO_N RO_P RSTL_N")
+         "NBL_C0 NBL_C1 BST_C0 BST_C1 READYI RO_EN RO_N RO_P RSTL_N VDDP")
 
 
 def cell_node(row, column):
@@ -36,7 +36,7 @@ def head(env, title, waves, cells):
     ic = [f"v({cell_node(r, c)}.q)={vdd * value:g} v({cell_node(r, c)}.qb)={vdd * (1 - value):g}"
           for (r, c), value in sorted(cells.items())]
     ic += [f"v(xdut.qi{b})=0" for b in range(4)]
-    ic += [f"v(xdut.vddp)={vdd:g} v(xdut.vdda)={vdd:g} v(xdut.nbl)=0"]
+    ic += [f"v(vddp)={vdd:g} v(xdut.vdda)={vdd:g} v(xdut.nbl)=0"]
     for name, node in INPUTS.items():
         level = waves.points.get(name, [(0.0, 0)])[0][1]
         ic.append(f"v(xdrv_{name}.net1)={vdd * (1 - level):g} v({node})={vdd * level:g}")
@@ -49,15 +49,16 @@ def head(env, title, waves, cells):
 # Integration settings, tried in this order on a deck that stops with "timestep too small".
 # The stops come from a Newton iteration that diverges on a long step while the circuit
 # switches: the kit's PSP model has no voltage limiting, the iterate runs to megavolts and
-# returns NaN, and ngspice retries from that NaN (see the design notes). A breakpoint every
-# nanosecond through the first 20 ns after each access edge, and through the first 20 ns of
-# the run, keeps the steps short where the stops came. With them, ngspice's own truncation
-# tolerance (trtol=7) takes a third fewer Newton iterations than trtol=1.4; the stops are
-# chaotic, so the fallbacks change both the step control and the window.
+# returns NaN, and ngspice retries from that NaN (see the design notes). Breakpoints a
+# nanosecond apart keep the steps short where the stops came: through a window after each
+# access edge and through the start of the run, and through the first nanoseconds after the
+# inputs change (the falling CLK edge before an access, the reset release). With them,
+# ngspice's own truncation tolerance (trtol=7) takes a third fewer Newton iterations than
+# trtol=1.4; the stops are chaotic, so the fallbacks change both the step control and the window.
 INTEGRATION = (
-    ("method=gear reltol=1e-3 trtol=7", (0.0, 20e-9)),
-    ("method=gear reltol=1e-3 trtol=1.4", (0.0, 36e-9)),
-    ("method=gear reltol=1e-4 trtol=7", (0.0, 36e-9)),
+    ("method=gear reltol=1e-3 trtol=7", (0.0, 24e-9), (0.0, 4e-9)),
+    ("method=gear reltol=1e-3 trtol=1.4", (0.0, 36e-9), None),
+    ("method=gear reltol=1e-4 trtol=7", (0.0, 36e-9), None),
 )
 BREAK_STEP = 1e-9
 SUPPLY_RANGE = (0.76, 0.84)     # the specification's rail
@@ -92,14 +93,27 @@ def access_edges(waves):
     return [time for time in rising_edges(waves) if level_at(waves, "rd", time) or level_at(waves, "wr", time)]
 
 
-def breakpoints(edges, window, step=BREAK_STEP):
-    """A PWL source on a node of its own with a corner every step from window[0] to window[1]
-    after each edge, and from the first step to window[1] after the start. It drives nothing
-    but its resistor; ngspice only takes its corners as breakpoints."""
+def input_edges(waves):
+    """Times where an input other than CLK changes."""
+    return sorted({time for name, wave in waves.points.items() if name != "clk" for time, _ in wave[1:]})
+
+
+def window_times(edges, window, step=BREAK_STEP):
     start, end = window
     count = int((end - start) / step + 0.5) + 1
-    times = {round(edge + start + k * step, 13) for edge in edges for k in range(count)}
+    return {round(edge + start + k * step, 13) for edge in edges for k in range(count)}
+
+
+def breakpoints(edges, window, step=BREAK_STEP, inputs=(), input_window=None):
+    """A PWL source on a node of its own with a corner every step from window[0] to window[1]
+    after each edge, from the first step to window[1] after the start, and through input_window
+    after each input change. It drives nothing but its resistor; ngspice only takes its corners
+    as breakpoints."""
+    end = window[1]
+    times = window_times(edges, window, step)
     times |= {round(k * step, 13) for k in range(1, int(end / step + 0.5) + 1)}
+    if input_window:
+        times |= window_times(inputs, input_window, step)
     times = sorted(times)
     points = " ".join(f"{time:.5e} {index % 2}" for index, time in enumerate(times))
     return [f"Vbreak break 0 pwl(0 0 {points})", "Rbreak break 0 1k"]
@@ -114,9 +128,10 @@ def transient(stop, integration):
 def decks(lines, stop, waves=None):
     """The deck once for each integration setting, in the order they are tried."""
     edges = access_edges(waves) if waves else []
+    inputs = input_edges(waves) if waves else []
     found = []
-    for setting, window in INTEGRATION:
-        extra = breakpoints(edges, window) if edges else []
+    for setting, window, input_window in INTEGRATION:
+        extra = breakpoints(edges, window, inputs=inputs, input_window=input_window) if edges else []
         found.append("\n".join(lines + extra + ["", transient(stop, setting), ".end", ""]))
     return found
 

@@ -52,6 +52,6 @@ class LogicWaves(Waves):
         lines = super().sources({name: node for name, node in pins.items() if name not in LOGIC}, supply, ground)
         for name in LOGIC:
             lines.append(f"V{name} {name}_src {ground} pwl({self.pwl(name)})")
-            lines.append(f"Xrst_{name} {name}_g {name}_src RSTL_N xdut.vddp {ground} sg13g2_and2_1")
-            lines.append(f"Xdrv_{name} {pins[name]} {name}_g xdut.vddp {ground} sg13g2_buf_2")
+            lines.append(f"Xrst_{name} {name}_g {name}_src RSTL_N VDDP {ground} sg13g2_and2_1")
+            lines.append(f"Xdrv_{name} {pins[name]} {name}_g VDDP {ground} sg13g2_buf_2")
         return lines

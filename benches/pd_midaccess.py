@@ -121,8 +121,8 @@ def main():
 
     meas = []
     for index, (kind, k, data) in enumerate(NORMAL):
-        meas.append(f".meas tran vddp_before{index} find v(xdut.vddp) at={edge(k) - 0.5e-9:.4e}")
-        meas.append(f".meas tran vddp_min{index} min v(xdut.vddp) from={edge(k):.4e} to={edge(k) + PERIOD / 2:.4e}")
+        meas.append(f".meas tran vddp_before{index} find v(vddp) at={edge(k) - 0.5e-9:.4e}")
+        meas.append(f".meas tran vddp_min{index} min v(vddp) from={edge(k):.4e} to={edge(k) + PERIOD / 2:.4e}")
     for index, (kind, k, pin, delay) in enumerate(CUTS):
         # the boost has dropped once VDDA is within 20 mV of VDD again
         cut = edge(k) + delay
@@ -130,7 +130,7 @@ def main():
         meas.append(f".meas tran wl_at_drop{index} find {wl} when v(xdut.vdda)={vdd + 0.02:g} fall=1 td={cut:.4e}")
         meas.append(f".meas tran wl_low{index} when {wl}={0.1 * vdd:g} fall=1 td={cut:.4e}")
     meas += macro.cell_measures(stop - 1e-9)
-    meas += macro.saves([wl, "v(xdut.vdda)", "v(xdut.vddp)"])
+    meas += macro.saves([wl, "v(xdut.vdda)", "v(vddp)"])
     log = ngspice.run_either(macro.decks(lines + meas, stop, w), env["dir"], "pd_midaccess", minutes=80)
 
     names = [f"{n}{i}" for i in range(len(NORMAL)) for n in ("vddp_before", "vddp_min")]

@@ -1,8 +1,8 @@
 * AGOLA macro: 64 words of 4 bits, array, periphery, assists, monitor and power
-* The start-up logic is synthesised apart; NBL_C*, BST_C*, READYI and RO_EN come from it,
-* and RO_N, RO_P and RSTL_N go to it.
+* The start-up logic is synthesised apart and runs from VDDP; NBL_C*, BST_C*, READYI and RO_EN
+* come from it, and RO_N, RO_P and RSTL_N go to it.
 
-.subckt agola VDD VSS CLK RST_N A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 RD WR PD Q0 Q1 Q2 Q3 READY NBL_C0 NBL_C1 BST_C0 BST_C1 READYI RO_EN RO_N RO_P RSTL_N
+.subckt agola VDD VSS CLK RST_N A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 RD WR PD Q0 Q1 Q2 Q3 READY NBL_C0 NBL_C1 BST_C0 BST_C1 READYI RO_EN RO_N RO_P RSTL_N VDDP
 
 * power: header, wake sequencer, holds, output isolation
 Xpower PD RST_N READYI QI0 QI1 QI2 QI3 Q0 Q1 Q2 Q3 READY RSTC_N RSTL_N WLCLAMP NBL_HOLD BST_HOLD VDDP VDD VSS power

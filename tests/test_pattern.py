@@ -175,14 +175,27 @@ def test_breakpoints_follow_each_access_edge_through_the_window():
     first, second, third = macro.decks(["* t"], 1e-6, w)
     corners = first.split("pwl(")[1].split(")")[0].split()[2::2]
     times = [float(t) for t in corners]
-    # 1 to 20 ns after the start, then 0 to 20 ns after the access edge
-    assert len(times) == 20 + 21
-    assert times[0] == pytest.approx(1e-9) and times[19] == pytest.approx(20e-9)
-    assert times[20] == pytest.approx(72.5e-9) and times[-1] == pytest.approx(92.5e-9)
+    # 1 to 24 ns after the start, 0 to 4 ns after each change of RD, 0 to 24 ns after the access edge
+    assert len(times) == 24 + 5 + 25 + 5
+    assert times[0] == pytest.approx(1e-9) and times[23] == pytest.approx(24e-9)
+    assert times[24] == pytest.approx(50e-9) and times[28] == pytest.approx(54e-9)
+    assert times[29] == pytest.approx(72.5e-9) and times[53] == pytest.approx(96.5e-9)
+    assert times[54] == pytest.approx(110e-9) and times[-1] == pytest.approx(114e-9)
     assert times == sorted(times)
     second_times = second.split("pwl(")[1].split(")")[0].split()[2::2]
     assert len(second_times) == 36 + 37
     assert third.split("pwl(")[1].split(")")[0] == second.split("pwl(")[1].split(")")[0]
+
+
+def test_input_edges_leave_out_the_clock_and_keep_every_other_change():
+    w = Waves(0.8)
+    w.clock("clk", 10e-9, 2)
+    w.set("wr", 40e-9, 1)
+    w.set("a0", 20e-9, 1)
+    w.set("wr", 60e-9, 0)
+    w.set("a0", 40e-9, 0)
+    assert macro.input_edges(w) == pytest.approx([20e-9, 40e-9, 60e-9])
+    assert macro.input_edges(Waves(0.8)) == []
 
 
 def test_breakpoints_merge_where_windows_overlap():

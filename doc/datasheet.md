@@ -19,6 +19,12 @@ half-selected, with one bitline at the negative-bitline level.
 | PD | in | power-down, asynchronous: periphery, monitor and logic off, array kept |
 | Q[3:0] | out | read data, held until the next read; 0 from PD until READY |
 | READY | out | high once the codes are set; low during reset, calibration and power-down |
+| VDDP | supply out | the periphery's switched rail, off in power-down; supplies the start-up logic |
+| RSTL_N | out | reset of the start-up logic, low until VDDP is good after RST_N or a wake |
+| RO_N, RO_P | out | the NMOS- and PMOS-weighted rings, to the logic's counters |
+| RO_EN | in | ring enable, from the logic |
+| NBL_C[1:0], BST_C[1:0] | in | NBL and boost depth codes, from the logic |
+| READYI | in | calibration done, from the logic; the macro gives it out as READY |
 
 ## Operation
 

@@ -266,6 +266,17 @@ gave them; all come from schematic simulations unless a note says otherwise.
   limit. So below the rail a stop now also gives up the
   run's other segments, waiting or running. Not fixed: the stops
   themselves, a simulator fault (NaN from PSP without voltage limiting, see above).
+- **At 0.76 V segments still stopped on the first setting.** In the clean-clone CI run started
+  at 17:07 UTC on 2026-12-23, 14 of the 40 segments at 0.76 V stopped on the first setting and
+  finished on the second (ss_cold 4, ff_hot 7, sf_cold 2, fs_hot 1), which cost about 90 CPU
+  minutes of stopped tries and dearer reruns. The stops fell 1.4 to 2.7 ns after a falling CLK
+  edge, where the address, data and strobes change (and 2.7 ns after the reset release), and at
+  ss_cold 21.6 ns after an access edge, past the 20 ns window, while that corner's write runs
+  to 24.8 ns. Fix tried: the first setting also takes a breakpoint every nanosecond through
+  4 ns after each input change, and its access window runs to 24 ns. On the first two segments
+  at ss_cold, 0.76 V (schematic core, decks run by hand at 21:32 UTC) this took 9,047 and
+  9,046 Newton iterations against 8,287 and 8,291, both finishing. Its worth is read from the
+  next clean-clone CI run (below).
 - **CI printed 0.0 CPU minutes.** `.ci/run` piped the shell's `times` into `tail`, so it ran in
   a subshell, which has no children of its own to account for. Fix: `times` writes to a file
   from the script's own shell, which is then read.
