@@ -121,8 +121,9 @@ On a fresh machine with the kit under `$PDK_ROOT` (ihp-sg13g2) and the EDA tools
 
 The crossing runs are outside CI: `make crossings` runs the column slice, the half-select
 hold, the read SNM, the ready, control and standby benches at six corners beyond the
-specification's five and writes doc/crossings.md (so far recorded for the slice and the hold
-only).
+specification's five and writes doc/crossings.md. Its run of 2026-12-23 met all seven rows on
+the schematic (worst read SNM mean - 3 sigma 132.4 mV at ss_cold_bcs, worst standby 0.99 uA at
+ff_hot_low).
 
 The project needs `signoff`, the sign-off command installed on the machine, which judges every
 row of the AGOLA specification. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN

@@ -11,8 +11,8 @@ Written by `make crossings` (crossings/record.py) from `signoff run crossings/cr
 | Column half-select hold SNM under the calibrated NBL, mean - 3 sigma | at least 60 | 271.82 | mV | ff_hot_low, 3sigma of 20 samples | 271.82 | 337.13 | met on the schematic |
 | Row half-select read SNM after calibration, mean - 3 sigma | at least 60 | 132.39 | mV | ss_cold_bcs, 3sigma of 20 samples | 132.39 | 189 | met on the schematic |
 | Reset to ready, with the logic's codes equal to the code emulation's | at most 2 | 1.3739 | us | ss_cold_bcs | 1.3737 | 1.3739 | met on the schematic |
-| Control: SAE stays off in a write with RD high | at most 76 |  | mV |  |  |  | not measured |
-| Standby current with power-down asserted, data kept | at most 2 |  | uA |  |  |  | not measured |
+| Control: SAE stays off in a write with RD high | at most 76 | 1.1 | mV | ff_cold_low | 0.5 | 1.1 | met on the schematic |
+| Standby current with power-down asserted, data kept | at most 2 | 0.9916 | uA | ff_hot_low | 0.0095 | 0.9916 | met on the schematic |
 
 ## Samples
 
