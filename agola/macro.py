@@ -52,16 +52,23 @@ def head(env, title, waves, cells):
 # returns NaN, and ngspice retries from that NaN (see the design notes). Breakpoints a
 # nanosecond apart keep the steps short where the stops came: through a window after each
 # access edge and through the start of the run, and through the first nanoseconds after the
-# inputs change (the falling CLK edge before an access, the reset release). With them,
-# ngspice's own truncation tolerance (trtol=7) takes a third fewer Newton iterations than
-# trtol=1.4; the stops are chaotic, so the fallbacks change both the step control and the window.
+# inputs change and after every falling CLK edge, where the control latches its inputs; the
+# first setting also takes them half a nanosecond apart through the first 5 ns of an access,
+# where the wordline rises and the bitlines split (the ff_hot stops came 2.7 ns after the edge,
+# between two corners a nanosecond apart); below the rail, where a written cell sits longer near
+# its metastable point (tt, 0.7 V stopped 9.4 ns after the edge), through the first 12 ns. With them, ngspice's own truncation tolerance
+# (trtol=7) takes a third fewer Newton iterations than trtol=1.4; the stops are chaotic, so the
+# fallbacks change both the step control and the window.
+# Each entry: options, access window, window after each input change, half-step access window.
 INTEGRATION = (
-    ("method=gear reltol=1e-3 trtol=7", (0.0, 24e-9), (0.0, 4e-9)),
-    ("method=gear reltol=1e-3 trtol=1.4", (0.0, 36e-9), None),
-    ("method=gear reltol=1e-4 trtol=7", (0.0, 36e-9), None),
+    ("method=gear reltol=1e-3 trtol=7", (0.0, 24e-9), (0.0, 4e-9), (0.0, 5e-9)),
+    ("method=gear reltol=1e-3 trtol=1.4", (0.0, 36e-9), None, None),
+    ("method=gear reltol=1e-4 trtol=7", (0.0, 36e-9), None, None),
 )
 BREAK_STEP = 1e-9
+FINE_STEP = 0.5e-9
 SUPPLY_RANGE = (0.76, 0.84)     # the specification's rail
+FINE_BELOW_RAIL = (0.0, 12e-9)  # the first setting's half-step window below the rail
 
 
 def settings_for(vdd, decks):
@@ -93,9 +100,16 @@ def access_edges(waves):
     return [time for time in rising_edges(waves) if level_at(waves, "rd", time) or level_at(waves, "wr", time)]
 
 
+def falling_edges(waves, name="clk"):
+    wave = waves.points.get(name, [(0.0, 0)])
+    return [time for (time, level), (_, before) in zip(wave[1:], wave) if before and not level]
+
+
 def input_edges(waves):
-    """Times where an input other than CLK changes."""
-    return sorted({time for name, wave in waves.points.items() if name != "clk" for time, _ in wave[1:]})
+    """Times where an input other than CLK changes, and the falling CLK edges, where the control
+    latches the strobes, the address and READY whether or not they changed."""
+    changes = {time for name, wave in waves.points.items() if name != "clk" for time, _ in wave[1:]}
+    return sorted(changes | set(falling_edges(waves)))
 
 
 def window_times(edges, window, step=BREAK_STEP):
@@ -104,16 +118,18 @@ def window_times(edges, window, step=BREAK_STEP):
     return {round(edge + start + k * step, 13) for edge in edges for k in range(count)}
 
 
-def breakpoints(edges, window, step=BREAK_STEP, inputs=(), input_window=None):
+def breakpoints(edges, window, step=BREAK_STEP, inputs=(), input_window=None, fine_window=None):
     """A PWL source on a node of its own with a corner every step from window[0] to window[1]
-    after each edge, from the first step to window[1] after the start, and through input_window
-    after each input change. It drives nothing but its resistor; ngspice only takes its corners
-    as breakpoints."""
+    after each edge, from the first step to window[1] after the start, through input_window
+    after each input change, and every FINE_STEP through fine_window after each edge. It drives
+    nothing but its resistor; ngspice only takes its corners as breakpoints."""
     end = window[1]
     times = window_times(edges, window, step)
     times |= {round(k * step, 13) for k in range(1, int(end / step + 0.5) + 1)}
     if input_window:
         times |= window_times(inputs, input_window, step)
+    if fine_window:
+        times |= window_times(edges, fine_window, FINE_STEP)
     times = sorted(times)
     points = " ".join(f"{time:.5e} {index % 2}" for index, time in enumerate(times))
     return [f"Vbreak break 0 pwl(0 0 {points})", "Rbreak break 0 1k"]
@@ -130,8 +146,12 @@ def decks(lines, stop, waves=None):
     edges = access_edges(waves) if waves else []
     inputs = input_edges(waves) if waves else []
     found = []
-    for setting, window, input_window in INTEGRATION:
-        extra = breakpoints(edges, window, inputs=inputs, input_window=input_window) if edges else []
+    below_rail = waves is not None and waves.vdd < SUPPLY_RANGE[0] - 1e-9
+    for setting, window, input_window, fine_window in INTEGRATION:
+        if fine_window and below_rail:
+            fine_window = FINE_BELOW_RAIL
+        extra = breakpoints(edges, window, inputs=inputs, input_window=input_window,
+                            fine_window=fine_window) if edges else []
         found.append("\n".join(lines + extra + ["", transient(stop, setting), ".end", ""]))
     return found
 

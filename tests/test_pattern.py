@@ -175,26 +175,35 @@ def test_breakpoints_follow_each_access_edge_through_the_window():
     first, second, third = macro.decks(["* t"], 1e-6, w)
     corners = first.split("pwl(")[1].split(")")[0].split()[2::2]
     times = [float(t) for t in corners]
-    # 1 to 24 ns after the start, 0 to 4 ns after each change of RD, 0 to 24 ns after the access edge
-    assert len(times) == 24 + 5 + 25 + 5
+    # 1 to 24 ns after the start, 0 to 4 ns after each change of RD and after each falling CLK
+    # edge (41.25, 103.75, 166.25 ns), 0 to 24 ns after the access edge, and half-nanosecond
+    # corners through its first 5 ns
+    assert len(times) == 24 + 3 * 5 + 2 * 5 + 25 + 5
     assert times[0] == pytest.approx(1e-9) and times[23] == pytest.approx(24e-9)
-    assert times[24] == pytest.approx(50e-9) and times[28] == pytest.approx(54e-9)
-    assert times[29] == pytest.approx(72.5e-9) and times[53] == pytest.approx(96.5e-9)
-    assert times[54] == pytest.approx(110e-9) and times[-1] == pytest.approx(114e-9)
+    assert times[24] == pytest.approx(41.25e-9) and times[28] == pytest.approx(45.25e-9)
+    assert times[29] == pytest.approx(50e-9) and times[33] == pytest.approx(54e-9)
+    assert times[34] == pytest.approx(72.5e-9) and times[35] == pytest.approx(73e-9)
+    assert times[44] == pytest.approx(77.5e-9) and times[45] == pytest.approx(78.5e-9)
+    assert times[63] == pytest.approx(96.5e-9)
+    assert times[64] == pytest.approx(103.75e-9) and times[68] == pytest.approx(107.75e-9)
+    assert times[69] == pytest.approx(110e-9) and times[73] == pytest.approx(114e-9)
+    assert times[74] == pytest.approx(166.25e-9) and times[-1] == pytest.approx(170.25e-9)
     assert times == sorted(times)
     second_times = second.split("pwl(")[1].split(")")[0].split()[2::2]
     assert len(second_times) == 36 + 37
     assert third.split("pwl(")[1].split(")")[0] == second.split("pwl(")[1].split(")")[0]
 
 
-def test_input_edges_leave_out_the_clock_and_keep_every_other_change():
+def test_input_edges_keep_every_change_and_the_falling_clock_not_the_rising():
     w = Waves(0.8)
     w.clock("clk", 10e-9, 2)
     w.set("wr", 40e-9, 1)
     w.set("a0", 20e-9, 1)
     w.set("wr", 60e-9, 0)
     w.set("a0", 40e-9, 0)
-    assert macro.input_edges(w) == pytest.approx([20e-9, 40e-9, 60e-9])
+    # CLK rises at 10 and 72.5 ns and falls at 41.25 and 103.75 ns
+    assert macro.falling_edges(w) == pytest.approx([41.25e-9, 103.75e-9])
+    assert macro.input_edges(w) == pytest.approx([20e-9, 40e-9, 41.25e-9, 60e-9, 103.75e-9])
     assert macro.input_edges(Waves(0.8)) == []
 
 
@@ -356,3 +365,18 @@ def test_a_cancelled_run_is_not_retried_on_another_setting(tmp_path, monkeypatch
     with pytest.raises(ngspice.Cancelled):
         ngspice.run_first(["first", "second"], tmp_path, "x")
     assert ran == ["first"]
+
+
+def test_half_steps_run_longer_below_the_rail_and_only_in_the_first_setting():
+    def half_steps(vdd, deck_index):
+        w = Waves(vdd)
+        w.clock("clk", 10e-9, 3)
+        w.set("rd", 50e-9, 1)
+        w.set("rd", 110e-9, 0)
+        deck = macro.decks(["* t"], 1e-6, w)[deck_index]
+        times = [float(t) for t in deck.split("pwl(")[1].split(")")[0].split()[2::2]]
+        # corners that fall half-way between the nanosecond corners of the access at 72.5 ns
+        return [t for t in times if 72.5e-9 < t < 96.5e-9 and abs((t - 72.5e-9) / 1e-9 % 1 - 0.5) < 1e-3]
+    assert half_steps(0.76, 0) == pytest.approx([(73 + k) * 1e-9 for k in range(5)])
+    assert half_steps(0.7, 0) == pytest.approx([(73 + k) * 1e-9 for k in range(12)])
+    assert half_steps(0.76, 1) == [] and half_steps(0.7, 2) == []
