@@ -55,8 +55,10 @@ def head(env, title, waves, cells):
 # inputs change and after every falling CLK edge, where the control latches its inputs; the
 # first setting also takes them half a nanosecond apart through the first 5 ns of an access,
 # where the wordline rises and the bitlines split (the ff_hot stops came 2.7 ns after the edge,
-# between two corners a nanosecond apart); below the rail, where a written cell sits longer near
-# its metastable point (tt, 0.7 V stopped 9.4 ns after the edge), through the first 12 ns. With them, ngspice's own truncation tolerance
+# between two corners a nanosecond apart). Below the rail, where a written cell sits longer near
+# its metastable point (tt, 0.7 V stopped 9.4 ns after the edge) and the self-timed phases run
+# later (ss_cold, 0.7 V stopped 28.6 ns after a read's edge), the half steps run through the
+# first 12 ns and the access window to 36 ns. With them, ngspice's own truncation tolerance
 # (trtol=7) takes a third fewer Newton iterations than trtol=1.4; the stops are chaotic, so the
 # fallbacks change both the step control and the window.
 # Each entry: options, access window, window after each input change, half-step access window.
@@ -69,6 +71,7 @@ BREAK_STEP = 1e-9
 FINE_STEP = 0.5e-9
 SUPPLY_RANGE = (0.76, 0.84)     # the specification's rail
 FINE_BELOW_RAIL = (0.0, 12e-9)  # the first setting's half-step window below the rail
+WINDOW_BELOW_RAIL = (0.0, 36e-9)  # and its access window there
 
 
 def settings_for(vdd, decks):
@@ -149,7 +152,7 @@ def decks(lines, stop, waves=None):
     below_rail = waves is not None and waves.vdd < SUPPLY_RANGE[0] - 1e-9
     for setting, window, input_window, fine_window in INTEGRATION:
         if fine_window and below_rail:
-            fine_window = FINE_BELOW_RAIL
+            window, fine_window = WINDOW_BELOW_RAIL, FINE_BELOW_RAIL
         extra = breakpoints(edges, window, inputs=inputs, input_window=input_window,
                             fine_window=fine_window) if edges else []
         found.append("\n".join(lines + extra + ["", transient(stop, setting), ".end", ""]))

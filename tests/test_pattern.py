@@ -380,3 +380,17 @@ def test_half_steps_run_longer_below_the_rail_and_only_in_the_first_setting():
     assert half_steps(0.76, 0) == pytest.approx([(73 + k) * 1e-9 for k in range(5)])
     assert half_steps(0.7, 0) == pytest.approx([(73 + k) * 1e-9 for k in range(12)])
     assert half_steps(0.76, 1) == [] and half_steps(0.7, 2) == []
+
+
+def test_the_first_setting_keeps_its_access_window_to_36_ns_below_the_rail_only():
+    def corners(vdd):
+        w = Waves(vdd)
+        w.clock("clk", 10e-9, 3)
+        w.set("rd", 50e-9, 1)
+        w.set("rd", 110e-9, 0)
+        times = macro.decks(["* t"], 1e-6, w)[0].split("pwl(")[1].split(")")[0].split()[2::2]
+        return {round(float(t) * 1e12) for t in times}
+    # the access edge is at 72.5 ns: 24 ns of window end at 96.5 ns, 36 ns at 108.5 ns
+    on_rail, below = corners(0.76), corners(0.7)
+    assert 96500 in on_rail and 97500 not in on_rail and 108500 not in on_rail
+    assert {97500, 102500, 108500} <= below and 109500 not in below
