@@ -34,9 +34,12 @@ export KLAYOUT_PATH
 
 layout: $(CORE:%=build/layout/%.gds)
 
+# The kit's PCell library writes each preprocessed module to one fixed name in the temporary
+# folder and deletes it after loading, so two KLayout runs at once (the planted faults build in
+# parallel) take each other's file; each build gets a temporary folder of its own.
 $(CORE:%=build/layout/%.gds) &: layout/core.py
-	@mkdir -p build/layout
-	klayout -zz -r layout/core.py
+	@mkdir -p build/layout build/tmp
+	TMPDIR=$(CURDIR)/build/tmp klayout -zz -r layout/core.py
 
 pattern-tt: netlists
 	signoff sim signoff/agola.toml pattern --corner tt

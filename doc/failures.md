@@ -275,8 +275,25 @@ gave them; all come from schematic simulations unless a note says otherwise.
   to 24.8 ns. Fix tried: the first setting also takes a breakpoint every nanosecond through
   4 ns after each input change, and its access window runs to 24 ns. On the first two segments
   at ss_cold, 0.76 V (schematic core, decks run by hand at 21:32 UTC) this took 9,047 and
-  9,046 Newton iterations against 8,287 and 8,291, both finishing. Its worth is read from the
-  next clean-clone CI run (below).
+  9,046 Newton iterations against 8,287 and 8,291, both finishing. In the clean-clone CI run
+  started at 22:01 UTC (commit ecaf508, ended from outside at 22:45 after its 0.76 V and 0.8 V
+  runs, for the fix below), no segment was rerun at ss_cold, fs_hot, tt or tt 0.8 V, but 4 of 8
+  at ff_hot and 4 at sf_cold were. Every sf_cold stop fell at 251.4 ns, 1.2 ns after a falling
+  CLK edge that ended the first write and changed no input, so no window covered it; every
+  ff_hot stop 2.7 ns after a write's access edge, between two corners a nanosecond apart; and
+  at tt, 0.7 V the first segment stopped 9.4 ns after an access edge. Fix: the first setting
+  also takes breakpoints through 4 ns after every falling CLK edge, where the control latches
+  its inputs, and corners half a nanosecond apart through the first 5 ns of each access (12 ns
+  below the rail). Run by hand on that CI run's decks (extracted core, one ngspice each, 22:17
+  to 22:54 UTC), the stopped segments then finished on the first setting: sf_cold segment 0 in
+  9,384 Newton iterations (it had taken 5,928 to its stop and 13,717 on the second setting),
+  ff_hot segments 0, 8, 32 and 40 in 9,398 to 9,417 (6,040 to 10,216 to the stop, then about
+  13,880), sf_cold 0.7 V segment 8 in 9,643, and with the 12 ns window all eight tt 0.7 V
+  segments in 10,090 to 11,186 and ss_cold 0.7 V segment 0 in 9,728. The falling-edge windows
+  alone cost 0.7% on tt segment 0 and did not save ff_hot segment 8; with the 5 ns half steps
+  tt segment 0 took 10,058 iterations against 9,555 (5.3% more), with 12 ns 10,724 (12%), so
+  the longer window is kept to below the rail. Its worth over whole runs is read from the
+  clean-clone CI run of 22:54 UTC (below).
 - **CI printed 0.0 CPU minutes.** `.ci/run` piped the shell's `times` into `tail`, so it ran in
   a subshell, which has no children of its own to account for. Fix: `times` writes to a file
   from the script's own shell, which is then read.
@@ -306,6 +323,15 @@ gave them; all come from schematic simulations unless a note says otherwise.
   stage is reset by ACT directly, and the chain is 16 stages; 172 points an access cycle.
 
 ## Drawn core
+
+- **A planted fault's build failed on the kit's PCell library.** In the clean-clone CI run of
+  22:54 UTC on 2026-12-23 (commit 550e17a), the build of boost_code_inverted stopped in KLayout
+  with "No such file or directory: '/tmp/bondpad_code_pre.py'": the kit's PCell library writes
+  each preprocessed module to one fixed name in the temporary folder and deletes it once
+  loaded, and the two faults that rebuild the layout ran KLayout at the same time. The run
+  counted no catch for that fault (it is a listed miss); the other fault's build could have
+  failed the same way. Fix: the Makefile gives each layout build a temporary folder of its own
+  (TMPDIR=build/tmp).
 
 - **The first draw was two to three times too slow after extraction.** It put every device in
   one row, PMOS groups in their wells beside the NMOS, with one Metal3 track a net in a channel
