@@ -111,13 +111,14 @@ extracted.
        limiting through OSDI) returns NaN, and ngspice retries from that NaN: a simulator
        fault, not a circuit one.
      - high
-     - Breakpoints every nanosecond through the first 20 ns after each access edge and after
-       the start keep the steps short while the circuit switches; gear with reltol=1e-3 and
-       ngspice's own trtol=7 first, then trtol=1.4 and reltol=1e-4 with a 36 ns window.
-       The stops are not removed, only made cheap: the pattern runs as eight segments side by
-       side from their expected cell states, so a stop costs one segment's rerun. Below the
-       0.76 V rail (the 0.7 V stretch row) only the first setting runs, and a stop there
-       ends the run as not finished.
+     - Breakpoints keep the steps short while the circuit switches: every nanosecond through
+       the first 24 ns after each access edge and after the start, through 4 ns after every
+       input change and falling CLK edge, and every half nanosecond through the first 5 ns of
+       an access (below the rail 36 and 12 ns); gear with reltol=1e-3 and ngspice's own
+       trtol=7 first, then trtol=1.4 and reltol=1e-4 with a 36 ns window. The pattern runs as
+       eight segments side by side from their expected cell states, so a stop costs one
+       segment's rerun. Below the 0.76 V rail (the 0.7 V stretch row) only the first setting
+       runs, and a stop there ends the run as not finished.
      - Every pattern run of CI, its segments rerun printed (segments_rerun); CPU per run and
        CI's CPU time in the README. The CPU target of a pattern run is still missed
        (pattern_cpu in the pending list).
@@ -205,4 +206,6 @@ extracted.
        NAND outputs, so the plates fall while BST_EN is high. The old fault stays, listed as a
        miss. The VDDP droop of this case has its own row above.
      - The faults check. Trial on a patched copy (rsnm, fs_hot, 15 samples): 53.9 mV with the
-       chosen cell, -24.2 mV with the first cut; caught, but by 6 mV with the chosen cell.
+       chosen cell, -24.2 mV with the first cut. In the clean-clone CI run of 23:52 UTC on
+       2026-12-23 the fault's run read 16.5 mV (mean 44.1, sigma 9.19, 100 samples): caught;
+       boost_code_inverted read 103.0 mV there, not caught, listed.

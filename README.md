@@ -35,38 +35,36 @@ fast-NMOS dies. Everything is sg13_lv MOS and cap_cmim from the kit.
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` started at 17:07 UTC on
-2026-12-23 (commit 5896756, empty HOME, eight cores), read from its bench logs
+The figures below come from the clean-clone run of `.ci/run` started at 23:52 UTC on
+2026-12-23 (commit 1dd1b4c, empty HOME, eight cores), read from its bench logs
 (build/signoff/agola/spec) and its verdicts. The pattern and mid-access rows simulate the drawn
 core (nblgen, boost, writedriver) from its extraction and every other block from its schematic
 with estimated wire loads; of the sampled rows, rsnm's boost and the NBL generator and write
-drivers of hsnm, wm and nbl_write are extracted, the rest schematic. Two changes came after
-that run: CI's CPU line (Run cost), and below the 0.76 V rail a stopped segment now gives up
-the run's other segments (commit e036199), which was run at tt, 0.7 V only (`signoff sim signoff/agola.toml pattern
---corner tt --at vdd=0.7`, 18:47 UTC: one segment stopped, seven given up, 2.5 minutes).
-`signoff/pending` lists every row and part that is still open.
+drivers of hsnm, wm and nbl_write are extracted, the rest schematic. `signoff/pending` lists
+every row and part that is still open.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
 | pattern (fails) | 0 bits | 0 at tt, ss_cold, ff_hot, sf_cold and fs_hot | 0.76 V, extracted core |
 | pattern_tt (fails) | 0 bits | 0 | tt, 0.76 V, extracted core |
-| read_access | at most 12 ns | 4.986 ns (tt 3.851, ff_hot 3.188, sf_cold 3.749, fs_hot 4.061) | ss_cold, 0.76 V, extracted core |
+| read_access | at most 12 ns | 5.059 ns (tt 3.853, ff_hot 3.167, sf_cold 3.705, fs_hot 4.022) | ss_cold, 0.76 V, extracted core |
 | row_hs_rsnm | at least 60 mV | 153.8 mV (mean 180.05, sigma 8.74, 100 samples) | fs_hot, 0.76 V, extracted boost, schematic cell |
-| col_hs_hsnm | at least 60 mV | tt 284.4, ss_cold 286.7, ff_hot 271.6, sf_cold 289.9, fs_hot 255.7 mV (60 samples each) | 85 C, 0.76 V, extracted NBL generator and write drivers |
+| col_hs_hsnm | at least 60 mV | 255.7 mV at fs_hot, the worst of the five corners (60 samples each) | 85 C, 0.76 V, extracted NBL generator and write drivers, schematic cell |
 | reset_to_ready | at most 2 us | 1.374 us at every corner (1.3737 to 1.3739), codes equal to the table's | all five, schematic |
-| standby | at most 2 uA | 1.247 uA, 0 cells lost, 0 read fails, CLK running through power-down | ff_hot, 0.84 V, extracted core |
-| energy | at most 2 pJ | 0.8102 pJ (access 3.467 ns) | tt, 0.8 V, extracted core |
+| standby | at most 2 uA | 1.265 uA, 0 cells lost, 0 read fails, CLK running through power-down | ff_hot, 0.84 V, extracted core |
+| energy | at most 2 pJ | 0.814 pJ (access 3.431 ns) | tt, 0.8 V, extracted core |
 | logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknowns | RTL |
-| pattern_0v70 (stretch) | 0 bits | 0 at ff_hot (access 3.618 ns) and fs_hot (4.905 ns); tt, ss_cold and sf_cold not finished: six or seven of eight segments stopped on the first setting, the only one run below the rail (pending) | 0.7 V, extracted core |
-| pd_midaccess (project) | 0 cells | 0, every wordline low 3.487 ns or more before the boost drops | fs_hot, 0.76 V, extracted core |
+| pattern_0v70 (stretch) | 0 bits | 0 at every corner; access tt 4.640, ss_cold 6.603, ff_hot 3.597, sf_cold 4.535, fs_hot 4.840 ns | 0.7 V, extracted core |
+| pd_midaccess (project) | 0 cells | 0, every wordline low 3.469 ns or more before the boost drops | fs_hot, 0.76 V, extracted core |
 | vddp_droop (project) | at most 20 mV | 16.0 mV | fs_hot, 0.76 V, extracted core |
-| cell_wm (project) | at least 0 mV | 144.4 mV (mean 207.8, sigma 21.1, 30 samples) | sf_cold, 0.76 V |
-| nbl_write (project) | 0 cells | 0 over 25 samples; 0 at code 0 as well (pending, nbl_worth) | sf_cold, 0.76 V |
+| cell_wm (project) | at least 0 mV | 144.4 mV (mean 207.8, sigma 21.1, 30 samples) | sf_cold, 0.76 V, extracted NBL generator and write driver, schematic cell |
+| nbl_write (project) | 0 cells | 0 over 25 samples; 0 at code 0 as well (pending, nbl_worth) | sf_cold, 0.76 V, extracted NBL generator and write driver, schematic cell |
 | read_mc (project) | 0 reads | 0 over 60 samples | ss_cold, 0.76 V, schematic cell and sense amplifier |
 | model_wm, vmin_gain, flow_* | | not built | pending |
 
 The code emulation gave these codes (NBL, boost) at 0.76 V: tt 1/3, ss_cold 2/0, ff_hot 0/2,
-sf_cold 3/0, fs_hot 0/3; at tt, 0.8 V 1/1.
+sf_cold 3/0, fs_hot 0/3; at tt, 0.8 V 1/1; at 0.7 V tt 2/3, ss_cold 2/0, ff_hot 1/3, sf_cold 3/0,
+fs_hot 0/3.
 
 The drawn core has its own configuration, signoff/core.toml (datasheet, Drawn core): DRC 0
 errors, LVS matched and extracted for all three cells, NBL depth 161.6 mV (at least 144) at
@@ -85,32 +83,31 @@ segments needed a second integration setting. In the CI run above:
 
 | Pattern run | CPU minutes printed (finished decks) | With the stopped tries | Segments rerun |
 |---|---|---|---|
-| tt, 0.76 V | 47.5 | 47.5 | 0 of 8 |
-| ss_cold, 0.76 V | 65.8 | 84.0 | 4 |
-| ff_hot, 0.76 V | 77.2 | 94.3 | 7 |
-| sf_cold, 0.76 V | 53.7 | 57.7 | 2 |
-| fs_hot, 0.76 V | 53.2 | 58.5 | 1 |
-| tt, 0.8 V | 51.0 | 51.0 | 0 |
-| ff_hot, 0.7 V | 43.3 | 43.3 | 0 |
-| fs_hot, 0.7 V | 45.9 | 45.9 | 0 |
-| tt, ss_cold, sf_cold, 0.7 V | not finished | 28.8, 22.1, 24.0 | first setting only |
+| tt, 0.76 V | 27.3 | 27.3 | 0 of 8 |
+| ss_cold, 0.76 V | 22.8 | 22.8 | 0 |
+| ff_hot, 0.76 V | 22.9 | 23.0 | 0 |
+| sf_cold, 0.76 V | 24.6 | 24.7 | 0 |
+| fs_hot, 0.76 V | 27.8 | 27.8 | 0 |
+| tt, 0.8 V | 23.3 | 23.4 | 0 |
+| tt, 0.7 V | 29.5 | 29.6 | 0 |
+| ss_cold, 0.7 V | 25.2 | 25.4 | 0 |
+| ff_hot, 0.7 V | 26.2 | 26.3 | 0 |
+| sf_cold, 0.7 V | 25.8 | 25.9 | 0 |
+| fs_hot, 0.7 V | 25.7 | 25.8 | 0 |
 
-A clean tt segment takes 8,664 to 9,578 Newton iterations (71,486 for the run) at about 40 ms
-an iteration with eight runs on the eight cores (26 ms alone, on a 500 ns cut of a tt, 0.76 V segment run at
-15:25 UTC the same day), so
-the 20 CPU-minute target of a pattern run is missed (pending, pattern_cpu). At 0.76 V the
-first-setting stops fell 1.4 to 2.7 ns after a falling CLK edge, where the inputs change
-(ff_hot, sf_cold), 21.6 ns after an access edge, just past the breakpoint window (ss_cold), and
-2.7 and 9.4 ns after an access edge, inside it (ff_hot, fs_hot); every rerun finished on the
-second setting.
+Every one of the 88 segments finished on the first integration setting. A tt, 0.76 V segment
+takes 9,947 to 11,023 Newton iterations (82,236 for the run) at about 20 ms an iteration with
+the machine full, so the 20 CPU-minute target of a pattern run is missed (pending,
+pattern_cpu). The cost of an iteration depends on the machine: the run of 17:07 UTC the same
+day took 71,486 iterations at about 40 ms. The breakpoints that let every segment finish (the
+design notes) cost 15% more iterations than that run's first setting. The standby run
+(ff_hot, 0.84 V) still stopped on its first setting at 7.224 us and finished on the second:
+8.7 CPU minutes, against 6.1 for the stopped try (pending, first_setting).
 
-CI's wall time in that run was 7,211 s on eight cores, at the 120-minute limit, and that only
-because the last ss_cold, 0.7 V segment, which had run alone for 24 minutes after seven of its
-run's eight segments had stopped, was ended from outside at 108 minutes; the give-up below the
-rail (commit e036199) now ends such a segment as soon as the first of its run stops. The
-pattern decks logged 557 CPU minutes; CI's own CPU line printed 0.0 minutes in that run, since
-`times` ran in a pipeline's subshell, and is mended. The whole of CI is well over its 240
-CPU-minute budget (pending, ci_time); on a machine of two cores it cannot finish in time.
+CI's wall time was 3,187 s on eight cores, and its CPU line read 390.2 minutes, of which the
+ngspice runs logged 348 (the pattern runs 282, standby 15, hsnm 25, rsnm 10, the rest 16).
+The whole of CI is over its 240 CPU-minute budget (pending, ci_time); on a machine of two
+cores it would take about 195 minutes, over the 120-minute limit.
 
 ## Set-up and tests
 

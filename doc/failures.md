@@ -264,8 +264,10 @@ gave them; all come from schematic simulations unless a note says otherwise.
   segment of ss_cold then ran alone for 24 minutes at the end of the run, although the run
   could no longer finish, until it was ended from outside; CI took 7,211 s, at its 120-minute
   limit. So below the rail a stop now also gives up the
-  run's other segments, waiting or running. Not fixed: the stops
-  themselves, a simulator fault (NaN from PSP without voltage limiting, see above).
+  run's other segments, waiting or running. The stops themselves, a simulator fault (NaN from
+  PSP without voltage limiting, see above), stay; the breakpoints of the next note kept every
+  0.7 V segment clear of them in the clean-clone CI run of 23:52 UTC on 2026-12-23, where all
+  five 0.7 V runs finished with 0 fails.
 - **At 0.76 V segments still stopped on the first setting.** In the clean-clone CI run started
   at 17:07 UTC on 2026-12-23, 14 of the 40 segments at 0.76 V stopped on the first setting and
   finished on the second (ss_cold 4, ff_hot 7, sf_cold 2, fs_hot 1), which cost about 90 CPU
@@ -292,8 +294,17 @@ gave them; all come from schematic simulations unless a note says otherwise.
   segments in 10,090 to 11,186 and ss_cold 0.7 V segment 0 in 9,728. The falling-edge windows
   alone cost 0.7% on tt segment 0 and did not save ff_hot segment 8; with the 5 ns half steps
   tt segment 0 took 10,058 iterations against 9,555 (5.3% more), with 12 ns 10,724 (12%), so
-  the longer window is kept to below the rail. Its worth over whole runs is read from the
-  clean-clone CI run of 22:54 UTC (below).
+  the longer window is kept to below the rail. In the clean-clone CI run of 22:54 UTC
+  (commit 550e17a) all 48 segments at 0.76 and 0.8 V and four of the five 0.7 V runs finished
+  on the first setting with 0 fails; at ss_cold, 0.7 V segment 56 stopped 28.6 ns after a
+  read's access edge, past the 24 ns window, where that corner's self-timed phases run late.
+  Fix: below the rail the first setting's access window runs to 36 ns, as the fallbacks'
+  does; by hand on that deck the segment then finished in 11,641 iterations. In the
+  clean-clone CI run of 23:52 UTC (commit 1dd1b4c) all 88 segments, the five 0.7 V runs
+  included, finished on the first setting with 0 fails; a tt, 0.76 V run took 82,236
+  iterations, 15% more than the 71,486 of the 17:07 run, and 27.3 CPU minutes. The standby
+  run (ff_hot, 0.84 V), one deck of 7.4 us, still stops on its first setting at 7.224 us, 5.6 ns
+  after a read's access edge, and finishes on the second (pending, first_setting).
 - **CI printed 0.0 CPU minutes.** `.ci/run` piped the shell's `times` into `tail`, so it ran in
   a subshell, which has no children of its own to account for. Fix: `times` writes to a file
   from the script's own shell, which is then read.
@@ -482,5 +493,6 @@ gave them; all come from schematic simulations unless a note says otherwise.
   extracted boost carries the slip, and the fault builds the layout (`make build`). In a
   15-sample trial at fs_hot (signoff sim, 2026-12-23, extracted boost) VDDA fell to about
   624 mV during the wordline and row_hs_rsnm read 19.1 mV, far under its 60 mV row.
-  boost_code_inverted got the same treatment and is still not caught (106.8 mV, VDDA 752 mV),
-  so it stays a listed miss.
+  boost_code_inverted got the same treatment and is still not caught (106.8 mV, VDDA 752 mV;
+  103.0 mV over 100 samples in the clean-clone CI run of 23:52 UTC on 2026-12-23), so it
+  stays a listed miss.
