@@ -165,11 +165,17 @@ def test_macro_decks_try_default_step_control_first_then_tighter():
     assert ".tran 0.1n 1.0000e-06 0 5n uic" in first and "Vbreak" not in first
 
 
-def test_breakpoints_follow_each_access_edge_through_the_window():
-    w = Waves(0.8)
+def one_read(vdd):
+    """Three clock cycles with one read: RD up from 50 to 110 ns, the access edge at 72.5 ns."""
+    w = Waves(vdd)
     w.clock("clk", 10e-9, 3)
     w.set("rd", 50e-9, 1)
     w.set("rd", 110e-9, 0)
+    return w
+
+
+def test_breakpoints_follow_each_access_edge_through_the_window():
+    w = one_read(0.8)
     assert macro.rising_edges(w) == pytest.approx([10e-9, 72.5e-9, 135e-9])
     assert macro.access_edges(w) == pytest.approx([72.5e-9])
     first, second, third = macro.decks(["* t"], 1e-6, w)
@@ -369,11 +375,7 @@ def test_a_cancelled_run_is_not_retried_on_another_setting(tmp_path, monkeypatch
 
 def test_half_steps_run_longer_below_the_rail_and_only_in_the_first_setting():
     def half_steps(vdd, deck_index):
-        w = Waves(vdd)
-        w.clock("clk", 10e-9, 3)
-        w.set("rd", 50e-9, 1)
-        w.set("rd", 110e-9, 0)
-        deck = macro.decks(["* t"], 1e-6, w)[deck_index]
+        deck = macro.decks(["* t"], 1e-6, one_read(vdd))[deck_index]
         times = [float(t) for t in deck.split("pwl(")[1].split(")")[0].split()[2::2]]
         # corners that fall half-way between the nanosecond corners of the access at 72.5 ns
         return [t for t in times if 72.5e-9 < t < 96.5e-9 and abs((t - 72.5e-9) / 1e-9 % 1 - 0.5) < 1e-3]
@@ -384,11 +386,7 @@ def test_half_steps_run_longer_below_the_rail_and_only_in_the_first_setting():
 
 def test_the_first_setting_keeps_its_access_window_to_36_ns_below_the_rail_only():
     def corners(vdd):
-        w = Waves(vdd)
-        w.clock("clk", 10e-9, 3)
-        w.set("rd", 50e-9, 1)
-        w.set("rd", 110e-9, 0)
-        times = macro.decks(["* t"], 1e-6, w)[0].split("pwl(")[1].split(")")[0].split()[2::2]
+        times = macro.decks(["* t"], 1e-6, one_read(vdd))[0].split("pwl(")[1].split(")")[0].split()[2::2]
         return {round(float(t) * 1e12) for t in times}
     # the access edge is at 72.5 ns: 24 ns of window end at 96.5 ns, 36 ns at 108.5 ns
     on_rail, below = corners(0.76), corners(0.7)

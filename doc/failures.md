@@ -304,7 +304,11 @@ gave them; all come from schematic simulations unless a note says otherwise.
   included, finished on the first setting with 0 fails; a tt, 0.76 V run took 82,236
   iterations, 15% more than the 71,486 of the 17:07 run, and 27.3 CPU minutes. The standby
   run (ff_hot, 0.84 V), one deck of 7.4 us, still stops on its first setting at 7.224 us, 5.6 ns
-  after a read's access edge, and finishes on the second (pending, first_setting).
+  after a read's access edge, and finishes on the second (pending, first_setting). Tried by
+  hand on that run's standby deck (extracted core, 23:40 UTC): half steps through 8 ns after
+  each access edge finished on the first setting in 21,716 iterations; through 12 ns it
+  stopped at 5.287 us, 5.8 ns after a clock edge with no access and no breakpoints. The stops
+  stay chaotic, so neither was taken: the standby run keeps its fallback.
 - **CI printed 0.0 CPU minutes.** `.ci/run` piped the shell's `times` into `tail`, so it ran in
   a subshell, which has no children of its own to account for. Fix: `times` writes to a file
   from the script's own shell, which is then read.
