@@ -95,8 +95,8 @@ def flips(vdd):
     return lines
 
 
-def fight_deck(env, code):
-    stop = FIGHT_WL + 3.0
+def fight_deck(env, code, window=3.0):
+    stop = FIGHT_WL + window
     body = write_path(code, FIGHT_WE2, FIGHT_WL)
     return "\n".join([
         f"* NBL fight, code {code}",
@@ -134,9 +134,12 @@ def sequence_deck(env, code):
     ])
 
 
-def run_fight(env, code):
+def run_fight(env, code, window=3.0, name=None):
+    """Level of the loaded line at the last written cell's flip, and that flip's time after WL.
+    A longer window (ns) serves supplies below the rail, where the cells flip later."""
     names = ["twl"] + [f"tflip{b}" for b in range(BITS)] + [f"nbl{b}" for b in range(BITS)]
-    found = ngspice.measures(ngspice.run(fight_deck(env, code), env["dir"], f"fight_c{code}"), names)
+    log = ngspice.run(fight_deck(env, code, window), env["dir"], name or f"fight_c{code}")
+    found = ngspice.measures(log, names)
     last = max(range(BITS), key=lambda b: found[f"tflip{b}"])
     return found[f"nbl{last}"], found[f"tflip{last}"] - found["twl"]
 

@@ -1,0 +1,71 @@
+"""Gathers the model's inputs from signoff sim runs of the rings and model benches into model/data.
+
+Both outputs are generated: model/data/rings.csv (ring counts of each process at each
+calibration supply and temperature) and one model file a corner and temperature.
+"""
+import csv
+import json
+import re
+import sys
+from pathlib import Path
+
+from model.margins import ModelError, from_json
+from model.table import CORNER_PROCESS
+
+
+def run_conditions(folder):
+    """Corner, supply and temperature of one run folder, from the header that signoff wrote."""
+    text = (folder / "header.spice").read_text()
+    corner = text.split()[1]
+    temp = re.search(r"^\.temp\s+(\S+)", text, re.M)
+    vdd = re.search(r"^\.param\s+vdd\s*=\s*(\S+)", text, re.M)
+    if corner not in CORNER_PROCESS or not temp or not vdd:
+        raise ModelError(f"{folder}: header without corner, temperature or supply")
+    return corner, float(vdd.group(1)), float(temp.group(1))
+
+
+def rings(runs, out):
+    rows = []
+    for folder in sorted((runs / "spec" / "rings").iterdir()):
+        corner, vdd, temp = run_conditions(folder)
+        log = (folder / "command.log").read_text()
+        counts = [re.findall(rf"^{name} = (\d+)$", log, re.M) for name in ("count_n", "count_p")]
+        if any(len(found) != 1 for found in counts):
+            raise ModelError(f"{folder}: no counts in its log")
+        rows.append((CORNER_PROCESS[corner], vdd, temp, int(counts[0][0]), int(counts[1][0])))
+    if len(rows) != 45:
+        raise ModelError(f"{len(rows)} ring runs, 45 expected (five corners, three supplies, three temperatures)")
+    with out.open("w", newline="") as handle:
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(["process", "vdd_v", "temp_c", "count_n", "count_p"])
+        writer.writerows(sorted(rows))
+
+
+def models(runs, out):
+    count = 0
+    for folder in sorted((runs / "spec" / "model").iterdir()):
+        corner, _, temp = run_conditions(folder)
+        model = from_json((folder / "model_fit.json").read_text())
+        (out / f"{corner}_{temp:g}C.json").write_text(json.dumps(json.loads(model.to_json()), indent=1) + "\n")
+        count += 1
+    if count != 10:
+        raise ModelError(f"{count} model runs, 10 expected (five corners at 0 and 85 C)")
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: python3 -m model.collect RINGS_RUNS MODEL_RUNS", file=sys.stderr)
+        return 2
+    out = Path(__file__).resolve().parent / "data"
+    out.mkdir(exist_ok=True)
+    try:
+        rings(Path(argv[1]), out / "rings.csv")
+        models(Path(argv[2]), out)
+    except (ModelError, OSError) as failure:
+        print(f"collect: {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
