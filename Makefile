@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all build netlists rtl layout test pattern-tt crossings clean
+.PHONY: all build netlists rtl layout test pattern-tt flow crossings clean
 
 all: build pattern-tt
 
@@ -43,6 +43,10 @@ $(CORE:%=build/layout/%.gds) &: layout/core.py
 
 pattern-tt: netlists
 	signoff sim signoff/agola.toml pattern --corner tt
+
+# start-up logic through the stock OpenROAD flow, one thread
+flow:
+	$(PYTHON) flow/run.py build/flow
 
 # Crossings outside CI: the column slice and the half-select hold at corners beyond the five.
 # A miss is recorded with the rest, so the run's own verdict does not stop the target.

@@ -122,6 +122,11 @@ specification's five and writes doc/crossings.md. Its run of 2026-12-23 met all 
 the schematic (worst read SNM mean - 3 sigma 132.4 mV at ss_cold_bcs, worst standby 0.99 uA at
 ff_hot_low).
 
+`make flow` (the `flow` bench runs the same script) takes the start-up logic through the stock
+OpenROAD flow for ihp-sg13g2 into build/flow, times the routed layout at the kit's slow and fast
+corners with a 5% derate and runs the logic testbench on the routed netlist. OpenROAD's `make lvs`
+is not run, because it fails as installed.
+
 The project needs `signoff`, the sign-off command installed on the machine, which judges every
 row of the AGOLA specification. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN
 means that everything failing is on the list in `signoff/pending`, which CI prints.
