@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all build netlists rtl layout test pattern-tt flow crossings code-table clean
+.PHONY: all build netlists rtl layout test pattern-tt flow crossings code-table cross-calibration clean
 
 all: build pattern-tt
 
@@ -67,6 +67,15 @@ code-table: build
 	signoff sim signoff/agola.toml model --corner $(CORNERS) --at temp=0,85 -j $(MODEL_JOBS) --out build/model_grid
 	$(PYTHON) -m model.collect build/rings_grid build/model_grid
 	$(PYTHON) -m model.table model/data model/data/rings.csv --out rtl/code_table.txt
+
+# Dies that wake at one end of the ranges and work at the other, on transistors: sf and ss
+# calibrated at 0.84 V and 85 C, then the pattern at 0.76 V and 0 C, and fs calibrated at 0.76 V
+# and 0 C, then the pattern at 85 C. Recorded in doc/cross_calibration.md.
+cross-calibration: build
+	-AGOLA_CALIBRATION=0.84,85 signoff sim signoff/agola.toml pattern --corner sf_cold,ss_cold \
+	  --at vdd=0.76 --at temp=0 -j 2 --out build/cross_hot_wake & \
+	AGOLA_CALIBRATION=0.76,0 signoff sim signoff/agola.toml pattern --corner fs_hot \
+	  --at vdd=0.76 --at temp=85 -j 1 --out build/cross_cold_wake; wait
 
 test: build
 	bash tests/run_all.sh

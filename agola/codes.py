@@ -188,6 +188,24 @@ def _ring_run(folder, environment, text):
     return parse_measures(log)
 
 
+def calibration_header(header, calibration, folder):
+    """A copy of the bench's header with the supply and temperature of a calibration elsewhere
+    ("VDD,TEMP", as AGOLA_CALIBRATION gives it), for runs that wake at one condition and work
+    at another. The corner's models stay."""
+    try:
+        vdd, temp = (float(x) for x in calibration.split(","))
+    except ValueError:
+        raise CodesError(f"calibration {calibration!r} is not VDD,TEMP") from None
+    text = Path(header).read_text()
+    text, supplies = re.subn(r"^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd:g}", text, flags=re.M | re.I)
+    text, temps = re.subn(r"^\.temp\s+\S+", f".temp {temp:g}", text, flags=re.M | re.I)
+    if supplies != 1 or temps != 1:
+        raise CodesError(f"{header} sets vdd {supplies} and temp {temps} times, once each expected")
+    path = Path(folder) / "calibration_header.spice"
+    path.write_text(text)
+    return str(path), vdd
+
+
 def emulate(workdir=None):
     header = _environment("SIGNOFF_HEADER")
     netlist = _environment("SIGNOFF_NETLIST")
@@ -206,6 +224,9 @@ def emulate(workdir=None):
     # The header carries .temp and the corner; the temperature is read above only to
     # fail early when the bench environment is incomplete.
     folder.mkdir(parents=True, exist_ok=True)
+    calibration = os.environ.get("AGOLA_CALIBRATION")
+    if calibration:
+        header, vdd = calibration_header(header, calibration, folder)
     environment = dict(os.environ)
     if not environment.get("SPICE_USERINIT_DIR"):
         osdi = kit / "libs.tech/ngspice/osdi"

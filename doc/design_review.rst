@@ -37,11 +37,12 @@ The table keeps each case, what we changed, and the run that covers it now.
      - An SF die that wakes at 0.84 V counts like a TT die at 0.76 V and gets too little NBL.
        Counters sized for 120 can wrap at the fastest point.
      - high
-     - The code table reads skew from the count ratio and speed from the sum, and bins next
-       to a class boundary take the larger code of both neighbours. Counters saturate at 127.
+     - The code table reads skew from the count ratio and speed from the sum, and the margin
+       model generates it by the rule of C1, which covers a die wherever it calibrates.
+       Counters saturate at 127.
      - logic bench saturation cases; ring counts over 5 processes, 3 supplies and
-       3 temperatures in tests/cases/monitor_counts.csv. The run that calibrates at 0.84 V
-       and writes at 0.76 V is still to come, with the margin model.
+       3 temperatures in model/data/rings.csv (the rings bench, `make code-table`);
+       `make cross-calibration` (C3).
    * - R4
      - The planned faults were too weak to move their rows.
      - medium
@@ -72,10 +73,14 @@ The table keeps each case, what we changed, and the run that covers it now.
      - The table gives a count pair the code that every die producing it needs, while the plan's
        model gives each corner its least assist, so a correct design could fail reset_to_ready.
      - high
-     - One rule: each count pair gets the code that covers every die sharing its counts, over
-       0.76 to 0.84 V and 0 to 85 C. The model will generate the table and the ready bench's
-       expected code from it, with the least-assist code as a lower bound only.
-     - Not built yet: reset_to_ready stays pending until the model generates the table.
+     - One rule: each count pair gets the code with the largest worst slack over every die that
+       can give its counts (one count either way), calibrated and run anywhere in 0.76 to
+       0.84 V and 0 to 85 C; a die's least-assist code is only a lower bound. model/table.py
+       generates rtl/code_table.txt from the committed model files (`make code-table`).
+     - tests/test_model.py checks that the committed table follows the rule from the committed
+       model and that every corner's CI calibration sits clear of the edges; reset_to_ready
+       with the generated table, 1.374 us at every corner (`signoff sim ... ready`, 2026-12-24);
+       the model bench's drift row fails CI when the circuit leaves the committed model.
    * - C2
      - PD or RST_N during an access can remove the boost while a wordline is still high.
      - high
@@ -86,9 +91,11 @@ The table keeps each case, what we changed, and the run that covers it now.
    * - C3
      - Codes are set at the wake-up temperature but must hold from 0 to 85 C afterwards.
      - medium
-     - The table rule covers 0 to 85 C whatever the wake-up temperature. The model grid will
-       check calibration and operating temperatures independently.
-     - Not built yet: pending with the margin model.
+     - The table rule judges every die at both ends of the temperature range and every
+       operating supply, apart from where it was calibrated.
+     - The rule's test above; `make cross-calibration`: sf and ss dies calibrated at 0.84 V
+       and 85 C run the pattern at 0.76 V and 0 C, and an fs die calibrated at 0 C runs it at
+       85 C (doc/cross_calibration.md).
 
 The first cut, built at transistor level, was reviewed in turn by reading its netlists,
 benches and run logs, with a reproduction of its simulator stops. The table below keeps those

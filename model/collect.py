@@ -1,8 +1,4 @@
-"""Gathers the model's inputs from signoff sim runs of the rings and model benches into model/data.
-
-Both outputs are generated: model/data/rings.csv (ring counts of each process at each
-calibration supply and temperature) and one model file a corner and temperature.
-"""
+"""Gathers the ring counts and corner models of `make code-table` into model/data (generated files)."""
 import csv
 import json
 import re
@@ -46,6 +42,7 @@ def models(runs, out):
     for folder in sorted((runs / "spec" / "model").iterdir()):
         corner, _, temp = run_conditions(folder)
         model = from_json((folder / "model_fit.json").read_text())
+        model.extra["generated"] = f"by model/collect.py (make code-table) from the model bench at {corner}, {temp:g} C"
         (out / f"{corner}_{temp:g}C.json").write_text(json.dumps(json.loads(model.to_json()), indent=1) + "\n")
         count += 1
     if count != 10:

@@ -1,21 +1,4 @@
-"""AGOLA margin model: bit-cell margins against supply and assist code, and Vmin for each code.
-
-We write each margin as a quadratic in the supply about 0.76 V plus a linear term in its
-assist level, fitted by least squares to transistor runs of the cell at the same corner:
-
-    WM(V, n, b)  = w0 + w1 dV + w2 dV^2 + wn (-n) + wb b
-    RSNM(V, b)   = r0 + r1 dV + r2 dV^2 + rb b
-    HSNM(V, n)   = h0 + h1 dV + h2 dV^2 + hn (-n)
-
-where dV = V - 0.76 V, n is the negative bitline level (V, at most 0) and b the array supply
-above VDD. Each code's assist level is taken from block runs at a few supplies and drawn
-straight between them; beyond the end points it keeps its share of the supply, as a
-capacitive divider would. The boost is far from a fixed share: its switch barely opens at
-0.68 V, and the row's own cells drain it while the wordline is high. The mismatch sigma of each margin comes from its
-threshold sensitivities, sigma^2 = sum (dM/dVt_i)^2 sigma_Vt,i^2, taken at two supplies and
-straight between them. A margin counts at mean - 3 sigma, and Vmin for a code pair is the
-lowest supply from which the worst of the three stays at or above zero up to VMAX.
-"""
+"""AGOLA margin model: bit-cell margins against supply and assist code, and Vmin for each code."""
 import json
 import math
 from dataclasses import asdict, dataclass, field
@@ -38,6 +21,10 @@ class ModelError(ValueError):
     pass
 
 
+# Each margin is a quadratic in the supply about V0 plus a linear term in its assist level,
+# n the negative bitline (at most 0) and b the array supply above VDD:
+#   WM = w0 + w1 dV + w2 dV^2 + wn (-n) + wb b,  RSNM = r0 + r1 dV + r2 dV^2 + rb b,
+#   HSNM = h0 + h1 dV + h2 dV^2 + hn (-n)
 def _terms(kind, vdd, level):
     dv = vdd - V0
     if kind == "wm":

@@ -1,15 +1,4 @@
-"""The start-up code table, generated from the margin model by one rule.
-
-A die is a point in the process square, NMOS strength along x and PMOS along y, with the
-five corners at its centre and vertices; its ring counts and margins are drawn linearly
-between the corners, over the four triangles that meet at tt. A count pair gets the code
-with the largest worst slack (the least assist within WORTH of it) over every die that can
-give those counts, counted with one
-count either way on each ring, at any calibration supply from 0.76 to 0.84 V and
-temperature from 0 to 85 C, and every die is then judged at every operating supply and at
-both ends of the temperature range, apart from where it was calibrated. No code below the
-least assist that one of those dies needs is taken.
-"""
+"""The start-up code table, generated from the margin model by one rule."""
 import csv
 import itertools
 import math
@@ -40,6 +29,10 @@ CI_CALIBRATIONS = {"tt": [(0.80, 27.0), (0.76, 27.0), (0.76, 85.0)], "ss": [(0.7
                    "ff": [(0.84, 85.0), (0.76, 85.0)], "sf": [(0.76, 0.0), (0.76, 85.0)], "fs": [(0.76, 85.0)]}
 
 ALL_CODES = [(n, b) for n in CODES for b in CODES]
+
+# starting edges of the search: skew in 1/128, speed in counts
+STARTS = [((100, 116, 134, 160), (60, 102, 142, 200)), ((100, 112, 140, 170), (60, 102, 142, 200)),
+          ((90, 110, 125, 140), (70, 100, 125, 145))]
 
 
 def triangle_weights(x, y):
@@ -211,7 +204,9 @@ def least_assist(slacks):
 
 
 def assign(skew_edges, speed_edges, pairs, slacks, ci, every):
-    """Codes for every bin under given edges."""
+    """Codes for every bin under given edges. A bin gets the code with the largest worst slack
+    over every die that can land in it (the least assist within WORTH of that), never below
+    the least assist that one of those dies needs."""
     members = {}
     for index, found in pairs.items():
         for pair in found:
@@ -248,10 +243,12 @@ def assign(skew_edges, speed_edges, pairs, slacks, ci, every):
 
 
 def score(result):
-    """Every die covered first, then the CI corners clear of the edges, then the worst and the
-    mean slack of the dies, then every corner calibration clear of the edges."""
-    return (min(result.worst_slack, 0.0), -result.straddles, round(result.worst_slack, 3),
-            round(result.mean_slack, 4), -result.all_straddles)
+    """Every die covered first, then the CI corners clear of the edges, then the mean slack of
+    the dies (to the millivolt), their worst slack, and every corner calibration clear of the
+    edges. Without the mean, a table of one code everywhere has no edges in the way and the
+    same worst slack, since the worst die gains nothing from any code."""
+    return (min(result.worst_slack, 0.0), -result.straddles, round(result.mean_slack, 3),
+            round(result.worst_slack, 3), -result.all_straddles)
 
 
 def search(pairs, slacks, ci, every, start_skew, start_speed, passes=3):
@@ -286,8 +283,10 @@ def generate(models_folder, rings_path, passes=3):
     pairs = die_pairs(rings, die_list)
     every = corner_pairs(rings, {p: list(itertools.product(rings[1], rings[2])) for p in PROCESSES})
     ci = corner_pairs(rings, CI_CALIBRATIONS)
-    start_skew, start_speed = (100, 116, 134, 160), (60, 102, 142, 200)
-    return search(pairs, slacks, ci, every, start_skew, start_speed, passes)
+    # a coordinate search stops where two neighbouring edges block each other, so it starts
+    # from a few spreads of the edges and keeps the best
+    found = [search(pairs, slacks, ci, every, skew, speed, passes) for skew, speed in STARTS]
+    return max(found, key=score)
 
 
 def render(result, source):

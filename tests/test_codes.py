@@ -188,3 +188,29 @@ def test_emulate_with_a_missing_netlist_raises(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     with pytest.raises(CodesError):
         codes.emulate(tmp_path)
+
+
+# calibration elsewhere
+
+def test_calibration_header_sets_supply_and_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* sf_cold\n.lib models.lib mos_sf\n.temp 0\n.param vdd=0.76\n")
+    path, vdd = codes.calibration_header(header, "0.84,85", tmp_path)
+    text = codes.Path(path).read_text()
+    assert vdd == 0.84
+    assert ".temp 85\n" in text and ".param vdd=0.84\n" in text and "mos_sf" in text
+
+
+@pytest.mark.parametrize("value", ["0.84", "0.84;85", "hot,85"])
+def test_calibration_header_refuses_a_garbled_setting(tmp_path, value):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 0\n.param vdd=0.76\n")
+    with pytest.raises(CodesError):
+        codes.calibration_header(header, value, tmp_path)
+
+
+def test_calibration_header_refuses_a_header_without_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.76\n")
+    with pytest.raises(CodesError):
+        codes.calibration_header(header, "0.84,85", tmp_path)

@@ -59,17 +59,94 @@ returns one stage later.
 
 ## Assist codes
 
-| Code | NBL depth at 0.76 V | Boost step at 0.76 V |
-|---|---|---|
-| 0 | 0 (clamp stays on) | 0 (switch stays on) |
-| 1 | about -60 mV | about +45 mV |
-| 2 | about -120 mV | about +90 mV |
-| 3 | about -190 mV | about +135 mV |
+Each code sets a 2-bit depth. The NBL code selects units of a 1x and a 2x cmim bank that
+couple the low bitline below VSS when WE2 fires; code 0 keeps the clamp on. The boost code
+selects units of the boost bank that lift the array supply VDDA above VDD while any wordline
+is high; code 0 keeps the switch on. The levels bend with supply and temperature, because the
+generator's fire gates and the boost switch come on between 0.7 and 0.8 V. The table gives
+the levels at 0.76 V from the margin model's own block runs (`make code-table`, 2026-12-24,
+extracted generator and boost): the NBL level is the loaded line at the flip of the last of
+four written cells, and the boost step is the lowest VDDA during a read of a row that holds
+alternating data.
+
+| Code | NBL, tt 0 C | NBL, tt 85 C | NBL, sf_cold | NBL, ss_cold | Boost, tt 85 C | Boost, ff_hot | Boost, fs_hot | Boost, ss_cold |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 0 | 0 | 0 | 0 | 0 | -1 mV | 0 | 0 |
+| 1 | -21 mV | -51 mV | -11 mV | 0 | +1 mV | +31 mV | +5 mV | -8 mV |
+| 2 | -130 mV | -154 mV | -107 mV | -19 mV | +66 mV | +77 mV | +66 mV | -9 mV |
+| 3 | -156 mV | -218 mV | -136 mV | -7 mV | +72 mV | +119 mV | +76 mV | -11 mV |
+
+Note that at ss_cold neither assist works at 0.76 V. The NBL line is back near VSS by the
+time the slow cells flip, and the boost switch opens without the plates lifting the array,
+so VDDA sags a few millivolts below VDD. Neither is needed there: the ss die keeps 72 mV of
+slack above its limits without any assist.
 
 The start-up logic counts each ring for 16 cycles (1 us) into a counter that saturates at 127,
 then maps the pair of counts to the two codes through rtl/code_table.txt. The table reads skew
-from the ratio of the counts and speed from their sum. It is hand-set from ring runs at the
-five corners, three supplies and three temperatures until the margin model generates it.
+from the ratio of the counts and speed from their sum. It is generated from the margin model
+(`make code-table`, below) and, as generated today, gives code 2 for NBL and code 2 for boost
+to every count pair.
+
+## Margin model
+
+The model predicts the three cell margins against supply for every code pair at each corner:
+the static write margin (the wordline level below VDD at which a cell flips, by wordline
+sweep), the read SNM of a row half-selected cell on the boosted array, and the hold SNM of a
+column half-selected cell with one bitline at the NBL level. Each margin is a quadratic in the
+supply about 0.76 V plus a linear term in its assist level, fitted to cell runs at 0.45, 0.55,
+0.65, 0.82 and 0.92 V, and each code's assist level comes from the generator and boost runs
+described above. Mismatch enters through each device's threshold sensitivity, with the kit's
+Pelgrom coefficient (sigma of Vt = A / sqrt(W L)). A margin counts at mean - 3 sigma, and Vmin
+for a code pair is the lowest supply from which the worst of the three stays above zero.
+
+| Figure (model, `make code-table`, 2026-12-24) | tt 0 C | tt 85 C | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| write margin at 0.76 V, no assist, mean | 143 mV | 173 mV | 134 mV | 185 mV | 92 mV | 228 mV |
+| read SNM at 0.76 V, no boost, mean | 175 mV | 165 mV | 171 mV | 162 mV | 197 mV | 143 mV |
+| hold SNM at 0.76 V, no NBL, mean | 326 mV | 310 mV | 324 mV | 298 mV | 328 mV | 286 mV |
+| sigma of write, read, hold margin | 18.4, 11.6, 8.2 mV | 18.7, 11.4, 8.1 mV | 19.8, 11.8, 9.1 mV | 18.5, 11.2, 7.8 mV | 17.8, 11.8, 8.1 mV | 19.2, 11.1, 9.3 mV |
+| Vmin, no assist | 515 mV | at most 450 mV | 504 mV | at most 450 mV | 668 mV | at most 450 mV |
+| Vmin, codes 2/2 | at most 450 mV | at most 450 mV | at most 450 mV | at most 450 mV | 551 mV | at most 450 mV |
+| worst slack above the limits, 0.76 to 0.84 V, codes 2/2 | 77.8 mV | 110.4 mV | 68.8 mV | 109.5 mV | 96.4 mV | 87.5 mV |
+
+ss_cold and sf_cold are taken at 0 C, ff_hot and fs_hot at 85 C. A Vmin of at most 450 mV
+lies at or below the lowest cell run. Below 0.7 V the write path of the slow corners stops
+writing within 12 ns, so no assist level is run there and the model keeps each code's 0.7 V
+share of the supply. Vmin is therefore the cell's, not the macro's: the macro's own floor is
+the pattern, which passes at 0.7 V at every corner. The threshold-only sigma is larger than
+the sampled rows give with the kit's full mismatch model (11.1 against 8.7 mV for the read
+SNM at fs_hot over 100 samples with boost, 17.8 against 13.9 mV for the write margin at
+sf_cold over 30 samples without NBL), so the model errs on the safe side.
+
+![Write margin against supply by NBL code](write_margin.png)
+
+![Read SNM against supply by boost code](read_snm.png)
+
+![Vmin with the calibrated codes against no assist](vmin.png)
+
+The plots are drawn by `python3 -m model.plot` from the committed model files. Solid lines are
+mean - 3 sigma, dotted lines the mean, and the points are the cell runs without assist. The
+grey band is the rail's range.
+
+The code table follows one rule. A die is a point in the process square between the five
+corners, and its ring counts and margins are drawn linearly between them. Each count pair gets
+the code with the largest worst slack (the margin at mean - 3 sigma above the specification's
+60 mV for the two SNMs, above zero for the write margin) over every die that can give those
+counts, with one count either way on each ring, calibrated anywhere in 0.76 to 0.84 V and 0 to
+85 C and then run anywhere in the same ranges. Calibration and operation are taken apart, so a
+die that wakes hot at 0.84 V and works cold at 0.76 V is covered. A code that buys less than
+5 mV of worst slack over a smaller one is not taken, and no code below the least assist that
+one of the dies needs is taken. The edges between the count bins are placed by a search that
+keeps the specification's corners, at every supply and temperature where their rows calibrate,
+more than one count from an edge, and then maximises the mean slack of the dies. Today every
+split that it tried cost mean slack, so the table is uniform (see the design notes).
+
+The model bench (`signoff sim signoff/agola.toml model`) fits the model afresh at its corner
+in about 3.2 CPU minutes and prints the write margin at 0.76 V with the calibrated codes from
+the model and from a wordline sweep at the transistors' own assist levels. It also prints the
+largest change of a mean margin or an assist level against the committed model files that the
+table came from. A change of more than 15 mV at any corner fails CI, so the table is
+regenerated when the circuit moves.
 
 ## Power-down
 

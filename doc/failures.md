@@ -337,6 +337,45 @@ gave them; all come from schematic simulations unless a note says otherwise.
   simulator followed each edge: 205 accepted points an access cycle at tt. Fix: every chain
   stage is reset by ACT directly, and the chain is 16 stages; 172 points an access cycle.
 
+## Margin model and code table
+
+- **Write margins came out equal for unequal cases.** The first model deck put all cells of a
+  supply on one wordline sweep. The first cell to flip ended the sweep's continuation, and
+  the fresh operating point that ngspice then solved set the other cells at random: at tt,
+  0.82 V the grid read 324.5 mV for no assist and for -0.1 V of NBL alike, and the fit's
+  largest residual was 93 mV. Fix: one deck a cell (0.25 s each). The butterflies stay
+  batched, since a forced half-cell has one stable point.
+- **Butterflies bent at low supply with a fixed NBL grid.** At 0.45 V a bitline of -0.2 V
+  made a half-cell's curve rise by 11 mV, which the curve check rejects. Fix: assist levels
+  on the grid as shares of the supply (0, 13 and 26% NBL, 0 to 19.5% boost), which reach past
+  code 3 at every supply and stay inside what the generators give.
+- **The assist levels are not shares of the supply.** With runs at 0.68 and 0.84 V only, the
+  model put code 1's boost at +16.9 mV at tt, 0.76 V where the run gave -8 mV, and code 2's
+  NBL 25 mV short of the run, so model_wm read 41.5 mV against its 20 mV limit with code 2/2.
+  The boost switch barely opens at 0.7 V and the row's own cells drain VDDA through their pass
+  gates while the wordline is high, and the generator's fire gates come on between 0.7 and
+  0.8 V. Fix: assist runs at 0.70, 0.76, 0.80, 0.84 and 0.90 V, drawn straight between; the
+  comparison then judges the fitted cell equations, which never saw 0.76 V. Error at tt
+  1.4 mV, 0.2 to 1.9 mV over the ten corner files (`make code-table`, 2026-12-24).
+- **The write path stops below 0.7 V at the slow corners.** The fight run (four cells written
+  onto a line already driven negative) did not flip its cells within 12 ns at 0.6 V at
+  ss_cold, sf_cold and tt at 0 C, and at 0.5 V at tt. The assist runs start at 0.7 V and the
+  model keeps the 0.7 V share below it, so its Vmin below 0.7 V is a cell figure, not the
+  macro's.
+- **The boost does nothing at ss.** At ss_cold, 0.76 V every boost code leaves VDDA 8 to 11 mV
+  below VDD during the wordline: the switch opens but the plates do not lift the array, and
+  the read margin loses about 6 mV. The table rule sees it (ss is best at code 0/0, 72 mV of
+  slack against 66 mV at 2/2). Not fixed: the pattern and every row hold at ss_cold.
+- **The edge search settled on one code everywhere.** Judged first by the worst slack of any
+  die, every table has the same 66.2 mV (the ss die, which no code helps), and a first search
+  moved two skew edges to 149 and 150 in 1/128, through the fs dies' counts. With the corners'
+  CI calibrations kept clear of every edge and then the mean slack of the dies, the best of
+  three starting spreads is code 2/2 for every count pair: it holds every die within 6 mV of
+  its own best code except ff (109 mV against 132 at 2/3), and every split that the search judged put a
+  corner's calibration within one count of an edge or lowered the mean. The table is
+  generated as it comes out (`make code-table`, 2026-12-24); the ring counters and the
+  lookup stay, so a design change that makes the corners differ more gets its own codes.
+
 ## Drawn core
 
 - **A planted fault's build failed on the kit's PCell library.** In the clean-clone CI run of
