@@ -133,9 +133,9 @@ means that everything failing is on the list in `signoff/pending`, which CI prin
 | xschem/ | leaf schematics, one block a file; `make netlists` writes build/xschem/ |
 | layout/ | the drawn core cells and their picture; `make layout` writes build/layout/ |
 | spice/ | the array, column group and macro levels, hand-written SPICE |
-| rtl/ | the start-up logic and its code table |
+| rtl/ | the start-up logic, its code table and its Yosys synthesis script |
 | tb/ | the Icarus testbench of the start-up logic |
-| agola/ | measurement code used by the benches (code emulation, SNM, pattern) |
+| agola/ | measurement code used by the benches (code emulation, SNM, pattern, gate netlist to SPICE) |
 | benches/ | one bench a file, listed in signoff/agola.toml and signoff/core.toml |
 | crossings/ | the configuration of the crossing runs outside CI (`make crossings`) |
 | tests/ | unit tests, test cases and planted faults |
