@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from agola import codes, macro, ngspice, pattern
+from agola import codes, gates, macro, ngspice, pattern
 from agola.stimulus import PERIOD, LogicWaves
 
 KEPT = 0x3C         # written before power-down, read back after wake
@@ -31,8 +31,8 @@ def waves(vdd, found):
     edge = lambda k: PERIOD / 2 + k * PERIOD
     w = LogicWaves(vdd)
     # CLK runs through the whole power-down, as it may in use. It pauses only through the
-    # calibration windows, whose start-up logic is not simulated here (its outputs come from the
-    # code emulation, through gates on VDDP).
+    # calibration windows, which are not simulated: the macro's code inputs come from the code
+    # emulation through gates on VDDP, and the synthesised logic beside it counts no ring edges.
     for first, last in ((0, 2), (first_ready - 1, wake + 1), (second_ready - 1, reads[-1] + 1)):
         w.clock("clk", edge(first), last - first + 1)
     w.set("rst_n", edge(1) + PERIOD / 2, 1)
@@ -75,6 +75,24 @@ def waves(vdd, found):
     return w, edge, pd_on, reads
 
 
+# The synthesised start-up logic runs beside the macro on VDDP, so that its leakage and clock
+# power in power-down are in the standby current. Its outputs only load inverters: the macro's
+# code inputs keep the emulated drive above, since the calibration windows are not simulated.
+LOGIC_INPUTS = {"clk": "CLK", "rst_n": "RSTL_N", "ro_n": "RO_N", "ro_p": "RO_P"}
+LOGIC_OUTPUTS = ("ro_en", "nbl_code1", "nbl_code0", "bst_code1", "bst_code0", "ready")
+
+
+def logic_lines(logic):
+    ports = logic.ports[:-2]
+    if logic.ports[-2:] != ["VDD", "VSS"] or sorted(ports) != sorted([*LOGIC_INPUTS, *LOGIC_OUTPUTS]):
+        raise ngspice.SimulationError(f"start-up logic ports {logic.ports}")
+    nodes = [LOGIC_INPUTS.get(port, f"logic_{port}") for port in ports]
+    lines = ["", "* start-up logic, synthesised", f".include {logic.path}",
+             f"Xlogic {' '.join(nodes)} VDDP 0 agola_startup"]
+    lines += [f"Xload_logic_{port} logic_{port}_n logic_{port} VDDP 0 sg13g2_inv_1" for port in LOGIC_OUTPUTS]
+    return lines
+
+
 def expected_cells():
     cells = pattern.initial_cells()
     for bit in range(4):
@@ -88,16 +106,28 @@ def main():
     w, edge, pd_on, reads = waves(env["vdd"], found)
     start = pattern.initial_cells()
     stop = edge(reads[-1] + 1) + 2e-9
-    lines = macro.head(env, "AGOLA standby", w, start)
+    logic = gates.write_subcircuit(env["dir"])
+    lines = macro.head(env, "AGOLA standby", w, start) + logic_lines(logic)
     lines.append(f".meas tran q_standby integ i(VDD) from={pd_on + SETTLE:.4e} to={pd_on + PD_LENGTH - 0.3e-6:.4e}")
     for index, k in enumerate(reads):
         for bit in range(4):
             lines.append(f".meas tran r{index}_{bit} find v(Q{bit}) at={edge(k) + PERIOD - 2e-9:.4e}")
+    for port in LOGIC_OUTPUTS:
+        lines.append(f".meas tran out_{port} find v(logic_{port}) at={pd_on - 1e-9:.4e}")
     lines += macro.cell_measures(stop - 1e-9)
-    lines += macro.saves()
+    lines += macro.saves([f"v(logic_{port})" for port in LOGIC_OUTPUTS])
     log = ngspice.run_either(macro.decks(lines, stop, w), env["dir"], "standby", minutes=150)
     names = ["q_standby"] + macro.cell_names() + [f"r{i}_{b}" for i in range(len(reads)) for b in range(4)]
-    values = ngspice.measures(log, names)
+    values = ngspice.measures(log, names + [f"out_{port}" for port in LOGIC_OUTPUTS])
+
+    # The logic starts from 0 V on every node (uic) and is cleared by RSTL_N, which is low from
+    # the start; its outputs must sit at clean levels by power-down.
+    outputs = {port: values[f"out_{port}"] for port in LOGIC_OUTPUTS}
+    undecided = [port for port, level in outputs.items() if 0.1 * env["vdd"] < level < 0.9 * env["vdd"]]
+    if undecided:
+        raise ngspice.SimulationError(f"start-up logic output {', '.join(undecided)} undecided before power-down")
+    print("standby: start-up logic before power-down: "
+          + " ".join(f"{port} {int(level > env['vdd'] / 2)}" for port, level in outputs.items()))
 
     expected = expected_cells()
     lost_word = {pattern.cell_of(LOST, bit) for bit in range(4)}

@@ -71,6 +71,28 @@ then maps the pair of counts to the two codes through rtl/code_table.txt. The ta
 from the ratio of the counts and speed from their sum. It is hand-set from ring runs at the
 five corners, three supplies and three temperatures until the margin model generates it.
 
+Yosys maps the logic onto the kit's standard cells with the typical Liberty (rtl/synth.tcl):
+616 cells, 41 of them flops, and one tie cell. The table is read at synthesis, so every bench
+that simulates the gates synthesises them again in its own run folder, and agola/gates.py
+writes the gate netlist as a SPICE subcircuit of the kit's cells. The kit's timing views start
+at 1.08 V, so we check the ring counters, which run faster than CLK, on transistors. The
+counters bench resets the logic, runs both monitor rings for 200 ns into the counters' part of
+the netlist (55 cells and 16 flops, the reset synchroniser included) and compares the rising
+edges at each counter's clock with the count its flops hold once the rings have stopped.
+
+| Corner, 0.76 V | Edges N / P | Counts N / P | CPU s |
+|---|---|---|---|
+| tt | 11 / 11 | 11 / 11 | 42.1 |
+| ss_cold | 7 / 8 | 7 / 8 | 42.2 |
+| ff_hot | 15 / 15 | 15 / 15 | 54.1 |
+| sf_cold | 10 / 12 | 10 / 12 | 48.4 |
+| fs_hot | 11 / 10 | 11 / 10 | 47.0 |
+
+The standby bench carries the whole netlist on VDDP beside the macro, with CLK, RSTL_N, RO_N
+and RO_P as its inputs, so its leakage and clock load in power-down are in the standby current.
+Its flops need no .ic: every node starts at 0 V and RSTL_N, low from the start and again from
+power-down until VDDP is good after the wake, clears them.
+
 ## Power-down
 
 PD turns off the VDDP header. The always-on power block clamps every wordline and the NBL line,

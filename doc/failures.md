@@ -336,6 +336,30 @@ gave them; all come from schematic simulations unless a note says otherwise.
 - **The delay chain rippled back through 18 slow stages after every access**, and the
   simulator followed each edge: 205 accepted points an access cycle at tt. Fix: every chain
   stage is reset by ACT directly, and the chain is 16 stages; 172 points an access cycle.
+- **The synthesised logic empties VDDP in power-down, and the standby figure fell.** With the
+  whole netlist (616 cells and a tie cell, 4,976 MOS) on VDDP beside the macro, `signoff sim
+  signoff/agola.toml standby --corner ff_hot` started at 04:05 UTC on 2026-12-24 read
+  0.6202 uA, 0 cells lost and 0 read fails, against 1.2646 uA from the same command without the
+  logic at 03:40. In a power-down deck of the macro (PD from 40 ns, ff_hot, 0.84 V, averaged from
+  3 to 4 us) the logic's leakage pulls VDDP far lower, and the current that VDD gives while
+  VDDP is half up, most of it the clock's, goes with it:
+
+  | Deck | VDDP | Current from VDD |
+  |---|---|---|
+  | macro, CLK stopped | 524 mV | 0.650 uA |
+  | macro, CLK running | 391 mV | 1.136 uA |
+  | macro and logic, CLK stopped | 76 mV | 0.594 uA |
+  | macro and logic, CLK running | 18 mV | 0.622 uA |
+
+  So the standby figure depends on how far VDDP has fallen by the time it is measured: the
+  logic's own leakage costs less than what a VDDP at 0.4 to 0.5 V draws from VDD. The bench
+  drivers' supply gave 4.04 uA in the first deck and 0.13 uA in the third, which suggests that
+  the inputs also feed VDDP while it is up.
+- **The standby run with the logic costs 2.2 times as much.** The logic triples the circuit
+  equations (9,888 to 27,357) and the device evaluation of an iteration. The first setting
+  stopped at 1.470 us, 1.6 ns after the first CLK edge that the logic sees out of reset (no
+  access, so no breakpoints), after 184 s, and the second finished in 1,789 s (7,603 accepted
+  points), against 377 s stopped at 7.224 us and 506 s on the second without the logic.
 
 ## Drawn core
 
