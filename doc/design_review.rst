@@ -153,9 +153,10 @@ extracted.
        block's holds keep the wordlines, the NBL line, the boost switch, Q and READY safe
        while the logic's outputs fall with VDDP.
      - Standby bench with CLK running through power-down and the logic's outputs driven by
-       kit gates on VDDP, cleared by RSTL_N: 1.194 uA at ff_hot, 0.84 V, no cell lost, the
-       four words read back. The synthesised logic netlist itself is not yet in the deck
-       (pending).
+       kit gates on VDDP, cleared by RSTL_N, and the synthesised logic (616 cells) on VDDP
+       beside the macro: 0.6202 uA at ff_hot, 0.84 V, no cell lost, the four words read back
+       (1.2646 uA without the synthesised logic, whose leakage empties VDDP sooner; see the
+       design notes).
    * - R13
      - PD or RST_N mid-access at fs_hot: the 0.3 um clamp only dragged the wordline to about
        0.55 V against the driver, and BST_EN dropped the boost before the wordline fell.
