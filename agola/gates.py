@@ -212,11 +212,16 @@ def parse_verilog(text):
                 reader.take("mark", ",")
             reader.take("mark", ";")
         elif word == "assign":
-            target = reference(reader, widths)
+            # Yosys assigns whole buses and concatenations where outputs are tied together or
+            # to constants (a uniform code table makes the codes copies of READY); they are
+            # split into one-bit assigns here.
+            targets = bit_list(reader, widths)
             reader.take("mark", "=")
-            source = reference(reader, widths, constants=True)
+            sources = bit_list(reader, widths, constants=True)
             reader.take("mark", ";")
-            assigns.append((target, source))
+            if len(targets) != len(sources):
+                raise GatesError(f"assign of {len(sources)} bits to {len(targets)}")
+            assigns += list(zip(targets, sources))
         else:
             cell, instance = word, reader.take("id")
             reader.take("mark", "(")
@@ -255,6 +260,55 @@ def bits(name, span):
     high, low = span
     step = -1 if high >= low else 1
     return [f"{name}[{k}]" for k in range(high, low + step, step)]
+
+
+def constant_bits(text):
+    """A sized constant as its bits, most significant first."""
+    size, rest = text.split("'", 1)
+    digits = rest.lstrip("sS")[1:].replace("_", "")
+    if not size or re.search(r"[xXzZ?]", digits):
+        raise GatesError(f"undefined or unsized constant {text}")
+    base = {"b": 2, "o": 8, "d": 10, "h": 16}[rest.lstrip("sS")[0].lower()]
+    value, width = int(digits, base), int(size)
+    if value >= 1 << width:
+        raise GatesError(f"constant {text} is wider than its size")
+    return [value >> k & 1 for k in range(width - 1, -1, -1)]
+
+
+def bit_list(reader, widths, constants=False):
+    """The bits of an assign's side, most significant first: a net, a bit, a whole bus, a
+    sized constant or a concatenation of these."""
+    kind, word = reader.peek()
+    if reader.mark("{"):
+        reader.take("mark", "{")
+        found = bit_list(reader, widths, constants)
+        while reader.mark(","):
+            reader.take("mark", ",")
+            found += bit_list(reader, widths, constants)
+        reader.take("mark", "}")
+        return found
+    if kind == "const":
+        if not constants:
+            raise GatesError(f"assign to the constant {word}")
+        reader.take()
+        return constant_bits(word)
+    following = reader.items[reader.index + 1:reader.index + 5]
+    if kind == "id" and word in widths and widths[word] is not None and following[:1] != [("mark", "[")]:
+        reader.take()
+        return bits(word, widths[word])
+    if kind == "id" and len(following) == 4 and following[0] == ("mark", "[") and following[2] == ("mark", ":"):
+        # a part-select, name[high:low]
+        reader.take()
+        reader.take("mark", "[")
+        high = reader.take("int")
+        reader.take("mark", ":")
+        low = reader.take("int")
+        reader.take("mark", "]")
+        span = widths.get(word)
+        if span is None or not (min(span) <= min(high, low) and max(high, low) <= max(span)):
+            raise GatesError(f"{word}[{high}:{low}] is outside its declaration")
+        return bits(word, (high, low))
+    return [reference(reader, widths, constants)]
 
 
 def reference(reader, widths, constants=False):

@@ -84,8 +84,9 @@ slack above its limits without any assist.
 The start-up logic counts each ring for 16 cycles (1 us) into a counter that saturates at 127,
 then maps the pair of counts to the two codes through rtl/code_table.txt. The table reads skew
 from the ratio of the counts and speed from their sum. It is generated from the margin model
-(`make code-table`, below) and, as generated today, gives code 2 for NBL and code 2 for boost
-to every count pair.
+(`make code-table`, below). As generated today it gives NBL code 2 to every count pair, and
+boost code 2, or code 3 where the two counts sum to 133 or more (ff dies, and tt dies that
+wake at 0.84 V).
 
 ## Margin model
 
@@ -106,8 +107,9 @@ for a code pair is the lowest supply from which the worst of the three stays abo
 | hold SNM at 0.76 V, no NBL, mean | 326 mV | 310 mV | 324 mV | 298 mV | 328 mV | 286 mV |
 | sigma of write, read, hold margin | 18.4, 11.6, 8.2 mV | 18.7, 11.4, 8.1 mV | 19.8, 11.8, 9.1 mV | 18.5, 11.2, 7.8 mV | 17.8, 11.8, 8.1 mV | 19.2, 11.1, 9.3 mV |
 | Vmin, no assist | 515 mV | at most 450 mV | 504 mV | at most 450 mV | 668 mV | at most 450 mV |
-| Vmin, codes 2/2 | at most 450 mV | at most 450 mV | at most 450 mV | at most 450 mV | 551 mV | at most 450 mV |
-| worst slack above the limits, 0.76 to 0.84 V, codes 2/2 | 77.8 mV | 110.4 mV | 68.8 mV | 109.5 mV | 96.4 mV | 87.5 mV |
+| calibrated codes (NBL/boost) | 2/2 | 2/2 | 2/2 | 2/3 | 2/2 | 2/2 |
+| Vmin, calibrated codes | at most 450 mV | at most 450 mV | at most 450 mV | at most 450 mV | 551 mV | at most 450 mV |
+| worst slack above the limits, 0.76 to 0.84 V, calibrated codes | 77.8 mV | 110.4 mV | 68.8 mV | 132.1 mV | 96.4 mV | 87.5 mV |
 
 ss_cold and sf_cold are taken at 0 C, ff_hot and fs_hot at 85 C. A Vmin of at most 450 mV
 lies at or below the lowest cell run. Below 0.7 V the write path of the slow corners stops
@@ -129,17 +131,18 @@ mean - 3 sigma, dotted lines the mean, and the points are the cell runs without 
 grey band is the rail's range.
 
 The code table follows one rule. A die is a point in the process square between the five
-corners, and its ring counts and margins are drawn linearly between them. Each count pair gets
-the code with the largest worst slack (the margin at mean - 3 sigma above the specification's
-60 mV for the two SNMs, above zero for the write margin) over every die that can give those
-counts, with one count either way on each ring, calibrated anywhere in 0.76 to 0.84 V and 0 to
-85 C and then run anywhere in the same ranges. Calibration and operation are taken apart, so a
-die that wakes hot at 0.84 V and works cold at 0.76 V is covered. A code that buys less than
-5 mV of worst slack over a smaller one is not taken, and no code below the least assist that
-one of the dies needs is taken. The edges between the count bins are placed by a search that
-keeps the specification's corners, at every supply and temperature where their rows calibrate,
-more than one count from an edge, and then maximises the mean slack of the dies. Today every
-split that it tried cost mean slack, so the table is uniform (see the design notes).
+corners, and its ring counts and margins are drawn linearly between them. A die's slack for a
+code is its worst margin at mean - 3 sigma above the specification's 60 mV for the two SNMs,
+and above zero for the write margin, over 0.76 to 0.84 V and both ends of 0 to 85 C. The dies
+of a count pair are all that can give it, with one count either way on each ring, calibrated
+anywhere in 0.76 to 0.84 V and 0 to 85 C. Calibration and operation are taken apart, so a die
+that wakes hot at 0.84 V and works cold at 0.76 V is covered. Of the codes that hold every
+die of the pair at or above zero slack, and lie at or above the least assist that one of them
+needs, the pair gets the one with the largest mean slack over its dies. A code that buys less
+than 5 mV over a smaller one is not taken. The edges between the count bins are placed by a
+search that keeps the specification's corners, at every supply and temperature where their
+rows calibrate, more than one count from an edge, and then maximises the mean slack of the
+dies. Every die keeps at least 66.2 mV of slack (the ss die, which no code helps).
 
 The model bench (`signoff sim signoff/agola.toml model`) fits the model afresh at its corner
 in about 3.2 CPU minutes and prints the write margin at 0.76 V with the calibrated codes from

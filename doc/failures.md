@@ -390,15 +390,17 @@ gave them; all come from schematic simulations unless a note says otherwise.
   below VDD during the wordline: the switch opens but the plates do not lift the array, and
   the read margin loses about 6 mV. The table rule sees it (ss is best at code 0/0, 72 mV of
   slack against 66 mV at 2/2). Not fixed: the pattern and every row hold at ss_cold.
-- **The edge search settled on one code everywhere.** Judged first by the worst slack of any
-  die, every table has the same 66.2 mV (the ss die, which no code helps), and a first search
-  moved two skew edges to 149 and 150 in 1/128, through the fs dies' counts. With the corners'
-  CI calibrations kept clear of every edge and then the mean slack of the dies, the best of
-  three starting spreads is code 2/2 for every count pair: it holds every die within 6 mV of
-  its own best code except ff (109 mV against 132 at 2/3), and every split that the search judged put a
-  corner's calibration within one count of an edge or lowered the mean. The table is
-  generated as it comes out (`make code-table`, 2026-12-24); the ring counters and the
-  lookup stay, so a design change that makes the corners differ more gets its own codes.
+- **The table rule first gave one code everywhere.** Each bin took the code with the largest
+  worst slack of its dies, and that worst die is mostly the ss die, which no code helps
+  (66.2 mV at 2/2, 72 mV at 0/0). The edge search then found nothing to gain from any split
+  and pushed every edge below the dies' counts, so the table read code 2/2 for every count
+  pair. Synthesis then removed the ring counters as dead logic (9 of 41 flops left), and the
+  counters bench had nothing to run. A first search, judged by worst slack alone, had moved
+  two skew edges to 149 and 150 in 1/128, through the fs dies' counts. Fix: of the codes that
+  keep every die of a bin at or above zero slack, the bin takes the one with the largest mean
+  slack over its dies. The ff dies then get boost 3 (132 mV of slack against 109 mV at 2/2),
+  and the table splits on speed at 133 counts with every CI calibration clear of the edges
+  (`make code-table`, 2026-12-24).
 
 ## Drawn core
 
