@@ -73,13 +73,15 @@ The table keeps each case, what we changed, and the run that covers it now.
      - The table gives a count pair the code that every die producing it needs, while the plan's
        model gives each corner its least assist, so a correct design could fail reset_to_ready.
      - high
-     - One rule: each count pair gets the code with the largest worst slack over every die that
-       can give its counts (one count either way), calibrated and run anywhere in 0.76 to
-       0.84 V and 0 to 85 C; a die's least-assist code is only a lower bound. model/table.py
-       generates rtl/code_table.txt from the committed model files (`make code-table`).
+     - One rule: each count pair gets, of the codes that hold every die able to give its
+       counts (one count either way, calibrated and run anywhere in 0.76 to 0.84 V and 0 to
+       85 C), the one with the largest mean slack over those dies; a die's least-assist code
+       is only a lower bound. model/table.py generates rtl/code_table.txt from the committed
+       model files (`make code-table`).
      - tests/test_model.py checks that the committed table follows the rule from the committed
        model and that every corner's CI calibration sits clear of the edges; reset_to_ready
-       with the generated table, 1.374 us at every corner (`signoff sim ... ready`, 2026-12-24);
+       with the generated table, 1.374 us at every corner (clean-clone CI run of 05:11 UTC on
+       2026-12-24);
        the model bench's drift row fails CI when the circuit leaves the committed model.
    * - C2
      - PD or RST_N during an access can remove the boost while a wordline is still high.
@@ -160,10 +162,10 @@ extracted.
        block's holds keep the wordlines, the NBL line, the boost switch, Q and READY safe
        while the logic's outputs fall with VDDP.
      - Standby bench with CLK running through power-down and the logic's outputs driven by
-       kit gates on VDDP, cleared by RSTL_N, and the synthesised logic (616 cells) on VDDP
-       beside the macro: 0.6202 uA at ff_hot, 0.84 V, no cell lost, the four words read back
-       (1.2646 uA without the synthesised logic, whose leakage empties VDDP sooner; see the
-       design notes).
+       kit gates on VDDP, cleared by RSTL_N, and the synthesised logic on VDDP beside the
+       macro: 0.6129 uA at ff_hot, 0.84 V, no cell lost, the four words read back (clean-clone
+       CI run of 05:11 UTC on 2026-12-24; 1.2646 uA without the synthesised logic, whose
+       leakage empties VDDP sooner; see the design notes).
    * - R13
      - PD or RST_N mid-access at fs_hot: the 0.3 um clamp only dragged the wordline to about
        0.55 V against the driver, and BST_EN dropped the boost before the wordline fell.

@@ -35,79 +35,83 @@ fast-NMOS dies. Everything is sg13_lv MOS and cap_cmim from the kit.
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` started at 23:52 UTC on
-2026-12-23 (commit 1dd1b4c, empty HOME, eight cores), read from its bench logs
+The figures below come from the clean-clone run of `.ci/run` started at 05:11 UTC on
+2026-12-24 (commit 5190c44, empty HOME, eight cores), read from its bench logs
 (build/signoff/agola/spec) and its verdicts. The pattern and mid-access rows simulate the drawn
 core (nblgen, boost, writedriver) from its extraction and every other block from its schematic
 with estimated wire loads; of the sampled rows, rsnm's boost and the NBL generator and write
-drivers of hsnm, wm and nbl_write are extracted, the rest schematic. `signoff/pending` lists
-every row and part that is still open.
+drivers of hsnm, wm and nbl_write are extracted, the rest schematic. The margin model's figures
+come from the model bench, which fits the model to block runs at the same corner (extracted
+generator and boost, schematic cell). `signoff/pending` lists every row and part that is still
+open.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
 | pattern (fails) | 0 bits | 0 at tt, ss_cold, ff_hot, sf_cold and fs_hot | 0.76 V, extracted core |
 | pattern_tt (fails) | 0 bits | 0 | tt, 0.76 V, extracted core |
-| read_access | at most 12 ns | 5.059 ns (tt 3.853, ff_hot 3.167, sf_cold 3.705, fs_hot 4.022) | ss_cold, 0.76 V, extracted core |
-| row_hs_rsnm | at least 60 mV | 153.8 mV (mean 180.05, sigma 8.74, 100 samples) | fs_hot, 0.76 V, extracted boost, schematic cell |
-| col_hs_hsnm | at least 60 mV | 255.7 mV at fs_hot, the worst of the five corners (60 samples each) | 85 C, 0.76 V, extracted NBL generator and write drivers, schematic cell |
-| reset_to_ready | at most 2 us | 1.374 us at every corner (1.3737 to 1.3739), codes equal to the table's | all five, schematic |
-| standby | at most 2 uA | 1.265 uA, 0 cells lost, 0 read fails, CLK running through power-down | ff_hot, 0.84 V, extracted core |
-| energy | at most 2 pJ | 0.814 pJ (access 3.431 ns) | tt, 0.8 V, extracted core |
+| read_access | at most 12 ns | 5.057 ns (tt 3.826, ff_hot 3.165, sf_cold 3.699, fs_hot 4.064) | ss_cold, 0.76 V, extracted core |
+| row_hs_rsnm | at least 60 mV | 148.5 mV (mean 173.91, sigma 8.48, 100 samples) | fs_hot, 0.76 V, extracted boost, schematic cell |
+| col_hs_hsnm | at least 60 mV | 255.6 mV at fs_hot, the worst of the five corners (60 samples each) | 85 C, 0.76 V, extracted NBL generator and write drivers, schematic cell |
+| reset_to_ready | at most 2 us | 1.374 us at every corner (1.3737 to 1.3739), with the generated table's codes | all five, schematic |
+| standby | at most 2 uA | 0.613 uA with the synthesised start-up logic on VDDP, 0 cells lost, 0 read fails, CLK running through power-down | ff_hot, 0.84 V, extracted core |
+| energy | at most 2 pJ | 0.864 pJ (access 3.427 ns) | tt, 0.8 V, extracted core |
+| model_wm | at most 20 mV | 1.4 mV (model 286.0, transistors 284.6 mV, codes 2/2) | tt, model against schematic cell |
 | logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknowns | RTL |
-| pattern_0v70 (stretch) | 0 bits | 0 at every corner; access tt 4.640, ss_cold 6.603, ff_hot 3.597, sf_cold 4.535, fs_hot 4.840 ns | 0.7 V, extracted core |
-| pd_midaccess (project) | 0 cells | 0, every wordline low 3.469 ns or more before the boost drops | fs_hot, 0.76 V, extracted core |
-| vddp_droop (project) | at most 20 mV | 16.0 mV | fs_hot, 0.76 V, extracted core |
-| cell_wm (project) | at least 0 mV | 144.4 mV (mean 207.8, sigma 21.1, 30 samples) | sf_cold, 0.76 V, extracted NBL generator and write driver, schematic cell |
+| flow_violations | 0 | 0 (routing DRC, antennas, the kit's KLayout DRC, Liberty limits) | routed, 206 cells |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | setup 3.144 ns, hold 0.126 ns | the kit's slow and fast Liberty, 5% derate |
+| pattern_0v70 (stretch) | 0 bits | 0 at tt, ff_hot and fs_hot (access 4.620, 3.598, 4.846 ns); not measured at ss_cold and sf_cold, where the runs stopped (pending, pattern_0v70_stops) | 0.7 V, extracted core |
+| vmin_gain (stretch) | at least 100 mV | 117 mV at sf_cold (668 to 551 mV), 54 at ss_cold, 21 at tt, 0 at ff_hot and fs_hot; the calibrated Vmin lies at or below the model's lowest run (450 mV) everywhere but sf_cold, so those gains are floors | model |
+| pd_midaccess (project) | 0 cells | 0, every wordline low 3.399 ns or more before the boost drops | fs_hot, 0.76 V, extracted core |
+| vddp_droop (project) | at most 20 mV | 18.6 mV | fs_hot, 0.76 V, extracted core |
+| cell_wm (project) | at least 0 mV | 125.2 mV (mean 180.07, sigma 18.29, 30 samples) | sf_cold, 0.76 V, extracted NBL generator and write driver, schematic cell |
 | nbl_write (project) | 0 cells | 0 over 25 samples; 0 at code 0 as well (pending, nbl_worth) | sf_cold, 0.76 V, extracted NBL generator and write driver, schematic cell |
 | read_mc (project) | 0 reads | 0 over 60 samples | ss_cold, 0.76 V, schematic cell and sense amplifier |
-| model_wm, vmin_gain, flow_* | | not built | pending |
+| counters (project) | 0 edges | 0 missed at every corner (7 to 15 edges a ring in 200 ns) | 0.76 V, synthesised counters and monitor rings on transistors |
+| flow_gates, flow_gate_reset (project) | 0, 0 | 0 failures, 0 unknowns | routed netlist, zero delay |
+| model_current (project) | at most 15 mV | 8.6 mV at tt (27 C, between the committed 0 and 85 C files); 0 at the other corners | model |
+| model_code_slack (project) | at least 0 mV | 68.8 mV at ss_cold, the least of the five | model |
 
-The code emulation gave these codes (NBL, boost) at 0.76 V: tt 1/3, ss_cold 2/0, ff_hot 0/2,
-sf_cold 3/0, fs_hot 0/3; at tt, 0.8 V 1/1; at 0.7 V tt 2/3, ss_cold 2/0, ff_hot 1/3, sf_cold 3/0,
-fs_hot 0/3.
+Every corner calibrated to NBL code 2 and boost code 2, except ff_hot at 0.84 V (boost 3). Of
+the four planted faults, window_short (logic bench, 231 failed checks), boost_plates_inverted
+(row_hs_rsnm 46.3 mV) and nbl_unit_1x (model_current 58.3 to 83.7 mV at the five corners) were
+caught; boost_code_inverted was not (row_hs_rsnm 109.2 mV, pending).
 
 The drawn core has its own configuration, signoff/core.toml (datasheet, Drawn core): DRC 0
-errors, LVS matched and extracted for all three cells, NBL depth 161.6 mV (at least 144) at
-sf_cold, boost step 119.6 mV (at least 108) at fs_hot and write step 1 in 1.646 ns (at most 2)
-at ss_cold, all extracted; SIGNOFF PASS core in the same CI run. agola reads SIGNOFF OPEN: everything
-that fails is on the pending list.
+errors, LVS matched and extracted for all three cells, NBL depth, boost step and write step 1
+all met on the extraction; SIGNOFF PASS core in the same CI run. agola reads SIGNOFF OPEN:
+everything that fails is on the pending list.
 
 ### Run cost
 
 A pattern run is eight segments of eight accesses, each started from the cell states that the
 accesses before it leave and run side by side; a read segment that follows a read runs that
 read first so that every toggling read is timed. Every ngspice run made through the bench
-library takes one of a core's lock-file slots, short runs first (the code emulation's ring runs
-and the ready bench's deck take none; the load still reached 10 to 12 on eight cores). The bench prints its CPU minutes and how many
-segments needed a second integration setting. In the CI run above:
+library takes one of a core's lock-file slots, short runs first. The bench prints its CPU
+minutes and how many segments needed a second integration setting. In the CI run above:
 
-| Pattern run | CPU minutes printed (finished decks) | With the stopped tries | Segments rerun |
-|---|---|---|---|
-| tt, 0.76 V | 27.3 | 27.3 | 0 of 8 |
-| ss_cold, 0.76 V | 22.8 | 22.8 | 0 |
-| ff_hot, 0.76 V | 22.9 | 23.0 | 0 |
-| sf_cold, 0.76 V | 24.6 | 24.7 | 0 |
-| fs_hot, 0.76 V | 27.8 | 27.8 | 0 |
-| tt, 0.8 V | 23.3 | 23.4 | 0 |
-| tt, 0.7 V | 29.5 | 29.6 | 0 |
-| ss_cold, 0.7 V | 25.2 | 25.4 | 0 |
-| ff_hot, 0.7 V | 26.2 | 26.3 | 0 |
-| sf_cold, 0.7 V | 25.8 | 25.9 | 0 |
-| fs_hot, 0.7 V | 25.7 | 25.8 | 0 |
+| Pattern run | CPU minutes printed | Segments rerun |
+|---|---|---|
+| tt, 0.76 V | 28.0 | 0 of 8 |
+| ss_cold, 0.76 V | 31.7 | 0 |
+| ff_hot, 0.76 V | 37.8 | 4 |
+| sf_cold, 0.76 V | 44.5 | 3 |
+| fs_hot, 0.76 V | 32.2 | 1 |
+| tt, 0.8 V | 34.5 | 0 |
+| tt, 0.7 V | 31.6 | 0 |
+| ss_cold, 0.7 V | 1.6 | stopped, 7 given up |
+| ff_hot, 0.7 V | 31.9 | 0 |
+| sf_cold, 0.7 V | 1.3 | stopped, 7 given up |
+| fs_hot, 0.7 V | 31.9 | 0 |
 
-Every one of the 88 segments finished on the first integration setting. A tt, 0.76 V segment
-takes 9,947 to 11,023 Newton iterations (82,236 for the run) at about 20 ms an iteration with
-the machine full, so the 20 CPU-minute target of a pattern run is missed (pending,
-pattern_cpu). The cost of an iteration depends on the machine: the run of 17:07 UTC the same
-day took 71,486 iterations at about 40 ms. The breakpoints that let every segment finish (the
-design notes) cost 15% more iterations than that run's first setting. The standby run
-(ff_hot, 0.84 V) still stopped on its first setting at 7.224 us and finished on the second:
-8.7 CPU minutes, against 6.1 for the stopped try (pending, first_setting).
+A tt, 0.76 V run took 81,072 Newton iterations, so the 20 CPU-minute target of a pattern run
+is missed (pending, pattern_cpu). The standby run, with the synthesised logic on VDDP, stopped
+on its first two settings and finished on the third: 1,277.5 s of analysis for the finished
+deck, 34.9 CPU minutes in all (pending, first_setting). The margin model takes about 3.2 CPU
+minutes a corner, the flow about 2.5 and the counters bench under a minute a corner.
 
-CI's wall time was 3,187 s on eight cores, and its CPU line read 390.2 minutes, of which the
-ngspice runs logged 348 (the pattern runs 282, standby 15, hsnm 25, rsnm 10, the rest 16).
-The whole of CI is over its 240 CPU-minute budget (pending, ci_time); on a machine of two
-cores it would take about 195 minutes, over the 120-minute limit.
+CI's wall time was 5,307 s on eight cores, and its CPU line read 514.5 minutes, of which the
+pattern runs took 331. The whole of CI is over its 240 CPU-minute budget (pending, ci_time); on
+a machine of two cores it would take about 260 minutes, over the 120-minute limit.
 
 ## Set-up and tests
 
@@ -122,10 +126,21 @@ specification's five and writes doc/crossings.md. Its run of 2026-12-23 met all 
 the schematic (worst read SNM mean - 3 sigma 132.4 mV at ss_cold_bcs, worst standby 0.99 uA at
 ff_hot_low).
 
+`make code-table` regenerates the margin model's corner files and the code table: it runs the
+rings bench at the five corners, three supplies and three temperatures and the model bench at
+the five corners at 0 and 85 C (about 35 CPU minutes), gathers them into model/data and
+generates rtl/code_table.txt by the rule in the datasheet. `python3 -m model.plot` draws the
+datasheet's model plots from model/data (it needs matplotlib, which CI does not install).
+`make cross-calibration` runs the pattern on dies that calibrate at one end of the ranges and
+work at the other (doc/cross_calibration.md).
+
 `make flow` (the `flow` bench runs the same script) takes the start-up logic through the stock
 OpenROAD flow for ihp-sg13g2 into build/flow, times the routed layout at the kit's slow and fast
 corners with a 5% derate and runs the logic testbench on the routed netlist. OpenROAD's `make lvs`
-is not run, because it fails as installed.
+is not run, because it fails as installed. The kit's timing views start at 1.08 V, so the ring
+counters, which run faster than CLK, are also simulated at transistor level from the synthesised
+netlist against the real rings at 0.76 V (the `counters` bench), and the synthesised logic sits
+in the standby deck on VDDP.
 
 The project needs `signoff`, the sign-off command installed on the machine, which judges every
 row of the AGOLA specification. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN
@@ -138,7 +153,9 @@ means that everything failing is on the list in `signoff/pending`, which CI prin
 | xschem/ | leaf schematics, one block a file; `make netlists` writes build/xschem/ |
 | layout/ | the drawn core cells and their picture; `make layout` writes build/layout/ |
 | spice/ | the array, column group and macro levels, hand-written SPICE |
-| rtl/ | the start-up logic, its code table and its Yosys synthesis script |
+| rtl/ | the start-up logic, its code table (generated by model/table.py) and its Yosys synthesis script |
+| model/ | the margin model, the code-table generator, the datasheet's model plots and the committed corner files |
+| flow/ | the OpenROAD flow script of the start-up logic and its constraints |
 | tb/ | the Icarus testbench of the start-up logic |
 | agola/ | measurement code used by the benches (code emulation, SNM, pattern, gate netlist to SPICE) |
 | benches/ | one bench a file, listed in signoff/agola.toml and signoff/core.toml |

@@ -151,8 +151,19 @@ largest change of a mean margin or an assist level against the committed model f
 table came from. A change of more than 15 mV at any corner fails CI, so the table is
 regenerated when the circuit moves.
 
-Yosys maps the logic onto the kit's standard cells with the typical Liberty (rtl/synth.tcl):
-616 cells, 41 of them flops, and one tie cell. The table is read at synthesis, so every bench
+## Start-up logic
+
+The start-up logic (rtl/agola_startup.sv) is synchronous to CLK apart from its two ring
+counters, which are clocked by the rings themselves. It releases its reset through a
+two-flop synchroniser, raises RO_EN for 16 cycles, samples both counts two cycles after the
+rings stop, looks the pair up in the code table and raises READY 22 cycles after the reset
+release. The self-checking Icarus testbench (tb/agola_startup_tb.sv) runs it against its own
+reference model, with the reset test that fails on any unknown output.
+
+Yosys maps the logic onto the kit's standard cells with the typical Liberty (rtl/synth.tcl).
+With today's table this gives 152 cells, 38 of them flops, and a tie cell: NBL code 2 is the
+same for every count pair, so its flops fold into READY, and the ratio compares go. A table
+that uses every code bit gives 41 flops. The table is read at synthesis, so every bench
 that simulates the gates synthesises them again in its own run folder, and agola/gates.py
 writes the gate netlist as a SPICE subcircuit of the kit's cells. The kit's timing views start
 at 1.08 V, so we check the ring counters, which run faster than CLK, on transistors. The
@@ -162,16 +173,27 @@ edges at each counter's clock with the count its flops hold once the rings have 
 
 | Corner, 0.76 V | Edges N / P | Counts N / P | CPU s |
 |---|---|---|---|
-| tt | 11 / 11 | 11 / 11 | 42.1 |
-| ss_cold | 7 / 8 | 7 / 8 | 42.2 |
-| ff_hot | 15 / 15 | 15 / 15 | 54.1 |
-| sf_cold | 10 / 12 | 10 / 12 | 48.4 |
-| fs_hot | 11 / 10 | 11 / 10 | 47.0 |
+| tt | 11 / 11 | 11 / 11 | 56.6 |
+| ss_cold | 7 / 8 | 7 / 8 | 56.4 |
+| ff_hot | 15 / 15 | 15 / 15 | 55.9 |
+| sf_cold | 10 / 12 | 10 / 12 | 53.6 |
+| fs_hot | 11 / 10 | 11 / 10 | 52.4 |
+
+The table is from the clean-clone CI run of 05:11 UTC on 2026-12-24 (commit 5190c44); the
+CPU includes the synthesis.
 
 The standby bench carries the whole netlist on VDDP beside the macro, with CLK, RSTL_N, RO_N
 and RO_P as its inputs, so its leakage and clock load in power-down are in the standby current.
 Its flops need no .ic: every node starts at 0 V and RSTL_N, low from the start and again from
 power-down until VDDP is good after the wake, clears them.
+
+The flow bench (`make flow`, flow/run.py) takes the logic through the kit's stock OpenROAD
+flow to a routed block and times it with OpenSTA at the kit's slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty together, with a 5% derate, CLK at 62.5 ns and each ring clock at
+5 ns in a group of its own. It counts routing DRC, antenna nets, the kit's KLayout DRC on the
+final GDS (without the whole-chip density rules) and Liberty slew, capacitance and fanout
+limits as violations, and runs the testbench on the routed netlist with the kit's cell models
+(zero delay). The flow's `make lvs` fails as installed and is not run.
 
 ## Power-down
 
@@ -237,3 +259,27 @@ column half-select hold stays far above its 60 mV row with the resized generator
 292.0 mV at sf_cold (code 3, bitline down to -151 mV), mean - 3 sigma over 20 samples at 85 C,
 from `signoff sim signoff/agola.toml hsnm --corner sf_cold --samples 20` started at 08:35 UTC
 on 2026-12-23 with the generator and write drivers extracted.
+
+## Results
+
+Each figure names its source: the margin model, the schematic, or the extracted layout of the
+drawn core (the NBL generator, the boost and the write drivers) with the rest of the macro on
+its schematic. All come from the clean-clone CI run started at 05:11 UTC on 2026-12-24
+(commit 5190c44) unless the row says otherwise.
+
+| Figure | Limit | Value | Corner | Source |
+|---|---|---|---|---|
+| Pattern fails, checkerboard and inverse on 16 words | 0 bits | 0 at every corner | 0.76 V | extracted core |
+| Pattern fails at 0.7 V (stretch) | 0 bits | 0 at tt, ff_hot, fs_hot; ss_cold and sf_cold stopped in simulation | 0.7 V | extracted core |
+| Read access, wordline rise to sense output | at most 12 ns | 5.057 ns | ss_cold, 0.76 V | extracted core |
+| Row half-select read SNM, mean - 3 sigma, 100 samples | at least 60 mV | 148.5 mV | fs_hot, 0.76 V | extracted boost, schematic cell |
+| Column half-select hold SNM, mean - 3 sigma, 60 samples | at least 60 mV | 255.6 mV (fs_hot, the worst) | every corner, 85 C, 0.76 V | extracted generator and drivers, schematic cell |
+| Reset to ready | at most 2 us | 1.374 us | every corner | schematic rings, RTL |
+| Standby current, power-down, data kept | at most 2 uA | 0.613 uA | ff_hot, 0.84 V, 85 C | extracted core, synthesised logic |
+| Energy per access, averaged over the pattern | at most 2 pJ | 0.864 pJ | tt, 0.8 V, 27 C | extracted core |
+| Write margin at 0.76 V with codes 2/2, model against transistors | at most 20 mV apart | 286.0 against 284.6 mV | tt | model; schematic cell |
+| Vmin gain of the calibrated codes (stretch) | at least 100 mV | 117 mV | sf_cold | model |
+| Static write margin under the calibrated NBL, mean - 3 sigma, 30 samples | at least 0 mV | 125.2 mV | sf_cold, 0.76 V | extracted generator and driver, schematic cell |
+| Ring edges missed by the synthesised counters | 0 | 0 | every corner, 0.76 V | schematic rings, synthesised cells |
+| Routed start-up logic: violations, setup and hold slack | 0, at least 0 ns | 0, 3.144 ns, 0.126 ns | the kit's slow and fast Liberty, 5% derate | OpenROAD |
+| Cross-calibration pattern (doc/cross_calibration.md) | 0 bits | 0 for sf and ss woken at 0.84 V, 85 C and fs woken at 0 C | 0.76 V | extracted core, `make cross-calibration` on 2026-12-24 |

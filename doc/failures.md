@@ -360,6 +360,19 @@ gave them; all come from schematic simulations unless a note says otherwise.
   stopped at 1.470 us, 1.6 ns after the first CLK edge that the logic sees out of reset (no
   access, so no breakpoints), after 184 s, and the second finished in 1,789 s (7,603 accepted
   points), against 377 s stopped at 7.224 us and 506 s on the second without the logic.
+- **With the generated table the standby run needs its third setting.** In the clean-clone CI
+  run of 05:11 UTC on 2026-12-24 (codes 2/3 at ff_hot, 0.84 V, and the logic synthesised from
+  that table, 152 cells) the first setting stopped at 5.720 us, about 60 ns after the wake,
+  and the second at 1.470 us, both with "trouble with node xdrv_clk.net1"; the third finished
+  (1,277.5 s, 0.6129 uA, 0 cells lost, 0 read fails). Tried by hand on that deck: the first
+  setting's 4 ns input window after every rising CLK edge as well, since the logic's flops
+  switch at each one. It stopped at 1.470 us all the same, so it was not kept. Not fixed
+  (pending, first_setting).
+- **Two 0.7 V pattern runs stop with the generated table's codes.** In the same CI run the
+  stretch runs at ss_cold and sf_cold, 0.7 V (codes 2/2, against 2/0 and 3/0 with the
+  hand-set table), stopped on the first setting about 0.29 us in, at the CLK driver, and were
+  given up, since below the rail only the first setting is tried. tt, ff_hot and fs_hot at
+  0.7 V read 0 fails. Not fixed: the row is a stretch row (pending, pattern_0v70_stops).
 
 ## Margin model and code table
 
