@@ -29,8 +29,8 @@ SIGMA_NBL_SHARE = 0.13
 SIGMA_BOOST_SHARE = 0.065
 
 # assist runs: the negative bitline at the flip of four loaded cells, and the boosted array
-# supply. Both bend sharply between 0.7 and 0.8 V, where the generator's fire gates and the
-# boost switch come on, so the operating supplies are run themselves. At 0.6 V the write path
+# supply. Both bend sharply between 0.7 and 0.8 V, so the operating supplies are run
+# themselves. At 0.6 V the write path
 # of the slow corners no longer flips its cells within 12 ns, so the runs start at 0.7 V, where
 # the cells flip later than at the rail and the fight run gets a longer window.
 ASSIST_SUPPLIES = (0.70, 0.76, 0.80, 0.84, 0.90)

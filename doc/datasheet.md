@@ -62,8 +62,8 @@ returns one stage later.
 Each code sets a 2-bit depth. The NBL code selects units of a 1x and a 2x cmim bank that
 couple the low bitline below VSS when WE2 fires; code 0 keeps the clamp on. The boost code
 selects units of the boost bank that lift the array supply VDDA above VDD while any wordline
-is high; code 0 keeps the switch on. The levels bend with supply and temperature, because the
-generator's fire gates and the boost switch come on between 0.7 and 0.8 V. The table gives
+is high; code 0 keeps the switch on. The levels bend sharply with supply between 0.7 and
+0.8 V and move with temperature. The table gives
 the levels at 0.76 V from the margin model's own block runs (`make code-table`, 2026-12-24,
 extracted generator and boost): the NBL level is the loaded line at the flip of the last of
 four written cells, and the boost step is the lowest VDDA during a read of a row that holds
@@ -76,9 +76,9 @@ alternating data.
 | 2 | -130 mV | -154 mV | -107 mV | -19 mV | +66 mV | +77 mV | +66 mV | -9 mV |
 | 3 | -156 mV | -218 mV | -136 mV | -7 mV | +72 mV | +119 mV | +76 mV | -11 mV |
 
-Note that at ss_cold neither assist works at 0.76 V. The NBL line is back near VSS by the
-time the slow cells flip, and the boost switch opens without the plates lifting the array,
-so VDDA sags a few millivolts below VDD. Neither is needed there: the ss die keeps 72 mV of
+Note that at ss_cold neither assist works at 0.76 V. The NBL line reads within 20 mV of VSS
+when the last of the four written cells flips, and every boost code leaves VDDA 8 to 11 mV
+below VDD while the wordline is high. The cause has not been examined. Neither is needed there: the ss die keeps 72 mV of
 slack above its limits without any assist.
 
 The start-up logic counts each ring for 16 cycles (1 us) into a counter that saturates at 127,
@@ -115,10 +115,11 @@ ss_cold and sf_cold are taken at 0 C, ff_hot and fs_hot at 85 C. A Vmin of at mo
 lies at or below the lowest cell run. Below 0.7 V the write path of the slow corners stops
 writing within 12 ns, so no assist level is run there and the model keeps each code's 0.7 V
 share of the supply. Vmin is therefore the cell's, not the macro's: the macro's own floor is
-the pattern, which passes at 0.7 V at every corner. The threshold-only sigma is larger than
-the sampled rows give with the kit's full mismatch model (11.1 against 8.7 mV for the read
-SNM at fs_hot over 100 samples with boost, 17.8 against 13.9 mV for the write margin at
-sf_cold over 30 samples without NBL), so the model errs on the safe side.
+the pattern, which passes at 0.7 V at every corner. The threshold-only sigma of the read SNM is larger than the sampled row gives with the kit's
+full mismatch model (11.1 against 8.5 mV at fs_hot over 100 samples with boost code 2, in the
+clean-clone CI run of 05:11 UTC on 2026-12-24), so the model errs on the safe side there. That
+of the write margin is about equal (17.8 against 18.3 mV at sf_cold over 30 samples with NBL
+code 2, same run).
 
 ![Write margin against supply by NBL code](write_margin.png)
 
@@ -161,7 +162,7 @@ release. The self-checking Icarus testbench (tb/agola_startup_tb.sv) runs it aga
 reference model, with the reset test that fails on any unknown output.
 
 Yosys maps the logic onto the kit's standard cells with the typical Liberty (rtl/synth.tcl).
-With today's table this gives 152 cells, 38 of them flops, and a tie cell: NBL code 2 is the
+With today's table this gives 152 cells, 38 of them flops: NBL code 2 is the
 same for every count pair, so its flops fold into READY, and the ratio compares go. A table
 that uses every code bit gives 41 flops. The table is read at synthesis, so every bench
 that simulates the gates synthesises them again in its own run folder, and agola/gates.py

@@ -389,9 +389,8 @@ gave them; all come from schematic simulations unless a note says otherwise.
 - **The assist levels are not shares of the supply.** With runs at 0.68 and 0.84 V only, the
   model put code 1's boost at +16.9 mV at tt, 0.76 V where the run gave -8 mV, and code 2's
   NBL 25 mV short of the run, so model_wm read 41.5 mV against its 20 mV limit with code 2/2.
-  The boost switch barely opens at 0.7 V and the row's own cells drain VDDA through their pass
-  gates while the wordline is high, and the generator's fire gates come on between 0.7 and
-  0.8 V. Fix: assist runs at 0.70, 0.76, 0.80, 0.84 and 0.90 V, drawn straight between; the
+  Both levels bend sharply between 0.7 and 0.8 V: at tt boost codes 1 to 3 left VDDA 7 to 9 mV
+  below VDD at 0.68 V, against 37 to 139 mV above it at 0.84 V. Fix: assist runs at 0.70, 0.76, 0.80, 0.84 and 0.90 V, drawn straight between; the
   comparison then judges the fitted cell equations, which never saw 0.76 V. Error at tt
   1.4 mV, 0.2 to 1.9 mV over the ten corner files (`make code-table`, 2026-12-24).
 - **The write path stops below 0.7 V at the slow corners.** The fight run (four cells written
@@ -400,8 +399,8 @@ gave them; all come from schematic simulations unless a note says otherwise.
   model keeps the 0.7 V share below it, so its Vmin below 0.7 V is a cell figure, not the
   macro's.
 - **The boost does nothing at ss.** At ss_cold, 0.76 V every boost code leaves VDDA 8 to 11 mV
-  below VDD during the wordline: the switch opens but the plates do not lift the array, and
-  the read margin loses about 6 mV. The table rule sees it (ss is best at code 0/0, 72 mV of
+  below VDD during the wordline, and the read margin loses about 6 mV; the cause has not been
+  examined. The table rule sees it (ss is best at code 0/0, 72 mV of
   slack against 66 mV at 2/2). Not fixed: the pattern and every row hold at ss_cold.
 - **The table rule first gave one code everywhere.** Each bin took the code with the largest
   worst slack of its dies, and that worst die is mostly the ss die, which no code helps
