@@ -27,6 +27,10 @@ T_STOP = T_READ + 1e-9
 
 PORTS = {"clk": "clk", "rst_n": "rst_n", "ro_n": "ro_n", "ro_p": "ro_p"}
 
+# A ring that does not run gives no edges and a counter that stays at 0, which would read as
+# nothing missed. The slowest ring at 0.76 V (ss_cold) gives 7 edges in the window.
+MIN_EDGES = 4
+
 
 class CountersError(RuntimeError):
     pass
@@ -49,6 +53,13 @@ def register_value(levels, vdd):
             raise CountersError(f"bit {bit} sits at {level:.3f} V")
         value |= (level >= 0.5 * vdd) << bit
     return value
+
+
+def check_running(edges, name):
+    """A ring with fewer than MIN_EDGES rising edges in the window raises."""
+    if edges < MIN_EDGES:
+        raise CountersError(f"{name} rose {edges} times in {WINDOW * 1e9:g} ns, at least {MIN_EDGES} expected")
+    return edges
 
 
 def missed_edges(edges_n, count_n, edges_p, count_p):
@@ -172,7 +183,7 @@ def main():
             if 0.1 * vdd < rest < 0.9 * vdd:
                 raise CountersError(f"{name} clock still at {rest:.3f} V when the flops are read")
             side = name[-1]
-            figures[f"edges_{side}"] = rising_edges(times, waves[vector], vdd / 2)
+            figures[f"edges_{side}"] = check_running(rising_edges(times, waves[vector], vdd / 2), name)
             figures[f"count_{side}"] = register_value([values[f"{name}_q{bit}"] for bit in range(BITS)], vdd)
     except (CountersError, gates.GatesError, ngspice.SimulationError) as err:
         print(f"counters: {err}", file=sys.stderr)

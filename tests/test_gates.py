@@ -128,6 +128,14 @@ def test_missed_edges_both_orders():
     assert counters.missed_edges(9, 11, 9, 7) == 4
 
 
+def test_a_ring_that_does_not_run_fails():
+    assert counters.check_running(7, "count_n") == 7
+    with pytest.raises(counters.CountersError):
+        counters.check_running(0, "count_n")
+    with pytest.raises(counters.CountersError):
+        counters.check_running(3, "count_p")
+
+
 def test_register_value_from_levels():
     vdd = 0.76
     assert counters.register_value([vdd, vdd, 0, vdd, 0, 0, 0], vdd) == 11
