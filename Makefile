@@ -55,13 +55,16 @@ crossings: build
 	-signoff run crossings/crossings.toml -j $(CROSSING_JOBS) --out build/signoff/crossings
 	python3 crossings/record.py build/signoff/crossings > doc/crossings.md
 
-# Code table: ring counts over the calibration range and the margin model at 0 and 85 C for
-# every corner, gathered into model/data (generated, committed), then the table generated from
-# them by one rule. The model runs compare with the files they replace, so a first run prints
+# Code table: the control's phases and the ring counts over the operating range and the margin
+# model at 0 and 85 C for every corner, gathered into model/data (generated, committed), then
+# the table generated from them by one rule. The model runs compare with the files they replace, so a first run prints
 # no drift.
 CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
 MODEL_JOBS ?= 5
 code-table: build
+	signoff sim signoff/agola.toml phases --corner $(CORNERS) --at vdd=0.7,0.76,0.8,0.84 --at temp=0,27,85 \
+	  -j $(MODEL_JOBS) --out build/phases_grid
+	$(PYTHON) -m agola.phases build/phases_grid
 	signoff sim signoff/agola.toml rings --corner $(CORNERS) --at vdd=0.76,0.8,0.84 --at temp=0,27,85 \
 	  -j $(MODEL_JOBS) --out build/rings_grid
 	signoff sim signoff/agola.toml model --corner $(CORNERS) --at temp=0,85 -j $(MODEL_JOBS) --out build/model_grid

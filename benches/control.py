@@ -4,13 +4,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from agola import macro, ngspice
+from agola import ngspice, phases
 from agola.stimulus import PERIOD, Waves
-
-WORDLINE_LOAD = "15f"      # 32 pass gates and 8 fF of wire
-PRECHARGE_LOAD = "40f"     # 16 precharge cells and wire
-BITLINE_LOAD = "10f"       # 6 fF of wire and the 15 other cells of the column
-Q_LOAD = "10f"
 
 # phase: (node, edge, count of that edge since the start)
 PHASES = {
@@ -53,32 +48,9 @@ def main():
     vdd, half = env["vdd"], env["vdd"] / 2
     w = waves(vdd)
     pins = {"clk": "CLK", "rstc_n": "RSTC_N", "readyi": "READYI", "rd": "RD", "wr": "WR", "d0": "D0"}
-    address = " ".join(f"A{i}" for i in range(6))
-    data = " ".join(f"D{i}" for i in range(4))
     lines = [f"* AGOLA control phases, {env['corner']}, {vdd} V, {env['temp']} C",
-             f".include {env['header']}", f".include {env['netlist']}", f".include {macro.STDCELLS}",
-             f".include {macro.ROOT / 'spice/column.spice'}",
-             "VDD vdd 0 {vdd}", "VDRV vdrv 0 {vdd}"]
-    lines += w.sources(pins)
-    lines += [f"V{a} {a} 0 0" for a in address.split()] + [f"V{d} {d} 0 0" for d in data.split()[1:]]
-    lines += [f"Xctl CLK RSTC_N READYI {address} {data} RD WR COL0 COL1 COL2 COL3 AR0 AR1 AR2 AR3 AR4 AR5",
-              "+ DL0 DL1 DL2 DL3 WLEN PRE_N SAE WE1 WE2 BST_EN RSEL_N0 RSEL_N1 RSEL_N2 RSEL_N3",
-              "+ WSEL0 WSEL1 WSEL2 WSEL3 WSEL_N0 WSEL_N1 WSEL_N2 WSEL_N3 vdd 0 control",
-              "Xcol AR0 AR1 COL0 COL1 COL2 COL3 vdd 0 predecoder",
-              "Xwl vdd vdd WLEN 0 WL vdd 0 wldriver",
-              f"Xwire_wl WL 0 cparasitic c={WORDLINE_LOAD}",
-              f"Xwire_pre PRE_N 0 cparasitic c={PRECHARGE_LOAD}",
-              "Xload_bst BST_EN_n BST_EN vdd 0 sg13g2_inv_4",
-              "",
-              "* bit 0's column group with a cell on each column, its sense amplifier loaded as in the macro",
-              "Xbit0 BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 PRE_N RSEL_N0 RSEL_N1 RSEL_N2 RSEL_N3",
-              "+ WSEL0 WSEL1 WSEL2 WSEL3 WSEL_N0 WSEL_N1 WSEL_N2 WSEL_N3 SAE WE1 DL0 QI 0 vdd 0 column"]
-    for c in range(4):
-        lines += [f"Xcell{c} BL{c} BLB{c} WL vdd 0 bitcell",
-                  f"Xwire_bl{c} BL{c} 0 cparasitic c={BITLINE_LOAD}",
-                  f"Xwire_blb{c} BLB{c} 0 cparasitic c={BITLINE_LOAD}"]
-    lines += ["Xload_q QI_n QI vdd 0 sg13g2_inv_1", f"Xwire_q QI 0 cparasitic c={Q_LOAD}",
-              ".ic " + " ".join(f"v(xcell{c}.q)=0 v(xcell{c}.qb)={vdd:g}" for c in range(4)), ""]
+             f".include {env['header']}", f".include {env['netlist']}"]
+    lines += phases.control_lines(vdd) + w.sources(pins) + [""]
 
     lines.append(f".meas tran clk_read when v(CLK)={half:g} rise={READ}")
     lines.append(f".meas tran clk_write when v(CLK)={half:g} rise={WRITE}")

@@ -5,17 +5,18 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from agola import ngspice  # noqa: E402
+from agola import ngspice, phases  # noqa: E402
 
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LOADS = ["bitcell", "colmux", "precharge"]
 EDGE = 0.2
+START = 0.5
 ROWS = 16
 BITS = 4
 
 
 def pulse(rise):
-    return f"0 0 {rise}n 0 {rise + EDGE:g}n {{vdd}}"
+    return f"0 0 {rise:.4f}n 0 {rise + EDGE:.4f}n {{vdd}}"
 
 
 def driven(name, wave, cell="sg13g2_buf_2"):
@@ -74,38 +75,44 @@ def common():
 
 
 # NBL depth: the generator at code 3 on its whole line, four drawn write drivers in step 1
-# with the real mux, columns and precharge behind them. WL opens with WE2, so the four
-# written cells fight the line as it falls.
+# with the real mux, columns and precharge behind them, WE1, WL and WE2 at the control's own
+# write phases (time 0 is the rising CLK).
 def nbl(env):
-    wl, we2, stop = 2.0, 2.0, 5.0
-    lines = header(env, "NBL generator, code 3, four cells fighting") + common()
+    timing = phases.of_bench(env)
+    we1, wl, we2 = (START + t for t in (timing.write_we1_rise, timing.write_wl_rise, timing.write_we2_rise))
+    stop = we2 + 3.0
+    lines = header(env, "NBL generator, code 3, four bits written") + common()
     lines += driven("WE2", pulse(we2), "sg13g2_buf_1")
-    lines += driven("WSEL", pulse(0.2)) + driven("WSEL_N", pulse(0.2), "sg13g2_inv_2")
+    lines += driven("WSEL", pulse(we1)) + driven("WSEL_N", pulse(we1), "sg13g2_inv_2")
     lines += driven("WL", pulse(wl))
     lines += driven("C0", "0 {vdd}", "sg13g2_buf_1") + driven("C1", "0 {vdd}", "sg13g2_buf_1")
     lines += driven("HOLD", "0 0", "sg13g2_buf_1")
-    lines += driven("WE1", pulse(0.2), "sg13g2_buf_4") + driven("DATA", "0 0", "sg13g2_buf_1")
+    lines += driven("WE1", pulse(we1), "sg13g2_buf_4") + driven("DATA", "0 0", "sg13g2_buf_1")
     lines += ["Xwire_nbl NBL 0 cparasitic c=15f", "Xdut WE2 C0 C1 HOLD NBL VDDP VDD 0 nblgen"]
     states = []
     for bit in range(BITS):
         lines.append(f"Xwd{bit} DATA WE1 WBL{bit} WBLB{bit} NBL VDDP 0 writedriver")
         lines += column(bit, "WL", states)
-    measures = [f"meas tran fired min v(nbl) from={we2}n to={stop}n"]
-    deck = lines + [".ic " + " ".join(states), f".tran 20p {stop}n", ".save v(nbl)",
+    measures = [f"meas tran fired min v(nbl) from={we2:.4f}n to={stop:.4f}n"]
+    deck = lines + [".ic " + " ".join(states), f".tran 20p {stop:.4f}n", ".save v(nbl)",
                     ".control", "run", *measures, ".endc", ".end"]
     found = ngspice.measures(ngspice.run("\n".join(deck), env["dir"], "nbl"), ["fired"])
     print(f"depth_mv = {depth_mv(found):.1f}")
 
 
-# Boost step: the boost alone at code 3 on the whole array's VDDA, 256 cells and 40 fF of wire,
-# bitlines precharged and every wordline low.
+# Boost step: the boost alone at code 3 on the whole array's VDDA (256 cells, the n-well and
+# the wire), bitlines precharged and every wordline low, BST_EN at the control's own write
+# phase and the step taken while the write's wordline would be up.
 def boost(env):
-    enable, stop = 1.0, 8.0
+    timing = phases.of_bench(env)
+    enable, wl_rise, wl_fall = (START + t for t in (timing.write_bst_rise, timing.write_wl_rise, timing.write_wl_fall))
+    stop = wl_fall + 1.0
     lines = header(env, "boost, code 3, whole array on VDDA") + common()
     lines += driven("BST_EN", pulse(enable))
     lines += driven("C0", "0 {vdd}", "sg13g2_buf_1") + driven("C1", "0 {vdd}", "sg13g2_buf_1")
     lines += driven("HOLD", "0 0", "sg13g2_buf_1")
-    lines += ["Xdut BST_EN C0 C1 HOLD VDDA VDD VDDP 0 boost", "Xwire_vdda VDDA 0 cparasitic c=40f"]
+    lines += ["Xdut BST_EN C0 C1 HOLD VDDA VDD VDDP 0 boost", "Xwire_vdda VDDA 0 cparasitic c=40f",
+              "Xwell_vdda VDDA 0 cparasitic c=50f"]
     states = ["v(VDDA)={vdd}"]
     for row in range(ROWS):
         for col in range(16):
@@ -113,10 +120,9 @@ def boost(env):
             high = (row + col) % 2
             states.append(f"v(xc{row}_{col}.q)={'{vdd}' if high else 0} "
                           f"v(xc{row}_{col}.qb)={0 if high else '{vdd}'}")
-    # WL would rise 1 ns after BST_EN and a read lasts about 4 ns more
     measures = [f"meas tran ten when v(bst_en)={env['vdd'] / 2:g} rise=1",
-                f"meas tran vdda_low min v(vdda) from={enable + 2.0}n to={enable + 5.0}n"]
-    deck = lines + [".ic " + " ".join(states), f".tran 20p {stop}n", ".save v(vdda) v(bst_en)",
+                f"meas tran vdda_low min v(vdda) from={wl_rise:.4f}n to={wl_fall:.4f}n"]
+    deck = lines + [".ic " + " ".join(states), f".tran 20p {stop:.4f}n", ".save v(vdda) v(bst_en)",
                     ".control", "run", *measures, ".endc", ".end"]
     found = ngspice.measures(ngspice.run("\n".join(deck), env["dir"], "boost"), ["ten", "vdda_low"])
     print(f"step_mv = {step_mv(found, env['vdd']):.1f}")

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Ring counters of the synthesised start-up logic on transistors, clocked by the monitor rings."""
+import os
 import resource
 import sys
 from pathlib import Path
@@ -18,12 +19,14 @@ T_RELEASE = 2e-9
 CLOCK_RISES = (5e-9, 10e-9, 15e-9)
 CLOCK_HIGH = 2e-9
 T_ON = 25e-9
+# 200 ns keeps the five-corner run at 0.76 V cheap, but its counts of 7 to 15 leave bits 4 to 6
+# still; the whole window of 16 CLK cycles ($SIGNOFF_WINDOW_NS = 1000, set by the row's at) takes
+# the fastest ring's counter to about 90.
 WINDOW = 200e-9
-T_OFF = T_ON + WINDOW
+WHOLE_WINDOW = codes.WINDOW_CYCLES / codes.CLOCK_HZ
 # A ring at 0.76 V takes under 20 ns to come to rest once RO_EN falls, so the flops are read
 # well after their last clock.
-T_READ = T_OFF + 45e-9
-T_STOP = T_READ + 1e-9
+SETTLE = 45e-9
 
 PORTS = {"clk": "clk", "rst_n": "rst_n", "ro_n": "ro_n", "ro_p": "ro_p"}
 
@@ -55,10 +58,24 @@ def register_value(levels, vdd):
     return value
 
 
-def check_running(edges, name):
+def window_length(text):
+    """The window in seconds from $SIGNOFF_WINDOW_NS (text, None when unset): WINDOW when unset,
+    else a number of ns up to the whole window; anything else raises."""
+    if text is None:
+        return WINDOW
+    try:
+        window = float(text) * 1e-9
+    except ValueError:
+        raise CountersError(f"window_ns {text!r} is not a number") from None
+    if not 0 < window <= WHOLE_WINDOW * (1 + 1e-9):
+        raise CountersError(f"window_ns {text} is outside 0 to {WHOLE_WINDOW * 1e9:g} ns")
+    return window
+
+
+def check_running(edges, name, window=WINDOW):
     """A ring with fewer than MIN_EDGES rising edges in the window raises."""
     if edges < MIN_EDGES:
-        raise CountersError(f"{name} rose {edges} times in {WINDOW * 1e9:g} ns, at least {MIN_EDGES} expected")
+        raise CountersError(f"{name} rose {edges} times in {window * 1e9:g} ns, at least {MIN_EDGES} expected")
     return edges
 
 
@@ -102,12 +119,15 @@ def step(times, vdd, start_high=False):
     return pwl(points)
 
 
-def deck(env, stdcells, logic, ports, clock_nodes):
+def deck(env, stdcells, logic, ports, clock_nodes, window=WINDOW):
     vdd = env["vdd"]
+    t_off = T_ON + window
+    t_read = t_off + SETTLE
     clock = sorted([t for rise in CLOCK_RISES for t in (rise, rise + CLOCK_HIGH)])
     instance = " ".join(PORTS[port] for port in ports)
     lines = [
-        f"AGOLA ring counters: monitor rings into the synthesised counters, {env['corner']}, {vdd} V",
+        f"AGOLA ring counters: monitor rings into the synthesised counters, {env['corner']}, {vdd} V, "
+        f"{window * 1e9:g} ns window",
         f".include {env['header']}",
         f".include {env['netlist']}",
         f".include {stdcells}",
@@ -118,7 +138,7 @@ def deck(env, stdcells, logic, ports, clock_nodes):
         f"Vdd vddp 0 {vdd}",
         f"Vrst rst_in 0 {step([T_RELEASE], vdd)}",
         f"Vclk clk_in 0 {step(clock, vdd)}",
-        f"Ven en_in 0 {step([T_ON, T_OFF], vdd)}",
+        f"Ven en_in 0 {step([T_ON, t_off], vdd)}",
         "Xbrst rst_n rst_in vddp 0 sg13g2_buf_1",
         "Xbclk clk clk_in vddp 0 sg13g2_buf_1",
         "Xen ro_en en_in vddp 0 sg13g2_buf_1",
@@ -131,15 +151,15 @@ def deck(env, stdcells, logic, ports, clock_nodes):
     ]
     for name in COUNTERS:
         for bit in range(BITS):
-            lines.append(f".meas tran {name}_q{bit} find v(xlogic.{name}{bit}) at={T_READ:.4e}")
+            lines.append(f".meas tran {name}_q{bit} find v(xlogic.{name}{bit}) at={t_read:.4e}")
     for name in COUNTERS:
-        lines.append(f".meas tran {name}_clock_end find v({clock_nodes[name]}) at={T_READ:.4e}")
+        lines.append(f".meas tran {name}_clock_end find v({clock_nodes[name]}) at={t_read:.4e}")
     vectors = " ".join(f"v({clock_nodes[name]})" for name in COUNTERS)
     lines += [
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 0.1n {T_STOP:.4e}",
+        f"tran 0.1n {t_read + 1e-9:.4e}",
         f"wrdata clocks.txt {vectors}",
         "quit",
         ".endc",
@@ -161,6 +181,7 @@ def main():
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         env = ngspice.environment()
+        window = window_length(os.environ.get("SIGNOFF_WINDOW_NS"))
         folder = env["dir"]
         logic = gates.write_subcircuit(folder, "agola_counters", COUNTERS)
         cells, flops = gates.count_cells(logic.netlist, logic.directions, logic.keep)
@@ -169,7 +190,7 @@ def main():
         if unknown or ports[-2:] != ["VDD", "VSS"]:
             raise CountersError(f"counter subcircuit ports {ports}")
         clock_nodes = {name: clock_node(logic.netlist, logic.directions, name) for name in COUNTERS}
-        text, vectors = deck(env, gates.kit_file(gates.KIT_SPICE), logic.path, ports[:-2], clock_nodes)
+        text, vectors = deck(env, gates.kit_file(gates.KIT_SPICE), logic.path, ports[:-2], clock_nodes, window)
         (folder / "clocks.txt").unlink(missing_ok=True)
         log = ngspice.run(text, folder, "counters", minutes=20)
         names = [f"{name}_q{bit}" for name in COUNTERS for bit in range(BITS)]
@@ -183,13 +204,15 @@ def main():
             if 0.1 * vdd < rest < 0.9 * vdd:
                 raise CountersError(f"{name} clock still at {rest:.3f} V when the flops are read")
             side = name[-1]
-            figures[f"edges_{side}"] = check_running(rising_edges(times, waves[vector], vdd / 2), name)
+            figures[f"edges_{side}"] = check_running(rising_edges(times, waves[vector], vdd / 2), name, window)
             figures[f"count_{side}"] = register_value([values[f"{name}_q{bit}"] for bit in range(BITS)], vdd)
     except (CountersError, gates.GatesError, ngspice.SimulationError) as err:
         print(f"counters: {err}", file=sys.stderr)
         return 1
 
-    print(f"counters: {cells} cells, {flops} flops of the synthesised logic on transistors")
+    print(f"counters: {cells} cells, {flops} flops of the synthesised logic on transistors, "
+          f"rings run for {window * 1e9:g} ns")
+    print(f"window_ns = {window * 1e9:g}")
     for name in ("edges_n", "edges_p", "count_n", "count_p"):
         print(f"{name} = {figures[name]}")
     print(f"missed_edges = {missed_edges(figures['edges_n'], figures['count_n'], figures['edges_p'], figures['count_p'])}")

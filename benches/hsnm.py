@@ -13,7 +13,7 @@ def main():
     try:
         env = ngspice.environment()
         code = codes.emulate(env["dir"]).nbl
-        _, bitline, _ = run_sequence(env, code)
+        _, _, bitline, _ = run_sequence(env, code)
 
         # WL low, one bitline at its deepest level in the write, the other at VDD. The
         # array supply is left at VDD: a boost during the write would only widen the margin.

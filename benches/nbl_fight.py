@@ -1,35 +1,31 @@
 #!/usr/bin/env python3
-"""Negative bitline level at the flip of four written cells, every NBL code."""
+"""Negative bitline in a write with the control's own phases, four bits on one line, every NBL code."""
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from agola import column, ngspice  # noqa: E402
+import numpy as np  # noqa: E402
+
+from agola import column, ngspice, phases  # noqa: E402
 
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 EDGE = 0.2
 ROWS = 16
 BITS = 4
 
-# Write sequence (ns). WE2 follows WL by 2 ns as in the macro. The cells flip within half a
-# nanosecond of WL, before the plates fall, and nothing ahead of WE2 depends on the code, so
-# this sequence gives one flip time for every code; only its depth and bitline read the NBL.
-WE1_RISE = 0.2
-WL_RISE = 2.0
-WE2_RISE = 4.0
-WINDOW = 2.0
-
-# Fight sequence: the line is already negative when WL opens the four cells, so all of
-# them are still unflipped while they pull on it. Nominal cells flip long before WE2 in
-# the macro's own sequence, so this is the loading that only a weak cell would see.
-FIGHT_WE2 = 2.0
-FIGHT_WL = 3.0
+# The deck's time 0 is the rising CLK; every edge is the control's phase at this corner and
+# supply, so the generator has as long to fall before WL closes as it has in the macro.
+START = 0.5
+AFTER = 3.0
+# The coupled pulse reaches its deepest point within 3 ns of WE2 even at 0.66 V, and decays
+# within a few more, so the run ends 6 ns after WE2 where the wordline stays up longer.
+WINDOW = 6.0
 
 
 def pulse(rise, fall=None):
-    text = f"0 0 {rise}n 0 {rise + EDGE:g}n {{vdd}}"
+    text = f"0 0 {START + rise:.4f}n 0 {START + rise + EDGE:.4f}n {{vdd}}"
     if fall is not None:
-        text += f" {fall}n {{vdd}} {fall + EDGE:g}n 0"
+        text += f" {START + fall:.4f}n {{vdd}} {START + fall + EDGE:.4f}n 0"
     return text
 
 
@@ -37,10 +33,10 @@ def level(bit):
     return f"0 {{vdd*{bit}}}"
 
 
-def write_path(code, we2_rise, wl_rise):
-    """Four bits on one NBL line, each writing 0 into the row-0 cell of its selected
-    column through its write driver and column mux. The other 15 cells of each column
-    are column half-selected and hold alternating data."""
+def write_path(code, timing):
+    """Four bits on one NBL line, each writing 0 into the row-0 cell of its selected column
+    through its write driver and column mux. The other 15 cells of each column are column
+    half-selected and hold alternating data."""
     lines = [
         f".include {STDCELLS}",
         "Vdd VDD 0 {vdd}",
@@ -54,12 +50,13 @@ def write_path(code, we2_rise, wl_rise):
     ]
 
     # inputs through kit buffers
+    we1 = pulse(timing.write_we1_rise, timing.write_we1_fall)
     drivers = {
-        "WE1": (pulse(WE1_RISE), "sg13g2_buf_4"),
-        "WSEL": (pulse(WE1_RISE), "sg13g2_buf_2"),
-        "WSEL_N": (pulse(WE1_RISE), "sg13g2_inv_2"),
-        "WL": (pulse(wl_rise), "sg13g2_buf_2"),
-        "WE2": (pulse(we2_rise), "sg13g2_buf_1"),
+        "WE1": (we1, "sg13g2_buf_4"),
+        "WSEL": (we1, "sg13g2_buf_2"),
+        "WSEL_N": (we1, "sg13g2_inv_2"),
+        "WL": (pulse(timing.write_wl_rise, timing.write_wl_fall), "sg13g2_buf_2"),
+        "WE2": (pulse(timing.write_we2_rise, timing.write_we2_fall), "sg13g2_buf_1"),
         "C0": (level(code & 1), "sg13g2_buf_1"),
         "C1": (level(code >> 1), "sg13g2_buf_1"),
     }
@@ -86,81 +83,81 @@ def write_path(code, we2_rise, wl_rise):
     return lines
 
 
-def flips(vdd):
-    """Each written cell's flip, WL 50% rise to Q crossing QB."""
-    lines = [f"meas tran twl when v(wl)={vdd / 2:g} rise=1"]
-    for bit in range(BITS):
-        lines.append(f"meas tran tflip{bit} when v(xc{bit}_0.q)=v(xc{bit}_0.qb) fall=1")
-        lines.append(f"meas tran nbl{bit} find v(nbl) at=tflip{bit}")
-    return lines
-
-
-def fight_deck(env, code, window=3.0):
-    stop = FIGHT_WL + window
-    body = write_path(code, FIGHT_WE2, FIGHT_WL)
-    return "\n".join([
-        f"* NBL fight, code {code}",
-        f".include {env['header']}",
-        f".include {env['netlist']}",
-        *body,
-        f".tran 50p {stop}n",
-        ".save v(nbl) v(wl) " + " ".join(f"v(xc{b}_0.q) v(xc{b}_0.qb)" for b in range(BITS)),
-        ".control",
-        "run",
-        *flips(env["vdd"]),
-        ".endc",
-        ".end",
-    ])
-
-
-def sequence_deck(env, code):
-    stop = WE2_RISE + WINDOW
-    body = write_path(code, WE2_RISE, WL_RISE)
+def sequence_deck(env, code, timing, wave):
+    """The write from WE1 to 6 ns after WE2, or to just past the wordline's fall where that
+    comes first, with the line written to `wave`."""
+    vdd = env["vdd"]
+    fire = START + timing.write_we2_rise
+    close = START + min(timing.write_wl_fall, timing.write_we2_rise + WINDOW)
+    stop = close + AFTER
     saved = "v(nbl) v(wl) v(bl0_0) " + " ".join(f"v(xc{b}_0.q) v(xc{b}_0.qb)" for b in range(BITS))
-    return "\n".join([
-        f"* write sequence, NBL code {code}",
+    lines = [
+        f"* write with the control's phases, NBL code {code}",
         f".include {env['header']}",
         f".include {env['netlist']}",
-        *body,
-        f".tran 50p {stop}n",
+        *write_path(code, timing),
+        f".tran 50p {stop:.4f}n",
         ".save " + saved,
         ".control",
         "run",
-        *flips(env["vdd"]),
-        f"meas tran depth min v(nbl) from={WE2_RISE}n to={stop}n",
-        f"meas tran bitline min v(bl0_0) from={WE2_RISE}n to={stop}n",
+        f"meas tran twl when v(wl)={vdd / 2:g} rise=1",
+    ]
+    for bit in range(BITS):
+        lines.append(f"meas tran tflip{bit} when v(xc{bit}_0.q)=v(xc{bit}_0.qb) fall=1")
+    lines += [
+        f"meas tran bitline min v(bl0_0) from={fire:.4f}n to={close:.4f}n",
+        "set wr_singlescale",
+        f"wrdata {wave} v(nbl)",
         ".endc",
         ".end",
-    ])
+    ]
+    return "\n".join(lines)
 
 
-def run_fight(env, code, window=3.0, name=None):
-    """Level of the loaded line at the last written cell's flip, and that flip's time after WL.
-    A longer window (ns) serves supplies below the rail, where the cells flip later."""
-    names = ["twl"] + [f"tflip{b}" for b in range(BITS)] + [f"nbl{b}" for b in range(BITS)]
-    log = ngspice.run(fight_deck(env, code, window), env["dir"], name or f"fight_c{code}")
-    found = ngspice.measures(log, names)
-    last = max(range(BITS), key=lambda b: found[f"tflip{b}"])
-    return found[f"nbl{last}"], found[f"tflip{last}"] - found["twl"]
+def held_level(time, line, start, end, hold):
+    """The line's deepest level between start and end, and its level `hold` seconds after that
+    deepest point: the pulse that the generator couples decays as the written columns pull on
+    the line, so a cell sees the depth only for as long as the line holds it."""
+    keep = (time >= start) & (time <= end)
+    if keep.sum() < 2:
+        raise ngspice.SimulationError("the NBL record has no points after WE2")
+    deepest = int(np.argmin(np.where(keep, line, np.inf)))
+    at = min(time[deepest] + hold, end)
+    return float(line[deepest]), float(np.interp(at, time, line))
 
 
-def run_sequence(env, code):
-    names = ["twl", "depth", "bitline"] + [f"tflip{b}" for b in range(BITS)]
-    found = ngspice.measures(ngspice.run(sequence_deck(env, code), env["dir"], f"sequence_c{code}"), names)
+def run_sequence(env, code, timing=None, name=None):
+    """Deepest NBL after WE2, the level that it holds for a cell's flip time after that, the
+    deepest written bitline and the slowest flip after WL, in volts and seconds."""
+    timing = timing or phases.of_bench(env)
+    name = name or f"sequence_c{code}"
+    wave = Path(env["dir"]) / f"{name}_nbl.dat"
+    wave.unlink(missing_ok=True)
+    log = ngspice.run(sequence_deck(env, code, timing, wave.name), env["dir"], name)
+    found = ngspice.measures(log, ["twl", "bitline"] + [f"tflip{b}" for b in range(BITS)])
     flip = max(found[f"tflip{b}"] for b in range(BITS)) - found["twl"]
-    return found["depth"], found["bitline"], flip
+    try:
+        record = np.loadtxt(wave, ndmin=2)
+    except (OSError, ValueError) as failure:
+        raise ngspice.SimulationError(f"{wave}: {failure}") from None
+    if record.shape[1] != 2:
+        raise ngspice.SimulationError(f"{wave}: {record.shape[1]} columns, 2 expected")
+    fire = START + timing.write_we2_rise
+    close = START + min(timing.write_wl_fall, timing.write_we2_rise + WINDOW)
+    depth, held = held_level(record[:, 0], record[:, 1], 1e-9 * fire, 1e-9 * close, flip)
+    return depth, held, found["bitline"], flip
 
 
 def main():
     try:
         env = ngspice.environment()
+        timing = phases.of_bench(env)
         for code in range(4):
-            at_flip, flip = run_fight(env, code)
-            depth, _, flip_sequence = run_sequence(env, code)
-            print(f"level_c{code}_mv = {1e3 * at_flip:.1f}")
-            print(f"t_flip_c{code}_ns = {1e9 * flip:.3f}")
+            depth, held, bitline, flip = run_sequence(env, code, timing)
             print(f"depth_c{code}_mv = {1e3 * depth:.1f}")
-            print(f"t_flip_sequence_c{code}_ns = {1e9 * flip_sequence:.3f}")
+            print(f"held_c{code}_mv = {1e3 * held:.1f}")
+            print(f"bitline_c{code}_mv = {1e3 * bitline:.1f}")
+            print(f"t_flip_c{code}_ns = {1e9 * flip:.3f}")
     except ngspice.SimulationError as failure:
         print(f"nbl_fight: {failure}", file=sys.stderr)
         return 1

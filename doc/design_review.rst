@@ -219,3 +219,81 @@ extracted.
        chosen cell, -24.2 mV with the first cut. In the clean-clone CI run of 23:52 UTC on
        2026-12-23 the fault's run read 16.5 mV (mean 44.1, sigma 9.19, 100 samples): caught;
        boost_code_inverted read 103.0 mV there, not caught, listed.
+
+The calibrated circuit with its drawn core was read again, by its netlists, benches, model and
+table, with single block runs at one corner and a clean-clone CI run. Its cases R16 to R20 and
+R24 are closed here, each by the run that covers it; R21 to R23 and R25 are still open in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - The assist levels that fed the model, the table and the boost rows came from block decks
+       whose timing was not the macro's: BST_EN 1 ns before WL, where the drawn boost needs 1.35
+       to 2.05 ns to reach half its swing and the control leads WL by 3.4 to 5.8 ns. At ss_cold,
+       0.76 V every boost code read VDDA below VDD and NBL code 3 read -7 mV.
+     - high
+     - The phases bench runs the control through a write and a read. Its phases are gathered
+       into model/data/phases.csv (five corners, 0.70 to 0.84 V, 0, 27 and 85 C) for the
+       sampled benches, and the model bench runs the control itself at each of its supplies.
+       The NBL level is the one the line holds a flip time past its deepest point, with four
+       bits written on the line.
+     - Model bench at every corner (make code-table, 2026-12-24): ss_cold 0 C at 0.76 V now
+       reads +40/+90/+137 mV of boost and -46/-87/-127 mV of NBL for codes 1/2/3, and every
+       level grows with code from 0.66 to 0.84 V; the bench fails on one that does not
+       (model/fit.py, with its unit test). Plot in the datasheet.
+   * - R17
+     - The write benches held VDDA at VDD although the boost is on for every write.
+     - high
+     - wm and nbl_write run the boost with the calibrated code on a VDDA loaded by the whole
+       array (256 cells, the n-well estimate and the wire), with the control's write phases;
+       the macro's VDDA gets the same wire and well.
+     - Rows cell_wm and nbl_write at sf_cold; model_wm_sampled compares the model's write
+       margin with the sampled mean there.
+   * - R18
+     - The generated table had collapsed (every die NBL 2, boost by speed alone) because its
+       rule put no cost on assist.
+     - high
+     - Each count pair takes the least assist (fewest steps, then less boost) that holds all
+       its dies at their limits from 0.76 to 0.84 V and 0 to 85 C. With the re-timed levels
+       the model finds that no die needs assist in that range, so the table gives 0/0 to every
+       pair; the datasheet gives each die's supply below which each assist is needed. The
+       ring samples carry a keep attribute, so synthesis keeps the counters whatever the
+       table holds.
+     - Unit tests of the rule on made-up corner models whose needs differ, and on the
+       committed model; the corner dies' words and edge clearance at every calibration.
+   * - R19
+     - vmin_gain used 0 mV for both SNMs, scaled each code's 0.70 V level below the assist
+       runs, and printed a floor where both Vmins sat at the bottom of the data.
+     - medium
+     - Vmin holds every margin at its limit. Assist runs start at 0.66 V, the lowest supply at
+       which the control closes a write inside the high half of the clock at ss_cold. A Vmin
+       with assist below the runs, or both Vmins at the cell grid's floor, is not measured.
+     - Model bench (vmin_gain prints no figure where not measured, with the reason); unit
+       tests of vmin and its gain.
+   * - R20
+     - The logic bench read a table whose bins were nearly equal, so three RTL bugs passed it;
+       the counters bench never switched bits 4 to 6.
+     - medium
+     - The logic bench and the flow's gate-level run also use tests/cases/code_table_fixed.txt,
+       whose bins all differ (the gate-level run on a netlist synthesised from that table). The
+       counters bench can run the whole 16-cycle window.
+     - Faults skew_swapped, skew_stuck and speed_strict on row logic_bench (142, 100 and 2
+       failures against the fixed table); row counters_whole_window at ff_hot, 0.84 V, 0 C
+       (90 and 94 edges, none missed).
+   * - R24
+     - model_current guarded only part of the model files, no sigma and no ring count, and the
+       model's tests missed several planted bugs.
+     - medium
+     - The drift covers every mean margin, assist level and sigma at 0.76 to 0.84 V, and the
+       levels at the other end of the temperature range; ring counts have a row of their own;
+       collect refuses a grid with a run missing or repeated.
+     - Rows model_current and model_rings_current; unit tests for each listed bug, each seen
+       to fail with its bug planted.

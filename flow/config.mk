@@ -23,9 +23,14 @@ export TYP_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
 export ABC_AREA = 1
 
 # floorplan and placement
-export CORE_UTILIZATION = 25
+# The core must stay wider than the platform's TopMetal1 and TopMetal2 straps (40 um with a
+# 13.6 um offset), which the 144 cells of a table that gives one word everywhere do not reach at
+# 25% or 20%.
+export CORE_UTILIZATION = 15
 export PLACE_DENSITY = 0.45
 export MAKE_TRACKS = $(AGOLA_ROOT)/flow/make_tracks.tcl
+export PRE_FLOORPLAN_TCL = $(AGOLA_ROOT)/flow/keep.tcl
+export POST_FLOORPLAN_TCL = $(AGOLA_ROOT)/flow/release.tcl
 
 # Clock tree. Liberty's fanout limit of 8 holds on the clock nets too.
 export CTS_CLUSTER_SIZE = 8

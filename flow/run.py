@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Start-up logic through the stock OpenROAD flow into FOLDER (default $SIGNOFF_DIR), timed and simulated."""
 import os
+import re
 import resource
 import shutil
 import signal
@@ -91,24 +92,47 @@ def timing(folder, results):
     return orfs.sta(read(log))
 
 
-def gate_bench(folder, results):
-    """The RTL's testbench on the routed netlist, with the kit's cell models."""
+def synthesis(work, flow_home, table):
+    """The flow's synthesis alone, reading the given code table; returns its netlist."""
+    table = Path(table)
+    if not table.is_file():
+        fail(f"missing {table}")
+    if re.search(r'[\s"\\$]', str(table)):
+        fail(f"{table}: a code table path must hold no blank, quote, backslash or $")
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    # The table reaches synthesis as the RTL's TABLE parameter (flow/config.mk), so a configuration
+    # of the run's own takes flow/config.mk whole and sets that parameter again.
+    config = work / "config.mk"
+    config.write_text(f"include {FLOW / 'config.mk'}\n"
+                      f'export VERILOG_TOP_PARAMS = TABLE "\\"{table}\\""\n')
+    netlist = work / "results" / PLATFORM / DESIGN / "base" / "1_2_yosys.v"
+    command = ["make", "-f", str(flow_home / "Makefile"), f"FLOW_HOME={flow_home}",
+               f"DESIGN_CONFIG={config}", f"WORK_HOME={work}", f"AGOLA_ROOT={ROOT}",
+               "NUM_CORES=1", str(netlist)]
+    run_logged(command, work / "make.log", cwd=work, minutes=10)
+    return netlist
+
+
+def gate_bench(folder, netlist, table, run):
+    """The RTL's testbench on a netlist of the flow, with the kit's cell models and the code table
+    that the netlist was synthesised from."""
     models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
-    netlist = read(results / "6_final.v")
-    header = f"module {DESIGN} ("
-    if netlist.count(header) != 1:
-        fail(f"6_final.v does not define {DESIGN} exactly once")
+    text, headers = re.subn(rf"^module {DESIGN}\s*\(", f"module {DESIGN}_routed (", read(netlist), flags=re.M)
+    if headers != 1:
+        fail(f"{netlist.name} defines {DESIGN} {headers} times, not once")
     bench = folder / "gates"
     bench.mkdir(exist_ok=True)
-    routed = bench / f"{DESIGN}_routed.v"
-    routed.write_text(netlist.replace(header, f"module {DESIGN}_routed ("))
+    routed = bench / f"{DESIGN}_{run}.v"
+    routed.write_text(text)
     sources = [ROOT / "tb" / "agola_startup_gates.sv", routed, models / "sg13g2_udp.v", models / "sg13g2_stdcell.v"]
     try:
-        figures, log = logic.simulate(bench, sources, "gates")
+        figures, log = logic.simulate(bench, sources, f"gates_{run}", table=table)
     except logic.BenchError as error:
-        fail(f"gate-level bench: {error}")
+        fail(f"gate-level bench, {run}: {error}")
     for line in logic.summary(log):
-        print(f"flow: gates: {line}")
+        print(f"flow: gates: {run}: {line}")
     return figures
 
 
@@ -128,7 +152,8 @@ def main():
     if missing:
         fail(f"missing {', '.join(missing)}")
 
-    results, reports, logs = orfs_flow(folder / "orfs", Path(os.environ["FLOW_HOME"]).resolve())
+    flow_home = Path(os.environ["FLOW_HOME"]).resolve()
+    results, reports, logs = orfs_flow(folder / "orfs", flow_home)
 
     # Violations: what the detailed router left, antenna nets after its repair, the kit's KLayout
     # deck on the final GDS (density rules aside, since those are met by the chip's fill), and
@@ -142,7 +167,19 @@ def main():
     except orfs.FlowError as error:
         fail(str(error))
     sta = timing(folder, results)
-    gates = gate_bench(folder, results)
+
+    # The code table is folded into the logic at synthesis, so each gate-level run takes the
+    # netlist synthesised from its own table: the routed one for the tree's generated table, whose
+    # grid bins are nearly all equal, and the synthesis alone for the fixed table, whose bins all
+    # differ. Placement and routing add buffers and resize cells but change no logic function.
+    try:
+        gates = logic.total({
+            "generated_table": gate_bench(folder, results / "6_final.v", logic.TABLE, "generated_table"),
+            "fixed_table": gate_bench(folder, synthesis(folder / "orfs_fixed_table", flow_home, logic.FIXED_TABLE),
+                                      logic.FIXED_TABLE, "fixed_table"),
+        })
+    except logic.BenchError as error:
+        fail(f"gate-level bench: {error}")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"flow: {cells['finish__design__instance__count__stdcell']} cells, "
@@ -161,8 +198,8 @@ def main():
         for corner in orfs.CORNERS:
             figures[f"{check}_slack_{corner}_ns"] = sta[check][corner]
         figures[f"{check}_slack_ns"] = min(sta[check].values())
-    figures["gate_failures"] = gates["failures"]
-    figures["gate_reset_unknowns"] = gates["reset_unknowns"]
+    # summed over both tables; each table's own follow, as gate_failures_fixed_table
+    figures.update({f"gate_{name}": value for name, value in gates.items()})
     figures["cpu_s"] = round(usage.ru_utime + usage.ru_stime, 1)
     for name, value in figures.items():
         print(f"{name} = {value}")

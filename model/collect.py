@@ -1,12 +1,17 @@
 """Gathers the ring counts and corner models of `make code-table` into model/data (generated files)."""
 import csv
+import itertools
 import json
 import re
 import sys
 from pathlib import Path
 
 from model.margins import ModelError, from_json
-from model.table import CORNER_PROCESS
+from model.table import CORNER_PROCESS, OPERATING_TEMPS
+
+# the ring grid of make code-table
+RING_SUPPLIES = (0.76, 0.80, 0.84)
+RING_TEMPS = (0.0, 27.0, 85.0)
 
 
 def run_conditions(folder):
@@ -29,24 +34,34 @@ def rings(runs, out):
         if any(len(found) != 1 for found in counts):
             raise ModelError(f"{folder}: no counts in its log")
         rows.append((CORNER_PROCESS[corner], vdd, temp, int(counts[0][0]), int(counts[1][0])))
-    if len(rows) != 45:
-        raise ModelError(f"{len(rows)} ring runs, 45 expected (five corners, three supplies, three temperatures)")
+    expected = itertools.product(CORNER_PROCESS.values(), RING_SUPPLIES, RING_TEMPS)
+    complete("ring runs", [row[:3] for row in rows], list(expected))
     with out.open("w", newline="") as handle:
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(["process", "vdd_v", "temp_c", "count_n", "count_p"])
         writer.writerows(sorted(rows))
 
 
+def complete(what, found, expected):
+    """Each expected condition exactly once, and nothing else."""
+    missing = sorted(set(expected) - set(found))
+    extra = sorted(set(found) - set(expected))
+    twice = sorted({key for key in found if found.count(key) > 1})
+    if missing or extra or twice:
+        raise ModelError(f"{what}: missing {missing}, unexpected {extra}, repeated {twice}")
+
+
 def models(runs, out):
-    count = 0
+    found = {}
     for folder in sorted((runs / "spec" / "model").iterdir()):
         corner, _, temp = run_conditions(folder)
         model = from_json((folder / "model_fit.json").read_text())
         model.extra["generated"] = f"by model/collect.py (make code-table) from the model bench at {corner}, {temp:g} C"
+        found.setdefault((corner, temp), []).append(model)
+    complete("model runs", [key for key, fits in found.items() for _ in fits],
+             [(corner, temp) for corner in CORNER_PROCESS for temp in OPERATING_TEMPS])
+    for (corner, temp), (model,) in found.items():
         (out / f"{corner}_{temp:g}C.json").write_text(json.dumps(json.loads(model.to_json()), indent=1) + "\n")
-        count += 1
-    if count != 10:
-        raise ModelError(f"{count} model runs, 10 expected (five corners at 0 and 85 C)")
 
 
 def main(argv):

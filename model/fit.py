@@ -4,14 +4,14 @@ import re
 import sys
 from pathlib import Path
 
-from agola import ngspice
+from agola import ngspice, phases
 from model import cell
 from model.margins import CornerModel, ModelError, fit
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from nbl_fight import run_fight  # noqa: E402
-from rsnm import boost_deck  # noqa: E402
+from nbl_fight import run_sequence  # noqa: E402
+from rsnm import run_boost  # noqa: E402
 
 MISMATCH = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
 
@@ -28,41 +28,70 @@ SIGMA_SUPPLIES = (0.55, 0.82)
 SIGMA_NBL_SHARE = 0.13
 SIGMA_BOOST_SHARE = 0.065
 
-# assist runs: the negative bitline at the flip of four loaded cells, and the boosted array
-# supply. Both bend sharply between 0.7 and 0.8 V, so the operating supplies are run
-# themselves. At 0.6 V the write path
-# of the slow corners no longer flips its cells within 12 ns, so the runs start at 0.7 V, where
-# the cells flip later than at the rail and the fight run gets a longer window.
-ASSIST_SUPPLIES = (0.70, 0.76, 0.80, 0.84, 0.90)
-SLOW_FIGHT_BELOW = 0.75
-SLOW_FIGHT_WINDOW = 8.0
+# Assist runs take the control's own phases, measured at each supply. Below 0.66 V the control
+# no longer closes a write inside the high half of the clock at ss_cold, so the assist levels
+# are not measured there and the model does not use them. Above 0.84 V each level keeps its
+# share of the supply.
+ASSIST_SUPPLIES = (0.66, 0.70, 0.76, 0.80, 0.84)
+# a code may sit level with the one below it (NBL code 0 and 1 both at VSS before the line
+# moves), within the runs' own settling
+MONOTONE_TOLERANCE = 2e-3
 
 
-def at_supply(env, vdd):
-    """The bench environment with the header's supply parameter set to vdd; the corner's
-    models and temperature stay."""
+def at_conditions(env, vdd, temp=None):
+    """The bench environment with the header's supply (and temperature) replaced; the corner's
+    models stay."""
     text = Path(env["header"]).read_text()
     changed, count = re.subn(r"^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd:g}", text, flags=re.M | re.I)
     if count != 1:
         raise ngspice.SimulationError(f"{env['header']} sets vdd {count} times, once expected")
-    path = Path(env["dir"]) / f"header_{vdd:g}.spice"
+    tag = f"{vdd:g}"
+    if temp is not None:
+        changed, count = re.subn(r"^\.temp\s+\S+", f".temp {temp:g}", changed, flags=re.M | re.I)
+        if count != 1:
+            raise ngspice.SimulationError(f"{env['header']} sets temp {count} times, once expected")
+        tag += f"_{temp:g}C"
+    path = Path(env["dir"]) / f"header_{tag}.spice"
     path.write_text(changed)
-    return dict(env, header=str(path), vdd=vdd)
+    return dict(env, header=str(path), vdd=vdd, temp=env["temp"] if temp is None else temp)
 
 
-def assist_levels(env):
-    """The loaded NBL level and the boost above VDD for every code at each assist supply."""
+def at_supply(env, vdd):
+    return at_conditions(env, vdd)
+
+
+def assist_levels(env, supplies=ASSIST_SUPPLIES):
+    """At each supply, the control's phases and, with them, the NBL level that the line holds
+    for a cell's flip time past its deepest point (four written bits on one line) and the lowest
+    VDDA above VDD while WL is high, for every code."""
     nbl = [[] for _ in range(4)]
     boost = [[] for _ in range(4)]
-    for vdd in ASSIST_SUPPLIES:
-        there = at_supply(env, vdd)
-        for code in range(4):
-            window = SLOW_FIGHT_WINDOW if vdd < SLOW_FIGHT_BELOW else 3.0
-            level, _ = run_fight(there, code, window, f"fight_{vdd:g}_c{code}")
-            nbl[code].append(min(level, 0.0))
-            log = ngspice.run(boost_deck(there, code), env["dir"], f"boost_{vdd:g}_c{code}")
-            boost[code].append(ngspice.measures(log, ["vdda_low"])["vdda_low"] - vdd)
+    for vdd in supplies:
+        there = at_conditions(env, vdd)
+        tag = f"{vdd:g}_{there['temp']:g}C"
+        timing = phases.measure(there, f"phases_{tag}")
+        # Code 0 keeps the NBL clamp and the boost switch on, so it gives no assist by
+        # construction; its runs read -1 and -0.3 mV (tt, 0.76 V, make code-table of 2026-12-24).
+        nbl[0].append(0.0)
+        boost[0].append(0.0)
+        for code in range(1, 4):
+            _, held, _, _ = run_sequence(there, code, timing, f"nbl_{tag}_c{code}")
+            nbl[code].append(min(held, 0.0))
+            vdda, _ = run_boost(there, code, timing, f"boost_{tag}_c{code}")
+            boost[code].append(vdda - vdd)
     return nbl, boost
+
+
+def monotone(nbl, boost, supplies, tolerance=MONOTONE_TOLERANCE):
+    """Each code must give at least the assist of the code below it at every supply; a level
+    that goes back is a bench fault until shown otherwise, so it raises."""
+    for name, table, sign in (("NBL", nbl, -1), ("boost", boost, 1)):
+        for code in range(1, 4):
+            for at, vdd in enumerate(supplies):
+                step = sign * (table[code][at] - table[code - 1][at])
+                if step < -tolerance:
+                    raise ModelError(f"{name} code {code} gives {1e3 * abs(step):.1f} mV less than code "
+                                     f"{code - 1} at {vdd:g} V")
 
 
 def write_cases(vdd):
@@ -149,6 +178,7 @@ def corner_model(env):
     for kind, found in points.items():
         coefficients[kind], residuals[kind] = fit(kind, found)
     nbl, boost = assist_levels(env)
+    monotone(nbl, boost, ASSIST_SUPPLIES)
     model = CornerModel(env["corner"], env["temp"], coefficients, residuals, SIGMA_SUPPLIES, sigmas,
                         list(ASSIST_SUPPLIES), nbl, boost, extra={"points": points})
     return model.check()

@@ -21,6 +21,14 @@ class ModelError(ValueError):
     pass
 
 
+class NotMeasured(ModelError):
+    """A figure that would need the model beyond the supplies it was run at."""
+
+
+# the margin that each assist serves
+ASSIST_KINDS = {"nbl": "wm", "boost": "rsnm"}
+
+
 # Each margin is a quadratic in the supply about V0 plus a linear term in its assist level,
 # n the negative bitline (at most 0) and b the array supply above VDD:
 #   WM = w0 + w1 dV + w2 dV^2 + wn (-n) + wb b,  RSNM = r0 + r1 dV + r2 dV^2 + rb b,
@@ -85,8 +93,12 @@ class CornerModel:
 
     def _level(self, table, code, vdd):
         supplies = self.assist_supplies
-        if vdd < supplies[0]:
-            return table[code][0] * vdd / supplies[0]
+        # Below the assist runs a level is not known: code 0 is taken as no assist, any other
+        # code raises rather than scale its lowest level down.
+        if vdd < supplies[0] - 1e-12:
+            if code == 0:
+                return 0.0
+            raise NotMeasured(f"{self.corner}: code {code} below the lowest assist run ({supplies[0]:g} V)")
         if vdd > supplies[-1]:
             return table[code][-1] * vdd / supplies[-1]
         return float(np.interp(vdd, supplies, table[code]))
@@ -128,17 +140,34 @@ class CornerModel:
         """The smallest distance of a margin at mean - 3 sigma above its limit, and its kind."""
         return min((self.margin(kind, vdd, nbl_code, bst_code) - LIMITS[kind], kind) for kind in KINDS)
 
-    def vmin(self, nbl_code, bst_code):
-        """Lowest supply from which the worst margin stays at or above zero up to VMAX; None
-        where it is below zero at VMAX. A result at VMIN_FLOOR means at or below it."""
-        if self.worst(VMAX, nbl_code, bst_code)[0] < 0:
+    def _holds_down_to(self, holds):
+        """Lowest supply from which holds(vdd) stays true up to VMAX, in SEARCH_STEP steps;
+        None where it is false at VMAX."""
+        if not holds(VMAX):
             return None
         vdd = VMAX
         while vdd - SEARCH_STEP >= VMIN_FLOOR - 1e-12:
-            if self.worst(vdd - SEARCH_STEP, nbl_code, bst_code)[0] < 0:
+            if not holds(vdd - SEARCH_STEP):
                 break
             vdd -= SEARCH_STEP
         return round(vdd, 6)
+
+    def vmin(self, nbl_code, bst_code):
+        """Lowest supply from which every margin stays at or above its limit up to VMAX; None
+        where one is below it at VMAX. A result at VMIN_FLOOR means at or below it. A Vmin
+        below the lowest assist run of a code with assist raises NotMeasured."""
+        return self._holds_down_to(lambda vdd: self.slack(vdd, nbl_code, bst_code)[0] >= 0)
+
+    def onset(self, assist):
+        """Supply below which an assist ("nbl" or "boost") is needed: the lowest one from which
+        its margin (write margin, read SNM) stays at or above its limit without assist."""
+        kind = ASSIST_KINDS[assist]
+        found = self._holds_down_to(lambda vdd: self.margin(kind, vdd, 0, 0) >= LIMITS[kind])
+        if found is None:
+            raise NotMeasured(f"{self.corner}: {kind} below its limit without assist up to {VMAX:g} V")
+        if found <= VMIN_FLOOR + 1e-9:
+            raise NotMeasured(f"{self.corner}: {kind} holds without assist down to the cell grid's floor")
+        return found
 
     def to_json(self):
         return json.dumps(asdict(self), indent=1)
@@ -155,8 +184,11 @@ def from_json(text):
 
 
 def vmin_gain(model, nbl_code, bst_code):
-    """Vmin without assist minus Vmin with the given codes, in volts."""
+    """Vmin without assist minus Vmin with the given codes, in volts. Where both lie at the
+    cell grid's floor, or the coded one below its assist runs, the gain is not measured."""
     none, coded = model.vmin(0, 0), model.vmin(nbl_code, bst_code)
     if none is None or coded is None:
         raise ModelError(f"{model.corner}: no Vmin below {VMAX} V for codes 0/0 or {nbl_code}/{bst_code}")
+    if max(none, coded) <= VMIN_FLOOR + 1e-9:
+        raise NotMeasured(f"{model.corner}: Vmin at the cell grid's floor ({VMIN_FLOOR:g} V) with and without assist")
     return none - coded

@@ -1,7 +1,7 @@
 """The start-up code table, generated from the margin model by one rule."""
 import csv
 import itertools
-import math
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -15,20 +15,25 @@ CORNER_PROCESS = {"tt": "tt", "ss_cold": "ss", "ff_hot": "ff", "sf_cold": "sf", 
 
 CALIBRATION_SUPPLIES = (0.76, 0.78, 0.80, 0.82, 0.84)
 CALIBRATION_TEMPS = (0.0, 13.5, 27.0, 56.0, 85.0)
-OPERATING_SUPPLIES = (0.76, 0.80, 0.84)
+# every 5 mV, so that each assist run and the knee of the sigmas (0.82 V) are among them
+OPERATING_SUPPLIES = tuple(round(0.76 + 0.005 * i, 3) for i in range(17))
 OPERATING_TEMPS = (0.0, 85.0)
 DIE_STEP = 0.25
 JITTER = (-1, 0, 1)
 
-# Assist that buys less than this much worst slack is not taken: it is below what the fits
-# resolve (their largest residuals are 6 to 14 mV) and costs energy at every access.
-WORTH = 0.005
-
-# where the specification's rows calibrate each corner die, in CI: supply and temperature
-CI_CALIBRATIONS = {"tt": [(0.80, 27.0), (0.76, 27.0), (0.76, 85.0)], "ss": [(0.76, 0.0), (0.76, 85.0)],
-                   "ff": [(0.84, 85.0), (0.76, 85.0)], "sf": [(0.76, 0.0), (0.76, 85.0)], "fs": [(0.76, 85.0)]}
-
 ALL_CODES = [(n, b) for n in CODES for b in CODES]
+BINS = list(itertools.product(range(SKEW_EDGES + 1), range(SPEED_EDGES + 1)))
+DISTANCE = np.array([[abs(a[0] - b[0]) + abs(a[1] - b[1]) for b in BINS] for a in BINS])
+
+
+# least assist: fewest code steps in all, then less boost, since it lifts VDDA on every access and costs write margin
+def assist(code):
+    return code[0] + code[1], code[1]
+
+
+RANK = np.array([sorted(ALL_CODES, key=assist).index(code) for code in ALL_CODES])
+STEPS = np.array([sum(code) for code in ALL_CODES], dtype=float)
+BOOST_STEPS = np.array([code[1] for code in ALL_CODES], dtype=float)
 
 # starting edges of the search: skew in 1/128, speed in counts
 STARTS = [((100, 116, 134, 160), (60, 102, 142, 200)), ((100, 112, 140, 170), (60, 102, 142, 200)),
@@ -76,6 +81,8 @@ def read_rings(path):
             counts[key] = (int(row["count_n"]), int(row["count_p"]))
         except (KeyError, ValueError, TypeError):
             raise ModelError(f"ring counts: bad row {row}") from None
+    if not counts:
+        raise ModelError(f"ring counts: no rows in {path}")
     supplies = sorted({k[1] for k in counts})
     temps = sorted({k[2] for k in counts})
     for process in PROCESSES:
@@ -145,6 +152,12 @@ def die_slacks(corner, die_list):
     return np.array(slacks)
 
 
+def least_assist(slacks):
+    """The code with the least assist whose slack is at or above zero; None if there is none."""
+    good = [code for c, code in enumerate(ALL_CODES) if slacks[c] >= 0]
+    return min(good, key=assist) if good else None
+
+
 def die_pairs(rings, die_list):
     """For each die, every count pair it can give: {die index: set of (count_n, count_p)}."""
     found = {}
@@ -162,8 +175,12 @@ def die_pairs(rings, die_list):
     return found
 
 
-def corner_pairs(rings, calibrations):
-    """The jittered count pairs of each corner die at the given calibrations: {process: [set]}."""
+def corner_pairs(rings, calibrations=None):
+    """The jittered count pairs of each corner die at each calibration, by default every one
+    of the calibration grid: {process: [set]}."""
+    if calibrations is None:
+        grid = list(itertools.product(CALIBRATION_SUPPLIES, CALIBRATION_TEMPS))
+        calibrations = {process: grid for process in PROCESSES}
     found = {}
     for process, points in calibrations.items():
         found[process] = []
@@ -180,89 +197,103 @@ def bin_of(pair, skew_edges, speed_edges):
     return skew, speed
 
 
+def bin_indices(count_n, count_p, skew_edges, speed_edges):
+    """bin_of for arrays of pairs, as an index into BINS."""
+    skew = (128 * count_n[..., None] >= np.asarray(skew_edges) * count_p[..., None]).sum(axis=-1)
+    speed = ((count_n + count_p)[..., None] >= np.asarray(speed_edges)).sum(axis=-1)
+    return skew * (SPEED_EDGES + 1) + speed
+
+
+@dataclass
+class Layout:
+    """Every count pair of every die, and the corner dies' jittered calibrations, as arrays."""
+    count_n: np.ndarray
+    count_p: np.ndarray
+    die: np.ndarray           # the die of each pair
+    per_die: np.ndarray       # pairs of each die
+    corner_n: np.ndarray      # (calibrations, 9)
+    corner_p: np.ndarray
+
+
+def layout(pairs, corners):
+    flat = [(index, n, p) for index, found in sorted(pairs.items()) for n, p in sorted(found)]
+    if not flat:
+        raise ModelError("no die gives a count pair")
+    die, count_n, count_p = (np.array(column) for column in zip(*flat))
+    per_die = np.bincount(die, minlength=len(pairs)).astype(float)
+    if (per_die == 0).any():
+        raise ModelError(f"dies {list(np.flatnonzero(per_die == 0))} give no count pair")
+    sets = [sorted(found) for calibrations in corners.values() for found in calibrations]
+    corner = np.array(sets, dtype=int).reshape(len(sets), len(JITTER) ** 2, 2)
+    return Layout(count_n, count_p, die, per_die, corner[..., 0], corner[..., 1])
+
+
 @dataclass
 class Result:
     skew_edges: tuple
     speed_edges: tuple
-    codes: dict           # (skew, speed) -> (nbl, bst)
-    worst: dict           # (skew, speed) -> worst slack of the bin's dies with its code, V
-    lower: dict           # (skew, speed) -> least-assist bound
-    straddles: int        # CI corner pairs whose one-count neighbours cross an edge
-    all_straddles: int    # the same over every corner calibration
-    mean_slack: float = 0.0   # mean over the dies of the worst slack that each can meet, V
+    codes: dict                # (skew, speed) -> (nbl, bst)
+    worst: dict                # (skew, speed) -> worst slack of the bin's dies with its code, V
+    steps: float = 0.0         # code steps over the dies, each die's mean over its count pairs
+    boost_steps: float = 0.0   # the boost's share of them
+    straddles: int = 0         # corner calibrations whose one-count neighbours get unequal codes
+    near_edges: int = 0        # corner calibrations whose one-count neighbours cross any edge
 
     @property
     def worst_slack(self):
         return min(self.worst.values())
 
 
-def least_assist(slacks):
-    """The code with the least assist (fewest steps in all, then less NBL) whose slack is at
-    or above zero; None if there is none."""
-    good = [code for c, code in enumerate(ALL_CODES) if slacks[c] >= 0]
-    return min(good, key=lambda code: (code[0] + code[1], code[0])) if good else None
+def choose(lowest):
+    """Index of the code for each bin, from the lowest slack of the bin's dies with each code
+    (array(bins, codes)): the least assist that holds them all, or where none does, the largest
+    lowest slack (less assist among equals)."""
+    held = lowest >= 0
+    picks = np.argmin(np.where(held, RANK, len(RANK)), axis=1)
+    for index in np.flatnonzero(~held.any(axis=1)):
+        picks[index] = max(range(len(ALL_CODES)), key=lambda c: (lowest[index, c], -RANK[c]))
+    return picks
 
 
-def assign(skew_edges, speed_edges, pairs, slacks, ci, every):
-    """Codes for every bin under given edges. Of the codes that cover every die that can land
-    in a bin (slack at or above zero) and lie at or above the least assist that one of those
-    dies needs, the bin gets the one with the largest mean slack over its dies, or the least
-    assist within WORTH of it. Where no code covers them all, the largest worst slack."""
-    members = {}
-    for index, found in pairs.items():
-        for pair in found:
-            members.setdefault(bin_of(pair, skew_edges, speed_edges), set()).add(index)
-    bins = list(itertools.product(range(SKEW_EDGES + 1), range(SPEED_EDGES + 1)))
-    filled = {b: sorted(m) for b, m in members.items()}
-    codes, worst, lower = {}, {}, {}
-    for b in bins:
-        dies_in = filled.get(b)
-        if not dies_in:
-            # an empty bin serves a die beyond the modelled square: it takes the dies of the
-            # nearest filled bins
-            distance = min(abs(b[0] - f[0]) + abs(b[1] - f[1]) for f in filled)
-            dies_in = sorted({d for f, m in filled.items() if abs(b[0] - f[0]) + abs(b[1] - f[1]) == distance
-                              for d in m})
-        block = slacks[dies_in]
-        bounds = [least_assist(row) for row in block]
-        floor = (max((x[0] for x in bounds if x), default=0), max((x[1] for x in bounds if x), default=0))
-        allowed = [c for c, code in enumerate(ALL_CODES) if code[0] >= floor[0] and code[1] >= floor[1]]
-        lowest = block[:, allowed].min(axis=0)
-        covering = [i for i in range(len(allowed)) if lowest[i] >= 0]
-        if covering:
-            scores = block[:, allowed].mean(axis=0)
-            candidates = covering
-        else:
-            scores, candidates = lowest, range(len(allowed))
-        best = max(scores[i] for i in candidates)
-        enough = [i for i in candidates if scores[i] >= best - WORTH]
-        pick = min(enough, key=lambda i: (sum(ALL_CODES[allowed[i]]), -scores[i]))
-        codes[b], worst[b], lower[b] = ALL_CODES[allowed[pick]], float(lowest[pick]), floor
+def assign(skew_edges, speed_edges, dies_layout, slacks):
+    """Codes for every bin under given edges, each the least assist that holds every die that
+    can land in the bin (slacks: array(dies, codes))."""
+    where = bin_indices(dies_layout.count_n, dies_layout.count_p, skew_edges, speed_edges)
+    members = np.zeros((len(BINS), len(slacks)), dtype=bool)
+    members[where, dies_layout.die] = True
+    filled = members.any(axis=1)
+    # an empty bin serves a die beyond the modelled square: it takes the dies of the nearest
+    # filled bins
+    for index in np.flatnonzero(~filled):
+        distance = np.where(filled, DISTANCE[index], np.iinfo(int).max)
+        members[index] = members[distance == distance.min()].any(axis=0)
+    lowest = np.where(members[:, :, None], slacks[None, :, :], np.inf).min(axis=1)
+    picks = choose(lowest)
+    codes = {bin_: ALL_CODES[picks[index]] for index, bin_ in enumerate(BINS)}
+    worst = {bin_: float(lowest[index, picks[index]]) for index, bin_ in enumerate(BINS)}
 
-    def crossing(sets):
-        return sum(len({bin_of(pair, skew_edges, speed_edges) for pair in found}) > 1 for found in sets)
-
-    straddles = sum(crossing(sets) for sets in ci.values())
-    all_straddles = sum(crossing(sets) for sets in every.values())
-    met = [min(slacks[index, ALL_CODES.index(codes[bin_of(pair, skew_edges, speed_edges)])] for pair in found)
-           for index, found in pairs.items()]
-    return Result(tuple(skew_edges), tuple(speed_edges), codes, worst, lower, straddles, all_straddles,
-                  float(np.mean(met)) if met else 0.0)
+    given = picks[where]
+    steps = np.bincount(dies_layout.die, weights=STEPS[given], minlength=len(slacks)) / dies_layout.per_die
+    boosts = np.bincount(dies_layout.die, weights=BOOST_STEPS[given], minlength=len(slacks)) / dies_layout.per_die
+    corner = bin_indices(dies_layout.corner_n, dies_layout.corner_p, skew_edges, speed_edges)
+    words = picks[corner]
+    straddles = int((words.min(axis=1) != words.max(axis=1)).sum())
+    near_edges = int((corner.min(axis=1) != corner.max(axis=1)).sum())
+    return Result(tuple(skew_edges), tuple(speed_edges), codes, worst, float(steps.sum()), float(boosts.sum()),
+                  straddles, near_edges)
 
 
 def score(result):
-    """Every die covered first, then the CI corners clear of the edges, then the mean slack of
-    the dies (to the millivolt), their worst slack, and every corner calibration clear of the
-    edges. Without the mean, a table of one code everywhere has no edges in the way and the
-    same worst slack, since the worst die gains nothing from any code."""
-    return (min(result.worst_slack, 0.0), -result.straddles, round(result.mean_slack, 3),
-            round(result.worst_slack, 3), -result.all_straddles)
+    """Every die held first, then the least assist over the dies, their worst slack (to the
+    millivolt), the corner dies one code at every calibration, and last clear of any edge."""
+    return (min(result.worst_slack, 0.0), -round(result.steps, 6), -round(result.boost_steps, 6),
+            round(result.worst_slack, 3), -result.straddles, -result.near_edges)
 
 
-def search(pairs, slacks, ci, every, start_skew, start_speed, passes=3):
+def search(dies_layout, slacks, start_skew, start_speed, passes=3):
     """Coordinate search over the eight edges, each kept strictly rising."""
     edges = [list(start_skew), list(start_speed)]
-    best = assign(edges[0], edges[1], pairs, slacks, ci, every)
+    best = assign(edges[0], edges[1], dies_layout, slacks)
     ranges = [(64, 255), (40, 255)]
     for _ in range(passes):
         moved = False
@@ -275,7 +306,7 @@ def search(pairs, slacks, ci, every, start_skew, start_speed, passes=3):
                         continue
                     trial = [list(edges[0]), list(edges[1])]
                     trial[axis][i] = value
-                    result = assign(trial[0], trial[1], pairs, slacks, ci, every)
+                    result = assign(trial[0], trial[1], dies_layout, slacks)
                     if score(result) > score(best):
                         best, edges, moved = result, trial, True
         if not moved:
@@ -283,18 +314,25 @@ def search(pairs, slacks, ci, every, start_skew, start_speed, passes=3):
     return best
 
 
-def generate(models_folder, rings_path, passes=3):
-    models = read_models(models_folder)
-    rings = read_rings(rings_path)
-    die_list = dies()
+def build(models, rings, step=DIE_STEP, passes=3):
+    """The table for corner models {(process, temp): model} and ring counts (read_rings)."""
+    die_list = dies(step)
     slacks = die_slacks(corner_slacks(models), die_list)
-    pairs = die_pairs(rings, die_list)
-    every = corner_pairs(rings, {p: list(itertools.product(rings[1], rings[2])) for p in PROCESSES})
-    ci = corner_pairs(rings, CI_CALIBRATIONS)
+    dies_layout = layout(die_pairs(rings, die_list), corner_pairs(rings))
     # a coordinate search stops where two neighbouring edges block each other, so it starts
     # from a few spreads of the edges and keeps the best
-    found = [search(pairs, slacks, ci, every, skew, speed, passes) for skew, speed in STARTS]
+    found = [search(dies_layout, slacks, skew, speed, passes) for skew, speed in STARTS]
     return max(found, key=score)
+
+
+def generate(models_folder, rings_path, passes=3):
+    return build(read_models(models_folder), read_rings(rings_path), passes=passes)
+
+
+def corner_words(table, rings):
+    """The codes that the table gives each corner die at every calibration: {process: set}."""
+    return {process: {table.lookup(*pair) for found in sets for pair in found}
+            for process, sets in corner_pairs(rings).items()}
 
 
 def render(result, source):
@@ -304,9 +342,11 @@ def render(result, source):
         "//",
         "// Generated by model/table.py (make code-table) from the margin model's corner files",
         f"// and ring counts in {source}; do not edit by hand.",
-        "// Each count pair has, of the codes that hold every die able to give those counts (calibrated",
-        "// anywhere in 0.76 to 0.84 V and 0 to 85 C and run anywhere in them), the one with the largest",
-        "// mean slack over those dies.",
+        "// Each count pair has the least assist that holds every margin at its limit (mean - 3 sigma,",
+        "// 0.76 to 0.84 V, 0 to 85 C) for every die able to give those counts when calibrated anywhere",
+        "// in the same ranges. Least assist is the fewest code steps in all, then the least boost.",
+        "// The edges give the least assist over the dies, then the largest worst slack, then the",
+        "// fewest corner-die calibrations within one count of another code, or of any edge.",
         f"// Worst slack over the table: {1e3 * result.worst_slack:.1f} mV above the margin limits.",
         "//",
         "// Skew bin = number of skew edges E with 128 * count_n >= E * count_p.",
@@ -342,10 +382,18 @@ def main(argv=None):
     parser.add_argument("rings", help="ring counts, csv")
     parser.add_argument("--out", default="rtl/code_table.txt")
     args = parser.parse_args(argv)
-    result = generate(args.models, args.rings)
+    try:
+        result = generate(args.models, args.rings)
+        words = corner_words(as_table(result), read_rings(args.rings))
+    except ModelError as failure:
+        print(f"table: {failure}", file=sys.stderr)
+        return 1
     Path(args.out).write_text(render(result, f"{args.models} and {args.rings}"))
-    print(f"table: worst slack {1e3 * result.worst_slack:.1f} mV, {result.straddles} CI calibrations "
-          f"and {result.all_straddles} corner calibrations one count from an edge")
+    print(f"table: worst slack {1e3 * result.worst_slack:.1f} mV, {result.steps:.2f} code steps over the dies; "
+          f"of the corner calibrations, {result.straddles} one count from another code and {result.near_edges} "
+          "from an edge")
+    for process, found in words.items():
+        print(f"table: {process} die gets " + ", ".join(f"NBL {n} boost {b}" for n, b in sorted(found)))
     return 0 if result.worst_slack >= 0 else 1
 
 

@@ -70,7 +70,10 @@ module agola_startup #(
         else if (count_p != '1) count_p <= count_p + 7'd1;
 
     // sample after the rings have stopped
-    logic [6:0] held_n, held_p;
+    // The samples are kept whatever the table holds, so that the calibration's flops and their
+    // timing do not depend on the generated table. One that gives every count pair the same word,
+    // as the margin model's does today, would otherwise let synthesis remove the counters.
+    (* keep *) logic [6:0] held_n, held_p;
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin

@@ -55,6 +55,8 @@ Xmonitor RO_EN RO_N RO_P VDDP VSS monitor
 
 * estimated wire loads until drawn
 Xw_nbl NBL VSS cparasitic c=15f
+Xw_vdda VDDA VSS cparasitic c=40f
+Xw_well VDDA VSS cparasitic c=50f
 Xw_wlen WLEN VSS cparasitic c=10f
 Xw_pre PRE_N VSS cparasitic c=20f
 Xw_sae SAE VSS cparasitic c=8f

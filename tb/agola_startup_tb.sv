@@ -13,6 +13,8 @@ module agola_startup_tb;
     localparam int RO_EN_RISE_EDGE = 3;
     localparam int READY_EDGE = 22;
     localparam int COUNTER_MAX = 127;
+    // four skew edges, four speed edges, a grid of five skew by five speed bins
+    localparam int TABLE_ENTRIES = 8 + 5 * 5;
 
     logic clk = 1'b0;
     logic rst_n;
@@ -176,6 +178,15 @@ module agola_startup_tb;
     initial begin
         // reset test: every output known once reset is asserted, before any clock edge
         #5 rst_n = 1'b0;
+
+        // A table with a hole leaves the same unknown word in the model and the DUT, which
+        // compare equal, so every entry that the decode can address must be known.
+        for (int i = 0; i < TABLE_ENTRIES; i++)
+            if ((^rom[i]) === 1'bx) begin
+                failures++;
+                $display("FAIL code table entry %0d is unknown", i);
+            end
+
         #(CLOCK_NS * 0.2);
         reset_seen = 1'b1;
         cases++;

@@ -136,6 +136,26 @@ def test_a_ring_that_does_not_run_fails():
         counters.check_running(3, "count_p")
 
 
+def test_window_from_the_row():
+    assert counters.window_length(None) == counters.WINDOW == pytest.approx(200e-9)
+    # the whole calibration window, 16 cycles of the 16 MHz CLK
+    assert counters.WHOLE_WINDOW == pytest.approx(1e-6)
+    assert counters.window_length("1000.0") == pytest.approx(1e-6)
+    assert counters.window_length("400") == pytest.approx(400e-9)
+    for text in ("", "1 us", "0", "-200", "1062.5"):
+        with pytest.raises(counters.CountersError, match="window_ns"):
+            counters.window_length(text)
+
+
+def test_deck_runs_the_window():
+    env = {"vdd": 0.84, "corner": "ff_hot", "header": "header.spice", "netlist": "cells.spice"}
+    clocks = {"count_n": "ro_n", "count_p": "ro_p"}
+    text, _ = counters.deck(env, "cells.spice", "logic.spice", ["clk", "rst_n", "ro_n", "ro_p"], clocks, 1e-6)
+    assert "1.0250e-06 0.84 1.0251e-06 0)" in text  # RO_EN falls 1 us after it rose at 25 ns
+    assert "find v(xlogic.count_n6) at=1.0700e-06" in text
+    assert "tran 0.1n 1.0710e-06" in text
+
+
 def test_register_value_from_levels():
     vdd = 0.76
     assert counters.register_value([vdd, vdd, 0, vdd, 0, 0, 0], vdd) == 11

@@ -71,10 +71,13 @@ open.
 | model_current (project) | at most 15 mV | 8.6 mV at tt (27 C, between the committed 0 and 85 C files); 0 at the other corners | model |
 | model_code_slack (project) | at least 0 mV | 68.8 mV at ss_cold, the least of the five | model |
 
-Every corner calibrated to NBL code 2 and boost code 2, except ff_hot at 0.84 V (boost 3). Of
-the four planted faults, window_short (logic bench, 231 failed checks), boost_plates_inverted
-(row_hs_rsnm 46.3 mV) and nbl_unit_1x (model_current 58.3 to 83.7 mV at the five corners) were
-caught; boost_code_inverted was not (row_hs_rsnm 109.2 mV, pending).
+The margin model, refitted from assist levels taken with the control's own phases, finds that no
+die needs assist between 0.76 and 0.84 V, so the generated table gives NBL code 0 and boost code 0
+to every count pair; the datasheet (Assist codes) gives, for each corner, the supply below which
+each assist starts to be needed (669 mV for the NBL of the sf die at 0 C, the highest). Of the
+planted faults, window_short, skew_swapped, skew_stuck and speed_strict (logic bench) and
+nbl_unit_1x (model_current) are aimed at this configuration; with boost code 0 everywhere the two
+boost faults are aimed at the drawn core's boost_step row.
 
 The drawn core has its own configuration, signoff/core.toml (datasheet, Drawn core): DRC 0
 errors, LVS matched and extracted for all three cells, NBL depth, boost step and write step 1
@@ -127,9 +130,10 @@ the schematic (worst read SNM mean - 3 sigma 132.4 mV at ss_cold_bcs, worst stan
 ff_hot_low).
 
 `make code-table` regenerates the margin model's corner files and the code table: it runs the
-rings bench at the five corners, three supplies and three temperatures and the model bench at
-the five corners at 0 and 85 C (about 35 CPU minutes), gathers them into model/data and
-generates rtl/code_table.txt by the rule in the datasheet. `python3 -m model.plot` draws the
+phases bench (the control through a write) at the five corners, four supplies and three
+temperatures, the rings bench at the five corners, three supplies and three temperatures and
+the model bench at the five corners at 0 and 85 C, gathers them into model/data and generates
+rtl/code_table.txt by the rule in the datasheet. `python3 -m model.plot` draws the
 datasheet's model plots from model/data (it needs matplotlib, which CI does not install).
 `make cross-calibration` runs the pattern on dies that calibrate at one end of the ranges and
 work at the other (doc/cross_calibration.md).

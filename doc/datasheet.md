@@ -62,31 +62,66 @@ returns one stage later.
 Each code sets a 2-bit depth. The NBL code selects units of a 1x and a 2x cmim bank that
 couple the low bitline below VSS when WE2 fires; code 0 keeps the clamp on. The boost code
 selects units of the boost bank that lift the array supply VDDA above VDD while any wordline
-is high; code 0 keeps the switch on. The levels bend sharply with supply between 0.7 and
-0.8 V and move with temperature. The table gives
-the levels at 0.76 V from the margin model's own block runs (`make code-table`, 2026-12-24,
-extracted generator and boost): the NBL level is the loaded line at the flip of the last of
-four written cells, and the boost step is the lowest VDDA during a read of a row that holds
-alternating data.
+is high; code 0 keeps the switch on. The boost is on for every access, so a write always runs
+on the boosted VDDA that its code gives.
 
-| Code | NBL, tt 0 C | NBL, tt 85 C | NBL, sf_cold | NBL, ss_cold | Boost, tt 85 C | Boost, ff_hot | Boost, fs_hot | Boost, ss_cold |
-|---|---|---|---|---|---|---|---|---|
-| 0 | 0 | 0 | 0 | 0 | 0 | -1 mV | 0 | 0 |
-| 1 | -21 mV | -51 mV | -11 mV | 0 | +1 mV | +31 mV | +5 mV | -8 mV |
-| 2 | -130 mV | -154 mV | -107 mV | -19 mV | +66 mV | +77 mV | +66 mV | -9 mV |
-| 3 | -156 mV | -218 mV | -136 mV | -7 mV | +72 mV | +119 mV | +76 mV | -11 mV |
+The block benches that measure an assist level take their edges from the control's own phases
+at their corner, supply and temperature. The phases bench (benches/phases.py) runs the control
+with its decoders, a wordline driver and bit 0's column group through a write and a read, and
+`make code-table` gathers it at the five corners, 0.70 to 0.84 V and 0, 27 and 85 C into
+model/data/phases.csv, which the sampled benches read. The model bench runs the control
+itself at each of its supplies. BST_EN leads the write wordline by 2.9 ns (ff_hot) to 5.8 ns
+(ss_cold) at 0.76 V, so the boost has settled before any cell opens, and WE2 follows the
+wordline by 2.7 to 3.7 ns.
 
-Note that at ss_cold neither assist works at 0.76 V. The NBL line reads within 20 mV of VSS
-when the last of the four written cells flips, and every boost code leaves VDDA 8 to 11 mV
-below VDD while the wordline is high. The cause has not been examined. Neither is needed there: the ss die keeps 72 mV of
-slack above its limits without any assist.
+The NBL level is taken from a write of four bits on one line with the extracted generator and
+write drivers. The coupled pulse reaches its deepest point about a nanosecond after WE2 and
+then decays as the written columns pull on the line (tt, 0.8 V, code 3: from -197 mV to -45 mV
+within a nanosecond), so the level that counts is the one the line still holds a cell's flip
+time after its deepest point. The boost step is the lowest VDDA while the wordline is high, with
+the whole array (256 cells, its n-well and wire) on VDDA. The table gives both at 0.76 V from
+the margin model's runs (`make code-table`, 2026-12-24, model bench at 0 and 85 C).
+
+| Code | NBL, tt 0 C | NBL, sf_cold | NBL, ss_cold | Boost, tt 85 C | Boost, ff_hot | Boost, fs_hot | Boost, ss_cold |
+|---|---|---|---|---|---|---|---|
+| 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 1 | -47 mV | -40 mV | -46 mV | +37 mV | +30 mV | +33 mV | +40 mV |
+| 2 | -95 mV | -75 mV | -87 mV | +84 mV | +73 mV | +76 mV | +90 mV |
+| 3 | -139 mV | -116 mV | -127 mV | +127 mV | +112 mV | +116 mV | +137 mV |
+
+Code 0 keeps the clamp and the switch on and is taken as no assist; its runs read within 1 mV
+of it. Both levels grow with code at every corner, supply and temperature that the model runs
+(0.66 to 0.84 V), and the model bench fails on a code that gives less than the one below it.
+
+![NBL and boost levels against code at each corner, 0.70 to 0.84 V](assist_levels.png)
 
 The start-up logic counts each ring for 16 cycles (1 us) into a counter that saturates at 127,
 then maps the pair of counts to the two codes through rtl/code_table.txt. The table reads skew
 from the ratio of the counts and speed from their sum. It is generated from the margin model
-(`make code-table`, below). As generated today it gives NBL code 2 to every count pair, and
-boost code 2, or code 3 where the two counts sum to 133 or more (ff dies, and tt dies that
-wake at 0.84 V).
+(`make code-table`, below), and today it gives NBL code 0 and boost code 0 to every count pair:
+the model finds that no die needs either assist anywhere from 0.76 to 0.84 V and 0 to 85 C. The
+assist starts to be needed only below the rail, at the supplies in the table (model, the
+highest supply at which the margin that the assist serves falls to its limit without assist:
+the write margin to 0 mV for the NBL, the row half-select read SNM to 60 mV for the boost, both
+at mean - 3 sigma).
+
+| Die | NBL needed below | Boost needed below |
+|---|---|---|
+| tt, 0 C | 515 mV | 469 mV |
+| tt, 85 C | 450 mV or lower | 468 mV |
+| ss, 0 C | 504 mV | 486 mV |
+| ss, 85 C | 450 mV or lower | 489 mV |
+| ff, 0 C | 514 mV | 450 mV or lower |
+| ff, 85 C | 450 mV or lower | 450 mV or lower |
+| sf, 0 C | 669 mV | 450 mV or lower |
+| sf, 85 C | 603 mV | 450 mV or lower |
+| fs, 0 C | 450 mV or lower | 545 mV |
+| fs, 85 C | 450 mV or lower | 550 mV |
+
+450 mV is the lowest supply of the model's cell runs. The sf die at 0 C is the closest: its
+write margin keeps 38.8 mV at mean - 3 sigma at 0.76 V without NBL. The monitor, the counters
+and both banks stay in the macro, so a table generated from a later model (a drawn array, a
+different cell) can give assist without a change to the circuit.
 
 ## Margin model
 
@@ -97,29 +132,32 @@ column half-selected cell with one bitline at the NBL level. Each margin is a qu
 supply about 0.76 V plus a linear term in its assist level, fitted to cell runs at 0.45, 0.55,
 0.65, 0.82 and 0.92 V, and each code's assist level comes from the generator and boost runs
 described above. Mismatch enters through each device's threshold sensitivity, with the kit's
-Pelgrom coefficient (sigma of Vt = A / sqrt(W L)). A margin counts at mean - 3 sigma, and Vmin
-for a code pair is the lowest supply from which the worst of the three stays above zero.
+Pelgrom coefficient (sigma of Vt = A / sqrt(W L)). A margin counts at mean - 3 sigma against
+its limit: the specification's 60 mV for the two SNMs and 0 mV for the write margin. Vmin for a
+code pair is the lowest supply from which all three stay at or above their limits.
 
 | Figure (model, `make code-table`, 2026-12-24) | tt 0 C | tt 85 C | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| write margin at 0.76 V, no assist, mean | 143 mV | 173 mV | 134 mV | 185 mV | 92 mV | 228 mV |
-| read SNM at 0.76 V, no boost, mean | 175 mV | 165 mV | 171 mV | 162 mV | 197 mV | 143 mV |
+| write margin at 0.76 V, no assist, mean | 142 mV | 173 mV | 133 mV | 184 mV | 92 mV | 228 mV |
+| read SNM at 0.76 V, no boost, mean | 175 mV | 166 mV | 171 mV | 162 mV | 198 mV | 143 mV |
 | hold SNM at 0.76 V, no NBL, mean | 326 mV | 310 mV | 324 mV | 298 mV | 328 mV | 286 mV |
-| sigma of write, read, hold margin | 18.4, 11.6, 8.2 mV | 18.7, 11.4, 8.1 mV | 19.8, 11.8, 9.1 mV | 18.5, 11.2, 7.8 mV | 17.8, 11.8, 8.1 mV | 19.2, 11.1, 9.3 mV |
-| Vmin, no assist | 515 mV | at most 450 mV | 504 mV | at most 450 mV | 668 mV | at most 450 mV |
-| calibrated codes (NBL/boost) | 2/2 | 2/2 | 2/2 | 2/3 | 2/2 | 2/2 |
-| Vmin, calibrated codes | at most 450 mV | at most 450 mV | at most 450 mV | at most 450 mV | 551 mV | at most 450 mV |
-| worst slack above the limits, 0.76 to 0.84 V, calibrated codes | 77.8 mV | 110.4 mV | 68.8 mV | 132.1 mV | 96.4 mV | 87.5 mV |
+| sigma of write, read, hold margin at 0.76 V | 18.4, 11.6, 8.2 mV | 18.7, 11.4, 8.1 mV | 19.8, 11.8, 9.1 mV | 18.5, 11.2, 7.8 mV | 17.8, 11.8, 8.1 mV | 19.2, 11.1, 9.3 mV |
+| calibrated codes (NBL/boost) | 0/0 | 0/0 | 0/0 | 0/0 | 0/0 | 0/0 |
+| worst slack above the limits, 0.76 to 0.84 V | 80.3 mV | 71.5 mV | 73.9 mV | 68.4 mV | 38.8 mV | 49.7 mV |
+| Vmin, no assist | 515 mV | 468 mV | 504 mV | 450 mV or lower | 669 mV | 550 mV |
+| Vmin, NBL 3 / boost 3 alone | not measured / 730 mV | not measured | not measured / 805 mV | not measured | not measured / 834 mV | not measured |
 
-ss_cold and sf_cold are taken at 0 C, ff_hot and fs_hot at 85 C. A Vmin of at most 450 mV
-lies at or below the lowest cell run. Below 0.7 V the write path of the slow corners stops
-writing within 12 ns, so no assist level is run there and the model keeps each code's 0.7 V
-share of the supply. Vmin is therefore the cell's, not the macro's: the macro's own floor is
-the pattern, which passes at 0.7 V at every corner. The threshold-only sigma of the read SNM is larger than the sampled row gives with the kit's
-full mismatch model (11.1 against 8.5 mV at fs_hot over 100 samples with boost code 2, in the
-clean-clone CI run of 05:11 UTC on 2026-12-24), so the model errs on the safe side there. That
-of the write margin is about equal (17.8 against 18.3 mV at sf_cold over 30 samples with NBL
-code 2, same run).
+ss_cold and sf_cold are taken at 0 C, ff_hot and fs_hot at 85 C. 450 mV is the lowest cell
+run. The assist levels are run from 0.66 V up, since below that the control no longer closes a
+write inside the high half of the clock at ss_cold, and the model does not carry a level below
+its lowest run. A Vmin with assist that would lie below 0.66 V is therefore printed as not
+measured, and so is the Vmin gain of the stretch row wherever one of its two Vmins is. With the
+table's codes 0/0 the gain is 0 wherever it is measured. Boost alone raises the Vmin of the
+slow-NMOS dies (sf at 0 C: 669 mV without assist, 834 mV with boost code 3), because it costs
+write margin, which is why the table takes less boost before less NBL among codes with the same
+number of steps. The threshold-only sigma of the read SNM is larger than the sampled row gives
+with the kit's full mismatch model (11.1 against 8.5 mV at fs_hot over 100 samples, in the
+clean-clone CI run of 05:11 UTC on 2026-12-24), so the model errs on the safe side there.
 
 ![Write margin against supply by NBL code](write_margin.png)
 
@@ -131,26 +169,30 @@ The plots are drawn by `python3 -m model.plot` from the committed model files. S
 mean - 3 sigma, dotted lines the mean, and the points are the cell runs without assist. The
 grey band is the rail's range.
 
-The code table follows one rule. A die is a point in the process square between the five
+The code table follows one rule: each count pair gets the least assist that holds every die
+able to give it at its limits. A die is a point in the process square between the five
 corners, and its ring counts and margins are drawn linearly between them. A die's slack for a
-code is its worst margin at mean - 3 sigma above the specification's 60 mV for the two SNMs,
-and above zero for the write margin, over 0.76 to 0.84 V and both ends of 0 to 85 C. The dies
-of a count pair are all that can give it, with one count either way on each ring, calibrated
-anywhere in 0.76 to 0.84 V and 0 to 85 C. Calibration and operation are taken apart, so a die
-that wakes hot at 0.84 V and works cold at 0.76 V is covered. Of the codes that hold every
-die of the pair at or above zero slack, and lie at or above the least assist that one of them
-needs, the pair gets the one with the largest mean slack over its dies. A code that buys less
-than 5 mV over a smaller one is not taken. The edges between the count bins are placed by a
-search that keeps the specification's corners, at every supply and temperature where their
-rows calibrate, more than one count from an edge, and then maximises the mean slack of the
-dies. Every die keeps at least 66.2 mV of slack (the ss die, which no code helps).
+code is its worst margin at mean - 3 sigma above its limit, over 0.76 to 0.84 V (every 5 mV)
+and both ends of 0 to 85 C. The dies of a count pair are all that can give it, with one count
+either way on each ring, calibrated anywhere in 0.76 to 0.84 V and 0 to 85 C, so a die that
+wakes hot at 0.84 V and works cold at 0.76 V is covered. Least assist means the fewest code
+steps in all, then less boost, because the boost lifts VDDA on every access and costs write
+margin. A slow-NMOS die therefore gets boost only where its reads need it. The edges between
+the count bins are placed by a search that scores, in this order, every die held, the least
+assist over the dies, the worst slack, and the corner dies, calibrated anywhere in the ranges,
+kept more than one count from a bin of another code and then from any edge. Today every die is
+held at 0/0 with at least 38.8 mV of slack (the sf die at 0 C, write margin at 0.76 V), so the
+whole grid reads 0/0, and no corner calibration lies within one count of an edge.
 
 The model bench (`signoff sim signoff/agola.toml model`) fits the model afresh at its corner
-in about 3.2 CPU minutes and prints the write margin at 0.76 V with the calibrated codes from
-the model and from a wordline sweep at the transistors' own assist levels. It also prints the
-largest change of a mean margin or an assist level against the committed model files that the
-table came from. A change of more than 15 mV at any corner fails CI, so the table is
-regenerated when the circuit moves.
+and prints the write margin at 0.76 V with the calibrated codes from the model and from a
+wordline sweep at the transistors' own assist levels. It also compares its fit with the
+committed model files that the table came from: every mean margin without assist, every assist
+level and the sigmas at 0.76, 0.80 and 0.84 V, and the assist levels at 0.76 V at the other end
+of the temperature range, run apart for that. A change of more than 15 mV fails CI
+(model_current), and so does a ring count that differs from model/data/rings.csv by more than
+one (model_rings_current), so the table is regenerated when the circuit moves. The bench also
+prints the supply below which each assist starts to be needed (onset_nbl_mv, onset_boost_mv).
 
 ## Start-up logic
 
@@ -162,9 +204,10 @@ release. The self-checking Icarus testbench (tb/agola_startup_tb.sv) runs it aga
 reference model, with the reset test that fails on any unknown output.
 
 Yosys maps the logic onto the kit's standard cells with the typical Liberty (rtl/synth.tcl).
-With today's table this gives 152 cells, 38 of them flops: NBL code 2 is the
-same for every count pair, so its flops fold into READY, and the ratio compares go. A table
-that uses every code bit gives 41 flops. The table is read at synthesis, so every bench
+With today's table, which gives 0/0 to every count pair, the code flops fold away and 37 flops
+remain; a table that uses every code bit gives 41. The sampled counts carry a keep attribute, and
+the flow holds the counters and samples through floorplanning (flow/keep.tcl), so the counters
+stay in the netlist whatever the table holds. The table is read at synthesis, so every bench
 that simulates the gates synthesises them again in its own run folder, and agola/gates.py
 writes the gate netlist as a SPICE subcircuit of the kit's cells. The kit's timing views start
 at 1.08 V, so we check the ring counters, which run faster than CLK, on transistors. The
@@ -188,13 +231,20 @@ and RO_P as its inputs, so its leakage and clock load in power-down are in the s
 Its flops need no .ic: every node starts at 0 V and RSTL_N, low from the start and again from
 power-down until VDDP is good after the wake, clears them.
 
+The logic bench runs the testbench twice, against the generated table and against
+tests/cases/code_table_fixed.txt, whose grid bins all differ, so a wrong skew or speed bin
+cannot hide behind equal words; its figures are the sums over both. The counters bench also
+runs the whole 16-cycle window (1 us) at ff_hot, 0.84 V, 0 C, the fastest rings, where the
+counts reach 90 and 94 and bits 4 to 6 switch (row counters_whole_window).
+
 The flow bench (`make flow`, flow/run.py) takes the logic through the kit's stock OpenROAD
-flow to a routed block and times it with OpenSTA at the kit's slow (1.08 V, 125 C) and fast
+flow to a routed block at 15% core utilisation and times it with OpenSTA at the kit's slow (1.08 V, 125 C) and fast
 (1.32 V, -40 C) Liberty together, with a 5% derate, CLK at 62.5 ns and each ring clock at
 5 ns in a group of its own. It counts routing DRC, antenna nets, the kit's KLayout DRC on the
 final GDS (without the whole-chip density rules) and Liberty slew, capacitance and fanout
 limits as violations, and runs the testbench on the routed netlist with the kit's cell models
-(zero delay). The flow's `make lvs` fails as installed and is not run.
+(zero delay). Since synthesis folds the table into the logic, the fixed table is checked on a
+netlist that the flow's synthesis makes from it, not placed and routed. The flow's `make lvs` fails as installed and is not run.
 
 ## Power-down
 

@@ -414,6 +414,54 @@ gave them; all come from schematic simulations unless a note says otherwise.
   and the table splits on speed at 133 counts with every CI calibration clear of the edges
   (`make code-table`, 2026-12-24).
 
+- **The assist levels were taken on the wrong timing.** The boost and NBL decks that fed the
+  model raised BST_EN 1 ns before WL and fired WE2 a fixed time after it, while the drawn boost
+  takes 1.35 to 2.05 ns to reach half its swing and the control leads the wordline by 2.9 to
+  5.8 ns. At ss_cold, 0.76 V every boost code read VDDA below VDD and NBL code 3 read -7 mV, and
+  the levels bent and crossed between codes below 0.8 V. Fix: the block decks take the
+  control's own phases (the phases bench, gathered into model/data/phases.csv), and the model
+  bench runs the control at each of its supplies. With them ss_cold, 0 C at 0.76 V reads
+  +40/+90/+137 mV of boost and -46/-87/-127 mV of NBL for codes 1/2/3, and every level grows
+  with code from 0.66 to 0.84 V (`make code-table`, 2026-12-24).
+- **The NBL is a pulse.** With the control's timing the four written cells have flipped before
+  WE2, and their columns pull the line back towards VSS within about a nanosecond of its
+  deepest point (tt, 0.8 V, code 3: -197 mV, then -45 mV one nanosecond later). Both the
+  deepest level and the level as WL falls (about -2 mV) misstate what a weak cell sees. Fix:
+  the level counted is the one the line holds a cell's flip time after its deepest point
+  (tt, code 3: -148 mV). The run ends 6 ns after WE2, since the first cut of the re-timed deck,
+  run to the wordline's fall, made each column half-select hold sample about 50% dearer.
+- **The control does not close a write below 0.66 V at ss_cold.** At 0.62 and 0.64 V, 0 C the
+  boost ends before the write wordline falls, because the access runs past the falling CLK.
+  The assist runs therefore start at 0.66 V, and a Vmin with assist below that is printed as
+  not measured rather than taken from a level scaled down from 0.70 V.
+- **The least-assist rule gives 0/0 everywhere, and synthesis then removed the counters.**
+  With the re-timed levels every die holds its limits from 0.76 to 0.84 V without assist (the
+  sf die at 0 C keeps 38.8 mV), so the table reads 0/0 in every bin. Yosys then removed the
+  ring counters as dead logic, which left the counters benches and the gate-level testbench,
+  which probes the sampled counts, with nothing to run. Fix: the sampled counts carry a keep
+  attribute, so the counters stay whatever the table holds (37 flops against 41 with a table
+  that uses every code bit). The smaller routed block (144 cells against 206) then left too
+  little width for the platform's TopMetal1 straps (PDN-0185) at 25% and at 20% core
+  utilisation, so the flow now places at 15%.
+- **With boost code 0 the macro's rows no longer exercise the boost bank.** The planted faults
+  boost_plates_inverted and boost_code_inverted, aimed at row_hs_rsnm, move nothing there once
+  the table gives code 0. Both are now aimed at the drawn core's boost_step row, which runs the
+  bank at code 3 on the whole array's load.
+- **nbl_worth: code 0 never failed.** Three attempts, each 25 fixed-seed samples of four bits
+  written on one NBL line at sf_cold with the control's phases:
+
+  | Attempt | Supply, VDDA | Fails, code 2 / code 0 | Slowest flip after WL, code 2 / code 0 |
+  |---|---|---|---|
+  | CI run of 05:11 UTC on 2026-12-24 (commit 5190c44) | 0.76 V, VDDA at VDD | 0 / 0 | 2.57 ns (earlier 30-sample run) |
+  | boost code 2 on the loaded VDDA | 0.76 V, 768 to 804 mV | 0 / 0 | 2.93 / 2.93 ns, WE2 at 2.80 ns |
+  | boost code 2 on the loaded VDDA | 0.70 V, 689 to 721 mV | 0 / 0 | 5.11 / 5.72 ns in a 10.3 ns wordline |
+
+  The written cells' own fight pulls the floating VDDA down by 50 to 80 mV before they flip,
+  which helps the write. Without assist the static write margin at 0.70 V is 61.5 mV mean with
+  16.3 mV sigma (10 samples), so a failing cell lies about 3.8 sigma out, beyond any sample
+  count that CI can afford. A fixed weak cell (its devices shifted to a set number of sigmas)
+  would show the NBL's worth in one run; it is not built yet (pending, nbl_worth).
+
 ## Drawn core
 
 - **A planted fault's build failed on the kit's PCell library.** In the clean-clone CI run of
