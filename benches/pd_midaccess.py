@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """PD and RST_N asserted in the middle of reads and writes, with a weak half-selected cell in the row."""
+import dataclasses
 import re
 import sys
 from pathlib import Path
@@ -21,6 +22,7 @@ CUTS = [("read", 6, "pd", 6.5e-9), ("write", 10, "pd", 10e-9),
 NORMAL = [("write", 3, 0xA), ("read", 4, None)]
 READY_AT = [2, 9, 13, 17, 21]
 CYCLES = 22
+BOOST_CODE = 3
 
 
 def edge(k):
@@ -108,7 +110,9 @@ def worst_droop(before, lowest):
 def main():
     env = ngspice.environment()
     vdd, half = env["vdd"], env["vdd"] / 2
-    found = codes.emulate(env["dir"])
+    # The boost runs at its deepest code whatever the table gives: the hold that keeps it up until
+    # every wordline is low must serve any table, and with code 0 there would be no boost to lose.
+    found = dataclasses.replace(codes.emulate(env["dir"]), bst=BOOST_CODE)
     print(f"nbl_code = {found.nbl}")
     print(f"bst_code = {found.bst}")
     cells = pattern.initial_cells()

@@ -255,8 +255,9 @@ signoff/pending.
      - wm and nbl_write run the boost with the calibrated code on a VDDA loaded by the whole
        array (256 cells, the n-well estimate and the wire), with the control's write phases;
        the macro's VDDA gets the same wire and well.
-     - Rows cell_wm and nbl_write at sf_cold; model_wm_sampled compares the model's write
-       margin with the sampled mean there.
+     - Rows cell_wm (42.5 mV, 30 samples), nbl_write (0 fails, 25 samples) and
+       model_wm_sampled (model 7.7 mV above the sampled mean) at sf_cold, 0.76 V, in the
+       clean-clone CI run of 16:24 UTC on 2026-12-24, with the table's codes 0/0.
    * - R18
      - The generated table had collapsed (every die NBL 2, boost by speed alone) because its
        rule put no cost on assist.
@@ -266,7 +267,7 @@ signoff/pending.
        the model finds that no die needs assist in that range, so the table gives 0/0 to every
        pair; the datasheet gives each die's supply below which each assist is needed. The
        ring samples carry a keep attribute, so synthesis keeps the counters whatever the
-       table holds.
+       table holds, and the flow holds them through floorplanning.
      - Unit tests of the rule on made-up corner models whose needs differ, and on the
        committed model; the corner dies' words and edge clearance at every calibration.
    * - R19

@@ -35,41 +35,48 @@ fast-NMOS dies. Everything is sg13_lv MOS and cap_cmim from the kit.
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` started at 05:11 UTC on
-2026-12-24 (commit 5190c44, empty HOME, eight cores), read from its bench logs
-(build/signoff/agola/spec) and its verdicts. The pattern and mid-access rows simulate the drawn
-core (nblgen, boost, writedriver) from its extraction and every other block from its schematic
-with estimated wire loads; of the sampled rows, rsnm's boost and the NBL generator and write
-drivers of hsnm, wm and nbl_write are extracted, the rest schematic. The margin model's figures
-come from the model bench, which fits the model to block runs at the same corner (extracted
-generator and boost, schematic cell). `signoff/pending` lists every row and part that is still
-open.
+The figures below come from the clean-clone run of `.ci/run` started at 16:24 UTC on
+2026-12-24 (commit c8bdef4, empty HOME, eight cores), read from its bench logs
+(build/signoff/agola/spec) and its verdicts, except pd_midaccess and vddp_droop. Their bench
+measured the boost's fall, which code 0 never gives, and stopped in that run; it now runs boost
+code 3 whatever the table gives, and its figures come from `signoff sim signoff/agola.toml
+pd_midaccess --corner fs_hot` on the mended bench at 17:35 UTC. The pattern and mid-access rows simulate
+the drawn core (nblgen, boost, writedriver) from its extraction and every other block from its
+schematic with estimated wire loads; of the sampled rows, rsnm's boost and the NBL generator,
+boost and write drivers of hsnm, wm and nbl_write are extracted, the rest schematic. The block
+benches take their edges from the control's own phases (datasheet, Assist codes). The margin
+model's figures come from the model bench, which fits the model to block runs at the same
+corner (extracted generator and boost, schematic cell and control). `signoff/pending` lists
+every row and part that is still open.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
 | pattern (fails) | 0 bits | 0 at tt, ss_cold, ff_hot, sf_cold and fs_hot | 0.76 V, extracted core |
 | pattern_tt (fails) | 0 bits | 0 | tt, 0.76 V, extracted core |
-| read_access | at most 12 ns | 5.057 ns (tt 3.826, ff_hot 3.165, sf_cold 3.699, fs_hot 4.064) | ss_cold, 0.76 V, extracted core |
-| row_hs_rsnm | at least 60 mV | 148.5 mV (mean 173.91, sigma 8.48, 100 samples) | fs_hot, 0.76 V, extracted boost, schematic cell |
-| col_hs_hsnm | at least 60 mV | 255.6 mV at fs_hot, the worst of the five corners (60 samples each) | 85 C, 0.76 V, extracted NBL generator and write drivers, schematic cell |
+| read_access | at most 12 ns | 5.056 ns (tt 3.834, ff_hot 3.187, sf_cold 3.705, fs_hot 4.065) | ss_cold, 0.76 V, extracted core |
+| row_hs_rsnm | at least 60 mV | 107.5 mV (mean 133.7, sigma 8.72, 100 samples), boost code 0 | fs_hot, 0.76 V, extracted boost, schematic cell |
+| col_hs_hsnm | at least 60 mV | 255.7 mV at fs_hot, the worst of the five corners (60 samples each), NBL code 0 | 85 C, 0.76 V, extracted NBL generator and write drivers, schematic cell |
 | reset_to_ready | at most 2 us | 1.374 us at every corner (1.3737 to 1.3739), with the generated table's codes | all five, schematic |
-| standby | at most 2 uA | 0.613 uA with the synthesised start-up logic on VDDP, 0 cells lost, 0 read fails, CLK running through power-down | ff_hot, 0.84 V, extracted core |
-| energy | at most 2 pJ | 0.864 pJ (access 3.427 ns) | tt, 0.8 V, extracted core |
-| model_wm | at most 20 mV | 1.4 mV (model 286.0, transistors 284.6 mV, codes 2/2) | tt, model against schematic cell |
-| logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknowns | RTL |
-| flow_violations | 0 | 0 (routing DRC, antennas, the kit's KLayout DRC, Liberty limits) | routed, 206 cells |
-| flow_setup_slack, flow_hold_slack | at least 0 ns | setup 3.144 ns, hold 0.126 ns | the kit's slow and fast Liberty, 5% derate |
-| pattern_0v70 (stretch) | 0 bits | 0 at tt, ff_hot and fs_hot (access 4.620, 3.598, 4.846 ns); not measured at ss_cold and sf_cold, where the runs stopped (pending, pattern_0v70_stops) | 0.7 V, extracted core |
-| vmin_gain (stretch) | at least 100 mV | 117 mV at sf_cold (668 to 551 mV), 54 at ss_cold, 21 at tt, 0 at ff_hot and fs_hot; the calibrated Vmin lies at or below the model's lowest run (450 mV) everywhere but sf_cold, so those gains are floors | model |
-| pd_midaccess (project) | 0 cells | 0, every wordline low 3.399 ns or more before the boost drops | fs_hot, 0.76 V, extracted core |
-| vddp_droop (project) | at most 20 mV | 18.6 mV | fs_hot, 0.76 V, extracted core |
-| cell_wm (project) | at least 0 mV | 125.2 mV (mean 180.07, sigma 18.29, 30 samples) | sf_cold, 0.76 V, extracted NBL generator and write driver, schematic cell |
-| nbl_write (project) | 0 cells | 0 over 25 samples; 0 at code 0 as well (pending, nbl_worth) | sf_cold, 0.76 V, extracted NBL generator and write driver, schematic cell |
+| standby | at most 2 uA | 0.612 uA with the synthesised start-up logic on VDDP, 0 cells lost, 0 read fails, CLK running through power-down | ff_hot, 0.84 V, extracted core |
+| energy | at most 2 pJ | 0.667 pJ (access 3.436 ns) | tt, 0.8 V, extracted core |
+| model_wm | at most 20 mV | 2.0 mV (model 152.6, transistors 154.6 mV, codes 0/0) | tt, model against schematic cell |
+| logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknowns, against the generated and the fixed table | RTL |
+| flow_violations | 0 | 0 (routing DRC, antennas, the kit's KLayout DRC, Liberty limits) | routed, 164 cells |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | setup 3.324 ns, hold 0.124 ns | the kit's slow and fast Liberty, 5% derate |
+| pattern_0v70 (stretch) | 0 bits | 0 at ff_hot, sf_cold and fs_hot (access 3.598, 4.524, 4.847 ns); not measured at tt and ss_cold, where the runs stopped (pending, pattern_0v70_stops) | 0.7 V, extracted core |
+| vmin_gain (stretch) | at least 100 mV | 0 at tt, ss_cold, sf_cold and fs_hot (codes 0/0); not measured at ff_hot, where both Vmins lie at the cell runs' 450 mV floor (pending, vmin_gain_stretch) | model |
+| pd_midaccess (project) | 0 cells | 0, every wordline low 3.472 ns or more before the boost drops, boost code 3 (signoff sim after the CI run, 272.6 CPU s) | fs_hot, 0.76 V, extracted core |
+| vddp_droop (project) | at most 20 mV | 16.0 mV (same run) | fs_hot, 0.76 V, extracted core |
+| cell_wm (project) | at least 0 mV | 42.5 mV (mean 84.5, sigma 14.0, 30 samples), codes 0/0 | sf_cold, 0.76 V, extracted NBL generator, boost and write driver, schematic cell |
+| model_wm_sampled (project) | within 20 mV | 7.7 mV (model's mean write margin above the sampled mean, 30 samples) | sf_cold, 0.76 V, model against schematic cell |
+| nbl_write (project) | 0 cells | 0 over 25 samples; the calibrated NBL code is 0 (pending, nbl_worth) | sf_cold, 0.76 V, extracted NBL generator, boost and write driver, schematic cell |
 | read_mc (project) | 0 reads | 0 over 60 samples | ss_cold, 0.76 V, schematic cell and sense amplifier |
 | counters (project) | 0 edges | 0 missed at every corner (7 to 15 edges a ring in 200 ns) | 0.76 V, synthesised counters and monitor rings on transistors |
-| flow_gates, flow_gate_reset (project) | 0, 0 | 0 failures, 0 unknowns | routed netlist, zero delay |
-| model_current (project) | at most 15 mV | 8.6 mV at tt (27 C, between the committed 0 and 85 C files); 0 at the other corners | model |
-| model_code_slack (project) | at least 0 mV | 68.8 mV at ss_cold, the least of the five | model |
+| counters_whole_window (project) | 0 edges | 0 missed (90 and 94 edges in 1 us) | ff_hot, 0.84 V, 0 C, same |
+| flow_gates, flow_gate_reset (project) | 0, 0 | 0 failures, 0 unknowns | routed netlist with the generated table, synthesised netlist with the fixed table, zero delay |
+| model_current (project) | at most 15 mV | 5.1 mV at tt (27 C, between the committed 0 and 85 C files); 0 at the other corners | model |
+| model_rings_current (project) | at most 1 count | 0 at every corner | code emulation against model/data/rings.csv |
+| model_code_slack (project) | at least 0 mV | 38.8 mV at sf_cold, the least of the five | model |
 
 The margin model, refitted from assist levels taken with the control's own phases, finds that no
 die needs assist between 0.76 and 0.84 V, so the generated table gives NBL code 0 and boost code 0
@@ -94,27 +101,29 @@ minutes and how many segments needed a second integration setting. In the CI run
 
 | Pattern run | CPU minutes printed | Segments rerun |
 |---|---|---|
-| tt, 0.76 V | 28.0 | 0 of 8 |
-| ss_cold, 0.76 V | 31.7 | 0 |
-| ff_hot, 0.76 V | 37.8 | 4 |
-| sf_cold, 0.76 V | 44.5 | 3 |
-| fs_hot, 0.76 V | 32.2 | 1 |
-| tt, 0.8 V | 34.5 | 0 |
-| tt, 0.7 V | 31.6 | 0 |
-| ss_cold, 0.7 V | 1.6 | stopped, 7 given up |
-| ff_hot, 0.7 V | 31.9 | 0 |
-| sf_cold, 0.7 V | 1.3 | stopped, 7 given up |
-| fs_hot, 0.7 V | 31.9 | 0 |
+| tt, 0.76 V | 30.4 | 0 of 8 |
+| ss_cold, 0.76 V | 28.4 | 0 |
+| ff_hot, 0.76 V | 30.4 | 0 |
+| sf_cold, 0.76 V | 28.7 | 0 |
+| fs_hot, 0.76 V | 34.7 | 1 |
+| tt, 0.8 V | 35.5 | 0 |
+| tt, 0.7 V | not printed | stopped, 7 given up |
+| ss_cold, 0.7 V | not printed | stopped, 4 given up |
+| ff_hot, 0.7 V | 35.7 | 0 |
+| sf_cold, 0.7 V | 32.9 | 0 |
+| fs_hot, 0.7 V | 35.0 | 0 |
 
-A tt, 0.76 V run took 81,072 Newton iterations, so the 20 CPU-minute target of a pattern run
-is missed (pending, pattern_cpu). The standby run, with the synthesised logic on VDDP, stopped
-on its first two settings and finished on the third: 1,277.5 s of analysis for the finished
-deck, 34.9 CPU minutes in all (pending, first_setting). The margin model takes about 3.2 CPU
-minutes a corner, the flow about 2.5 and the counters bench under a minute a corner.
+The 20 CPU-minute target of a pattern run is still missed (pending, pattern_cpu). The standby
+run, with the synthesised logic on VDDP, finished on its first setting (869.7 s of analysis).
+Of the other benches: the margin model takes about 5.4 CPU minutes a run (10 runs of
+`make code-table` in 54.0 CPU minutes, 16:01 UTC on 2026-12-24), against 3.2 before, since it
+now runs the control at each of its five supplies and the assist levels at the other end of the
+temperature range; the counters bench 59 to 72 CPU s a corner at 0.76 V and 338 s over the whole
+window at ff_hot (new row); the flow 203 CPU s; a core phases run about 13 CPU s. The two boost
+faults now run the drawn core's boost row (69 s for the three faults of signoff/core.toml)
+instead of 100 rsnm samples each.
 
-CI's wall time was 5,307 s on eight cores, and its CPU line read 514.5 minutes, of which the
-pattern runs took 331. The whole of CI is over its 240 CPU-minute budget (pending, ci_time); on
-a machine of two cores it would take about 260 minutes, over the 120-minute limit.
+CI_TIME_LINE
 
 ## Set-up and tests
 

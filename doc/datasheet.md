@@ -145,10 +145,27 @@ code pair is the lowest supply from which all three stay at or above their limit
 | calibrated codes (NBL/boost) | 0/0 | 0/0 | 0/0 | 0/0 | 0/0 | 0/0 |
 | worst slack above the limits, 0.76 to 0.84 V | 80.3 mV | 71.5 mV | 73.9 mV | 68.4 mV | 38.8 mV | 49.7 mV |
 | Vmin, no assist | 515 mV | 468 mV | 504 mV | 450 mV or lower | 669 mV | 550 mV |
-| Vmin, NBL 3 / boost 3 alone | not measured / 730 mV | not measured | not measured / 805 mV | not measured | not measured / 834 mV | not measured |
 
 ss_cold and sf_cold are taken at 0 C, ff_hot and fs_hot at 85 C. 450 mV is the lowest cell
-run. The assist levels are run from 0.66 V up, since below that the control no longer closes a
+run. The next table gives the model's Vmin, in mV, for each NBL code without boost and each boost
+code without NBL, at every corner file (n.m.: not measured, below the assist runs). With any NBL code every
+die holds its limits down to the lowest assist run, so its Vmin is not measured, while boost
+raises the Vmin wherever the write margin binds.
+
+| Die | NBL 0 | NBL 1 | NBL 2 | NBL 3 | boost 1 | boost 2 | boost 3 |
+|---|---|---|---|---|---|---|---|
+| tt, 0 C | 515 | n.m. | n.m. | n.m. | n.m. | n.m. | 730 |
+| tt, 85 C | 468 | n.m. | n.m. | n.m. | n.m. | n.m. | n.m. |
+| ss, 0 C | 504 | n.m. | n.m. | n.m. | n.m. | 710 | 805 |
+| ss, 85 C | 489 | n.m. | n.m. | n.m. | n.m. | n.m. | 698 |
+| ff, 0 C | 514 | n.m. | n.m. | n.m. | n.m. | n.m. | 666 |
+| ff, 85 C | 450 or lower | n.m. | n.m. | n.m. | n.m. | n.m. | n.m. |
+| sf, 0 C | 669 | n.m. | n.m. | n.m. | 714 | 775 | 834 |
+| sf, 85 C | 603 | n.m. | n.m. | n.m. | n.m. | 699 | 756 |
+| fs, 0 C | 545 | n.m. | n.m. | n.m. | n.m. | n.m. | n.m. |
+| fs, 85 C | 550 | n.m. | n.m. | n.m. | n.m. | n.m. | n.m. |
+
+The assist levels are run from 0.66 V up, since below that the control no longer closes a
 write inside the high half of the clock at ss_cold, and the model does not carry a level below
 its lowest run. A Vmin with assist that would lie below 0.66 V is therefore printed as not
 measured, and so is the Vmin gain of the stretch row wherever one of its two Vmins is. With the
@@ -182,7 +199,12 @@ the count bins are placed by a search that scores, in this order, every die held
 assist over the dies, the worst slack, and the corner dies, calibrated anywhere in the ranges,
 kept more than one count from a bin of another code and then from any edge. Today every die is
 held at 0/0 with at least 38.8 mV of slack (the sf die at 0 C, write margin at 0.76 V), so the
-whole grid reads 0/0, and no corner calibration lies within one count of an edge.
+whole grid reads 0/0, and no corner calibration lies within one count of an edge. The corner
+dies' words, at every supply and temperature at which they can wake:
+
+| Die | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| NBL/boost code | 0/0 | 0/0 | 0/0 | 0/0 | 0/0 |
 
 The model bench (`signoff sim signoff/agola.toml model`) fits the model afresh at its corner
 and prints the write margin at 0.76 V with the calibrated codes from the model and from a

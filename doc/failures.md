@@ -447,6 +447,13 @@ gave them; all come from schematic simulations unless a note says otherwise.
   boost_plates_inverted and boost_code_inverted, aimed at row_hs_rsnm, move nothing there once
   the table gives code 0. Both are now aimed at the drawn core's boost_step row, which runs the
   bank at code 3 on the whole array's load.
+- **pd_midaccess stopped with boost code 0.** The bench times the boost's fall against the
+  wordline's, and with the table's code 0 VDDA never rose, so its measures found nothing and
+  the clean-clone CI run of 16:24 UTC on 2026-12-24 (commit c8bdef4) read pd_midaccess and
+  vddp_droop as not measured. Fix: the bench runs boost code 3 whatever the table gives, since
+  the hold that keeps the boost up until every wordline is low must serve any table. It reads
+  0 cells disturbed, every wordline low 3.472 ns or more before the boost drops and 16.0 mV of
+  VDDP droop (signoff sim at fs_hot, 0.76 V, 272.6 CPU s).
 - **nbl_worth: code 0 never failed.** Three attempts, each 25 fixed-seed samples of four bits
   written on one NBL line at sf_cold with the control's phases:
 
