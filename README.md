@@ -123,7 +123,12 @@ window at ff_hot (new row); the flow 203 CPU s; a core phases run about 13 CPU s
 faults now run the drawn core's boost row (69 s for the three faults of signoff/core.toml)
 instead of 100 rsnm samples each.
 
-CI_TIME_LINE
+The clean-clone run of 16:24 UTC ended at its test command, on the two mid-access rows above,
+after 5,519 s of wall time on eight cores, so it printed no CPU line. Its pattern runs printed
+291.7 CPU minutes for the nine that finished, about 20 fewer than in the run of 05:11 UTC, and
+the other benches move as above, so the whole of CI stays near the 514.5 CPU minutes of that
+run, over its 240 CPU-minute budget (pending, ci_time); on a machine of two cores it would take
+over 240 minutes, beyond the 120-minute limit.
 
 ## Set-up and tests
 
