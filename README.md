@@ -88,8 +88,10 @@ boost faults are aimed at the drawn core's boost_step row.
 
 The drawn core has its own configuration, signoff/core.toml (datasheet, Drawn core): DRC 0
 errors, LVS matched and extracted for all three cells, NBL depth, boost step and write step 1
-all met on the extraction; SIGNOFF PASS core in the same CI run. agola reads SIGNOFF OPEN:
-everything that fails is on the pending list.
+all met on the extraction (NBL depth 171.1 mV, boost step 112.8 mV with the control's phases
+and the array's n-well, write step 1 at most 1.646 ns), and the three core faults caught;
+SIGNOFF PASS core in the same CI run. agola read SIGNOFF FAIL there, on the two mid-access rows
+alone, which the mended bench meets (above); all five of its faults were caught.
 
 ### Run cost
 
