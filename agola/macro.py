@@ -2,6 +2,8 @@
 import os
 from pathlib import Path
 
+from agola import snapshot
+
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 LEVELS = ["spice/array.spice", "spice/column.spice", "spice/agola.spice"]
@@ -19,9 +21,10 @@ def cell_node(row, column):
     return f"xdut.xarr.xr{row}.xc{column}"
 
 
-def head(env, title, waves, cells):
+def head(env, title, waves, cells, state=None):
     """Models, netlists, supplies, input drivers, the macro, its loads and the initial state.
-    The macro's own supply is VDD, so its current is the macro's alone."""
+    The macro's own supply is VDD, so its current is the macro's alone. With state (node
+    voltages of a snapshot), every node starts from it except the cells, which cells sets."""
     vdd = env["vdd"]
     lines = [f"* {title}, {env['corner']}, {vdd} V, {env['temp']} C",
              f".include {env['header']}", f".include {env['netlist']}", f".include {STDCELLS}"]
@@ -35,6 +38,13 @@ def head(env, title, waves, cells):
         lines.append(f"Xwire_q{i} Q{i} 0 cparasitic c={Q_WIRE}")
     ic = [f"v({cell_node(r, c)}.q)={vdd * value:g} v({cell_node(r, c)}.qb)={vdd * (1 - value):g}"
           for (r, c), value in sorted(cells.items())]
+    if state is not None:
+        held = {f"{cell_node(r, c)}.{node}" for r, c in cells for node in ("q", "qb")}
+        ic += snapshot.initial_state(state, keep=lambda node: node not in held)
+        lines += ["", "* The run starts with uic from the state that the reset run left at READY, with the",
+                  "* cells as the accesses before this segment leave them.",
+                  ".ic " + "\n+ ".join(ic), ""]
+        return lines
     ic += [f"v(xdut.qi{b})=0" for b in range(4)]
     ic += [f"v(vddp)={vdd:g} v(xdut.vdda)={vdd:g} v(xdut.nbl)=0"]
     for name, node in INPUTS.items():
@@ -144,8 +154,10 @@ def transient(stop, integration):
     return f".options {integration}\n.option acct\n.tran 0.1n {stop:.4e} 0 5n uic"
 
 
-def decks(lines, stop, waves=None):
-    """The deck once for each integration setting, in the order they are tried."""
+def decks(lines, stop, waves=None, access_end=None):
+    """The deck once for each integration setting, in the order they are tried. With access_end
+    (seconds after the edge, where the corner's write ends), the first setting's access window
+    on the rail runs to it, and every other window at least to it."""
     edges = access_edges(waves) if waves else []
     inputs = input_edges(waves) if waves else []
     found = []
@@ -153,8 +165,11 @@ def decks(lines, stop, waves=None):
     for setting, window, input_window, fine_window in INTEGRATION:
         if fine_window and below_rail:
             window, fine_window = WINDOW_BELOW_RAIL, FINE_BELOW_RAIL
+        if access_end is not None:
+            on_rail_first = fine_window and not below_rail
+            window = (window[0], access_end if on_rail_first else max(window[1], access_end))
         extra = breakpoints(edges, window, inputs=inputs, input_window=input_window,
-                            fine_window=fine_window) if edges else []
+                            fine_window=fine_window) if waves else []
         found.append("\n".join(lines + extra + ["", transient(stop, setting), ".end", ""]))
     return found
 

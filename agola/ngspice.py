@@ -107,12 +107,12 @@ def run_either(decks, folder, name, minutes=60, macro=False):
     return run_first(decks, folder, name, minutes, macro)[1]
 
 
-def run_first(decks, folder, name, minutes=60, macro=False, cancel=None):
+def run_first(decks, folder, name, minutes=60, macro=False, cancel=None, raw=None):
     """As run_either, but returns (index of the deck that finished, its log). A whole-macro
     deck (macro=True) gives way to waiting short runs."""
     for index, deck in enumerate(decks):
         try:
-            return index, run(deck, folder, name if index == 0 else f"{name}_{index}", minutes, macro, cancel)
+            return index, run(deck, folder, name if index == 0 else f"{name}_{index}", minutes, macro, cancel, raw)
         except SimulationError as error:
             if not STIFF.search(str(error)) or index == len(decks) - 1:
                 raise
@@ -134,15 +134,16 @@ def accounting(text):
     return found
 
 
-def run(deck, folder, name, minutes=60, macro=False, cancel=None):
+def run(deck, folder, name, minutes=60, macro=False, cancel=None, raw=None):
     """Write and run one deck in a slot of its own; return its log. Any error or failed measure
     raises. The time limit counts from the start of the run, not from the wait for a slot; a set
-    cancel event ends the run (Cancelled)."""
+    cancel event ends the run (Cancelled). With raw, ngspice also writes that binary raw file."""
     folder = Path(folder)
     path, log = folder / f"{name}.sp", folder / f"{name}.log"
     path.write_text(deck)
     with slot(first=not macro, cancel=cancel):
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+        command = ["ngspice", "-b"] + (["-r", str(raw)] if raw else []) + [path.name]
+        process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE,
                                    stderr=subprocess.PIPE, text=True)
         deadline = time.monotonic() + minutes * 60
         while True:

@@ -15,6 +15,9 @@ WORDLINE_LOAD = "15f"      # 32 pass gates and 8 fF of wire
 PRECHARGE_LOAD = "40f"     # 16 precharge cells and wire
 BITLINE_LOAD = "10f"       # 6 fF of wire and the 15 other cells of the column
 Q_LOAD = "10f"
+SPAN_LOAD = "8f"          # across the four column groups, or from the control to an assist
+PREDECODE_LOAD = "4f"
+SPAN_NETS = ("WE2", "BST_EN", "DL0", *(f"{name}{k}" for name in ("WSEL", "WSEL_N", "RSEL_N") for k in range(4)))
 
 # reset released early, then a write on the first edge; below 0.7 V the write ends more than
 # 10 ns after CLK falls at ss_cold, so the run goes on longer there
@@ -74,6 +77,11 @@ def control_lines(vdd):
              f"Xwire_wl WL 0 cparasitic c={WORDLINE_LOAD}",
              f"Xwire_pre PRE_N 0 cparasitic c={PRECHARGE_LOAD}",
              "Xload_bst BST_EN_n BST_EN vdd 0 sg13g2_inv_4",
+             "Xload_we2 WE2_n WE2 vdd 0 sg13g2_inv_2",
+             "",
+             "* wires as the macro estimates them by span",
+             *[f"Xwire_{net.lower()} {net} 0 cparasitic c={SPAN_LOAD}" for net in SPAN_NETS],
+             *[f"Xwire_{net.lower()} {net} 0 cparasitic c={PREDECODE_LOAD}" for net in ("AR0", "AR1")],
              "",
              "* bit 0's column group with a cell on each column, its sense amplifier loaded as in the macro",
              "Xbit0 BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 PRE_N RSEL_N0 RSEL_N1 RSEL_N2 RSEL_N3",

@@ -19,6 +19,10 @@ def pulse(rise):
     return f"0 0 {rise:.4f}n 0 {rise + EDGE:.4f}n {{vdd}}"
 
 
+def level(bit):
+    return "{vdd}" if bit else "0"
+
+
 def driven(name, wave, cell="sg13g2_buf_2"):
     return [f"V{name} {name}_src 0 pwl({wave})", f"Xdrv_{name} {name} {name}_src VDDP 0 {cell}"]
 
@@ -74,25 +78,34 @@ def common():
             "Voff WOFF 0 0", "Voffn WOFF_N 0 {vdd}"]
 
 
-# NBL depth: the generator at code 3 on its whole line, four drawn write drivers in step 1
-# with the real mux, columns and precharge behind them, WE1, WL and WE2 at the control's own
-# write phases (time 0 is the rising CLK).
-def nbl(env):
+# The whole NBL line: the generator at one code, four drawn write drivers in step 1 with the
+# real mux, columns and precharge behind them, WE1, WL and WE2 at the control's own write phases
+# (time 0 is the rising CLK). Each bit writes its data into a cell of the opposite value.
+def loaded_line(env, title, code, data=(0,) * BITS):
     timing = phases.of_bench(env)
     we1, wl, we2 = (START + t for t in (timing.write_we1_rise, timing.write_wl_rise, timing.write_we2_rise))
-    stop = we2 + 3.0
-    lines = header(env, "NBL generator, code 3, four bits written") + common()
+    lines = header(env, title) + common()
     lines += driven("WE2", pulse(we2), "sg13g2_buf_1")
     lines += driven("WSEL", pulse(we1)) + driven("WSEL_N", pulse(we1), "sg13g2_inv_2")
     lines += driven("WL", pulse(wl))
-    lines += driven("C0", "0 {vdd}", "sg13g2_buf_1") + driven("C1", "0 {vdd}", "sg13g2_buf_1")
+    for bit in range(2):
+        lines += driven(f"C{bit}", f"0 {level((code >> bit) & 1)}", "sg13g2_buf_1")
     lines += driven("HOLD", "0 0", "sg13g2_buf_1")
-    lines += driven("WE1", pulse(we1), "sg13g2_buf_4") + driven("DATA", "0 0", "sg13g2_buf_1")
+    lines += driven("WE1", pulse(we1), "sg13g2_buf_4")
+    for value in sorted(set(data)):
+        lines += driven(f"DATA{value}", f"0 {level(value)}", "sg13g2_buf_1")
     lines += ["Xwire_nbl NBL 0 cparasitic c=15f", "Xdut WE2 C0 C1 HOLD NBL VDDP VDD 0 nblgen"]
     states = []
     for bit in range(BITS):
-        lines.append(f"Xwd{bit} DATA WE1 WBL{bit} WBLB{bit} NBL VDDP 0 writedriver")
-        lines += column(bit, "WL", states)
+        lines.append(f"Xwd{bit} DATA{data[bit]} WE1 WBL{bit} WBLB{bit} NBL VDDP 0 writedriver")
+        lines += column(bit, "WL", states, selected_high=data[bit] == 0)
+    return lines, states, we2
+
+
+# NBL depth: code 3 fires the whole bank at WE2.
+def nbl(env):
+    lines, states, we2 = loaded_line(env, "NBL generator, code 3, four bits written", 3)
+    stop = we2 + 3.0
     measures = [f"meas tran fired min v(nbl) from={we2:.4f}n to={stop:.4f}n"]
     deck = lines + [".ic " + " ".join(states), f".tran 20p {stop:.4f}n", ".save v(nbl)",
                     ".control", "run", *measures, ".endc", ".end"]
@@ -128,28 +141,30 @@ def boost(env):
     print(f"step_mv = {step_mv(found, env['vdd']):.1f}")
 
 
-# Write step 1: one write driver on its bit's mux and four columns, NBL held by the clamp.
-# D = 0 and then D = 1, each into a cell of the opposite value on row 0.
+# Write step 1 on the loaded line at code 0, so the clamp holds NBL at VSS and sinks all four
+# drivers' bitline current. Bits 0 and 1 write 0 and bits 2 and 3 write 1, so one run gives both
+# data values under the same load.
+WRITE_DATA = (0, 0, 1, 1)
+
+
 def write(env):
-    we1, stop = 1.0, 5.0
-    for data in (0, 1):
-        lines = header(env, f"write driver step 1, D = {data}") + common()
-        lines += driven("WE1", pulse(we1), "sg13g2_buf_4")
-        lines += driven("WSEL", pulse(0.2)) + driven("WSEL_N", pulse(0.2), "sg13g2_inv_2")
-        lines += driven("WL", pulse(we1))
-        lines += driven("D", f"0 {{vdd*{data}}}", "sg13g2_buf_1")
-        lines += ["Xwire_nbl NBL 0 cparasitic c=15f",
-                  "Xclamp NBL VDD 0 0 sg13_lv_nmos w=4.8u l=0.13u ng=8 as=1.092p ad=0.912p ps=9.64u pd=7.84u",
-                  "Xdut D WE1 WBL0 WBLB0 NBL VDDP 0 writedriver"]
-        states = []
-        lines += column(0, "WL", states, selected_high=data == 0)
-        low = "bl0_0" if data == 0 else "blb0_0"
-        measures = [f"meas tran twe1 when v(we1)={env['vdd'] / 2:g} rise=1",
-                    f"meas tran tlow when v({low})={0.1 * env['vdd']:g} fall=1"]
-        deck = lines + [".ic " + " ".join(states), f".tran 10p {stop}n", f".save v(we1) v({low})",
-                        ".control", "run", *measures, ".endc", ".end"]
-        found = ngspice.measures(ngspice.run("\n".join(deck), env["dir"], f"write_d{data}"), ["twe1", "tlow"])
-        print(f"t_step1_ns = {step1_ns(found):.3f}")
+    lines, states, we2 = loaded_line(env, "write step 1 on the NBL line, code 0", 0, WRITE_DATA)
+    lows = [f"{'bl' if value == 0 else 'blb'}{bit}_0" for bit, value in enumerate(WRITE_DATA)]
+    measures = [f"meas tran twe1 when v(we1)={env['vdd'] / 2:g} rise=1"]
+    measures += [f"meas tran tlow{bit} when v({low})={0.1 * env['vdd']:g} fall=1"
+                 for bit, low in enumerate(lows)]
+
+    # Plain Newton fails on this deck's operating point, so ngspice goes straight to gmin
+    # stepping. The run stops once every low bitline is well past its 10% point, and ngspice
+    # then prints "Too many iterations without convergence", which only marks that stop.
+    done = " ".join(f"when v({low}) < {0.05 * env['vdd']:g}" for low in lows)
+    deck = lines + [".option noopiter", ".ic " + " ".join(states), f".tran 20p {we2 + 0.5:.4f}n",
+                    ".save v(we1) " + " ".join(f"v({low})" for low in lows),
+                    ".control", f"stop {done}", "run", *measures, ".endc", ".end"]
+    names = ["twe1"] + [f"tlow{bit}" for bit in range(BITS)]
+    found = ngspice.measures(ngspice.run("\n".join(deck), env["dir"], "write"), names)
+    for bit in range(BITS):
+        print(f"t_step1_ns = {step1_ns({'twe1': found['twe1'], 'tlow': found[f'tlow{bit}']}):.3f}")
 
 
 def main():

@@ -6,12 +6,22 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from agola import codes, macro, ngspice, pattern
+from agola import codes, macro, ngspice, pattern, phases, snapshot
 from agola.stimulus import PERIOD, Waves
 
 RELEASE_CYCLES = 2          # RST_N low for the first two cycles
-SEGMENTS = 8                # eight accesses each: half the writes, reads, inverse writes, inverse reads
+SEGMENTS = 4                # the writes, the reads, the inverse writes, the inverse reads
 SEGMENT_MINUTES = 120        # a hang guard only: the bench itself has 180 minutes
+SNAPSHOT_AFTER = PERIOD / 4  # into the high half of the idle READY cycle, once it has settled
+# The first setting's 1 ns breakpoints run through each access until this long after WE1 falls
+# at the bench's corner, supply and temperature (control phase table). A fixed 24 ns window left
+# the end of a write at ss_cold, 0.76 V uncovered (a stop 28.8 ns after the edge, WE1 falling at
+# 25.0 ns), and cost steps at ff_hot, whose writes end at 13 ns.
+WRITE_TAIL = 6e-9
+
+
+def access_end(env):
+    return phases.of_bench(env).write_we1_fall * 1e-9 + WRITE_TAIL
 
 
 def timeline():
@@ -23,6 +33,8 @@ def timeline():
 
 
 def waves(vdd, found, sequence):
+    """From reset: RST_N low, then READY, then the accesses, the first of them latched at the
+    READY edge."""
     release, ready_edge, first_access = timeline()
     first_edge = PERIOD / 2
     edge = lambda k: first_edge + k * PERIOD
@@ -42,8 +54,14 @@ def waves(vdd, found, sequence):
 
     # Inputs change at the falling edge before the access. The first access's strobe is already
     # latched at the READY edge, so the macro must hold it over to the next edge.
-    for index, access in enumerate(sequence):
-        t = edge(first_access + index - (index == 0)) - PERIOD / 2
+    starts = [edge(first_access + index - (index == 0)) - PERIOD / 2 for index in range(len(sequence))]
+    set_accesses(w, sequence, starts, edge(first_access + len(sequence)) - PERIOD / 2)
+    return w, edge, first_access
+
+
+def set_accesses(w, sequence, starts, end):
+    """Strobes, address and write data of each access from its start time; strobes low at end."""
+    for t, access in zip(starts, sequence):
         w.set("rd", t, 0 if access.write else 1)
         w.set("wr", t, 1 if access.write else 0)
         for bit in range(6):
@@ -51,23 +69,48 @@ def waves(vdd, found, sequence):
         if access.write:
             for bit in range(4):
                 w.set(f"d{bit}", t, access.data >> bit & 1)
-    end_inputs = edge(first_access + len(sequence)) - PERIOD / 2
-    w.set("rd", end_inputs, 0)
-    w.set("wr", end_inputs, 0)
-    return w, edge, first_access
+    w.set("rd", end, 0)
+    w.set("wr", end, 0)
 
 
-def deck(env, found, first, stop):
+def ready_waves(vdd, found, sequence):
+    """From the snapshot: CLK high, READY up and the codes set at time 0, as the reset run left
+    them SNAPSHOT_AFTER into its READY cycle; inputs change at each falling edge."""
+    edge = lambda k: PERIOD / 2 - SNAPSHOT_AFTER + PERIOD / 2 + k * PERIOD
+    w = Waves(vdd)
+    w.points["clk"] = [(0.0, 1)]
+    w.set("clk", PERIOD / 2 - SNAPSHOT_AFTER, 0)
+    w.clock("clk", edge(0), len(sequence) + 1)
+    levels = {"rst_n": 1, "readyi": 1, "nbl_c0": found.nbl & 1, "nbl_c1": found.nbl >> 1 & 1,
+              "bst_c0": found.bst & 1, "bst_c1": found.bst >> 1 & 1}
+    for name, level in levels.items():
+        w.points[name] = [(0.0, level)]
+    starts = [edge(index) - PERIOD / 2 for index in range(len(sequence))]
+    set_accesses(w, sequence, starts, edge(len(sequence)) - PERIOD / 2)
+    return w, edge, 0
+
+
+def reset_deck(env, found):
+    """Reset, READY and one idle cycle; ngspice writes the state at its end for the segments."""
+    w, edge, _ = waves(env["vdd"], found, [])
+    stop = edge(timeline()[1]) + SNAPSHOT_AFTER
+    # ngspice takes no .meas in a batch run that writes a raw file
+    lines = macro.head(env, "AGOLA from reset to READY", w, pattern.initial_cells())
+    return macro.decks(lines, stop, w, access_end(env))
+
+
+def deck(env, found, first, stop, state=None):
     """One segment of the pattern: accesses first to stop - 1, from the cell states the
-    accesses before it leave, after its lead-in read where it has one."""
+    accesses before it leave, after its lead-in read where it has one. The first segment runs
+    from reset; the others start from state, the reset run's snapshot at READY."""
     vdd = env["vdd"]
     lead = pattern.lead_in(first)
     sequence = pattern.accesses()[lead:stop]
-    w, edge, first_access = waves(vdd, found, sequence)
+    w, edge, first_access = (waves if state is None else ready_waves)(vdd, found, sequence)
     end = edge(first_access + len(sequence)) + 2e-9
     half = vdd / 2
     lines = macro.head(env, f"AGOLA checkerboard pattern, accesses {first} to {stop - 1}", w,
-                       pattern.cells_before(lead))
+                       pattern.cells_before(lead), state)
     meas = []
     for offset, access in enumerate(sequence):
         index, t = lead + offset, edge(first_access + offset)
@@ -84,16 +127,41 @@ def deck(env, found, first, stop):
     # the supply charge of the judged accesses only: the lead-in read is the segment before's
     meas.append(f".meas tran q_supply integ i(VDD) from={edge(first_access + first - lead):.4e}"
                 f" to={edge(first_access + len(sequence)):.4e}")
-    return macro.decks(lines + meas, end, w)
+    return macro.decks(lines + meas, end, w, access_end(env))
 
 
-def run_segment(env, found, first, stop, cancel=None):
+def run_reset(env, found, cancel=None):
+    """The reset run; returns (its snapshot, its log, the setting used) or its error."""
+    folder = env["dir"] / "reset"
+    folder.mkdir(exist_ok=True)
+    decks = macro.settings_for(env["vdd"], reset_deck(env, found))
+    raw = folder / "reset.raw"
+    try:
+        setting, log = ngspice.run_first(decks, folder, "reset", minutes=SEGMENT_MINUTES, macro=True,
+                                         cancel=cancel, raw=raw.name)
+        state = snapshot.last_point(raw)
+    except (ngspice.SimulationError, ValueError) as error:
+        if cancel is not None:
+            cancel.set()
+        return error
+    raw.unlink()
+    return state, log, setting
+
+
+def run_segment(env, found, first, stop, cancel=None, reset=None):
     """Run one segment, tighter settings only after a stop; returns its log and the setting used,
     or the error of its last setting. With a cancel event, a segment that cannot finish sets it,
-    and the other segments are given up, since the run cannot finish either."""
+    and the other segments are given up, since the run cannot finish either. A segment after the
+    first waits for the reset run (a future) and starts from its snapshot."""
     folder = env["dir"] / f"segment{first:02d}"
     folder.mkdir(exist_ok=True)
-    decks = macro.settings_for(env["vdd"], deck(env, found, first, stop))
+    state = None
+    if first > 0:
+        done = reset.result()
+        if isinstance(done, Exception):
+            return ngspice.Cancelled(f"the reset run did not finish: {done}"), 0
+        state = done[0]
+    decks = macro.settings_for(env["vdd"], deck(env, found, first, stop, state))
     try:
         setting, log = ngspice.run_first(decks, folder, "pattern", minutes=SEGMENT_MINUTES, macro=True,
                                          cancel=cancel)
@@ -115,13 +183,17 @@ def main():
     # Below the rail a stop ends the run (macro.settings_for), so the other segments are given up.
     parts = pattern.segments(SEGMENTS)
     cancel = threading.Event() if len(macro.settings_for(env["vdd"], [0, 1])) == 1 else None
-    with ThreadPoolExecutor(len(parts)) as pool:
-        logs = list(pool.map(lambda part: run_segment(env, found, *part, cancel), parts))
+    with ThreadPoolExecutor(len(parts) + 1) as pool:
+        reset = pool.submit(run_reset, env, found, cancel)
+        logs = list(pool.map(lambda part: run_segment(env, found, *part, cancel, reset), parts))
 
-    failed = [(part, log) for part, (log, _) in zip(parts, logs) if isinstance(log, Exception)]
+    failed = [(f"segment of accesses {first} to {stop - 1}", log)
+              for (first, stop), (log, _) in zip(parts, logs) if isinstance(log, Exception)]
+    if isinstance(reset.result(), Exception):
+        failed.insert(0, ("reset run", reset.result()))
     if failed:
-        for (first, stop), error in failed:
-            print(f"segment of accesses {first} to {stop - 1} did not finish: {error}")
+        for name, error in failed:
+            print(f"{name} did not finish: {error}")
         given_up = sum(isinstance(error, ngspice.Cancelled) for _, error in failed)
         print(f"segments_stopped = {len(failed) - given_up}")
         print(f"segments_given_up = {given_up}")
@@ -137,6 +209,9 @@ def main():
         charge += values["q_supply"]
         cpu += ngspice.accounting(log)["seconds"]
         retried += setting > 0
+    _, reset_log, reset_setting = reset.result()
+    cpu += ngspice.accounting(reset_log)["seconds"]
+    retried += reset_setting > 0
 
     print(f"fails = {fails}")
     print(f"energy_pj = {-charge * env['vdd'] / len(sequence) * 1e12:.4f}")

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Standby current: power-down in the middle of a write, CLK running, then wake, READY, and every cell checked."""
+import bisect
 import sys
 from pathlib import Path
 
@@ -11,7 +12,22 @@ KEPT = 0x3C         # written before power-down, read back after wake
 LOST = 0x39         # the word whose write power-down interrupts
 PD_AT = 3e-9        # after the access's CLK edge: WL is up, NBL about to fire
 PD_LENGTH = 4e-6
-SETTLE = 2.5e-6     # VDDP decays; current averaged over the rest of power-down
+WAVE = "standby_wave.txt"
+
+# VDDP counts as settled once its slope stays below SETTLED_SLOPE over every SLOPE_SPAN back
+# from the end of power-down (10 mV/us on VDDP's 3 pF is 30 nA). Spans and windows are whole
+# CLK periods, so each edge sits at the same clock phase: CLK still runs, and its ripple of about
+# 5 mV on VDDP read as 50 to 60 mV/us over 100 ns spans.
+SETTLED_SLOPE = 10e-3 / 1e-6
+SLOPE_SPAN = 4 * PERIOD
+WINDOW = 4 * PERIOD
+LEAST_SETTLED = 0.5e-6
+WAKE_WINDOW = (0.0, 36e-9)
+WAKE_STEP = 0.5e-9
+
+
+class WaveError(ValueError):
+    pass
 
 
 def plan(ready_cycles):
@@ -61,7 +77,8 @@ def waves(vdd, found):
     w.set("readyi", edge(write_lost + 1), 0)
     for name in ("nbl_c0", "nbl_c1", "bst_c0", "bst_c1"):
         w.set(name, edge(write_lost + 1), 0)
-    w.set("pd", edge(wake) - PERIOD / 2, 0)
+    pd_off = edge(wake) - PERIOD / 2
+    w.set("pd", pd_off, 0)
 
     # the wake sequencer releases the logic within a cycle; READY follows a calibration
     # the first read's strobe is latched at the READY edge and must wait for the next one
@@ -72,7 +89,7 @@ def waves(vdd, found):
         for bit in range(6):
             w.set(f"a{bit}", t, address >> bit & 1)
     w.set("rd", edge(reads[-1] + 1) - PERIOD / 2, 0)
-    return w, edge, pd_on, reads
+    return w, edge, pd_on, pd_off, reads
 
 
 # The synthesised start-up logic runs beside the macro on VDDP, so that its leakage and clock
@@ -93,6 +110,97 @@ def logic_lines(logic):
     return lines
 
 
+def read_wave(path, names):
+    """Time and the named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise WaveError(f"no waveform: {error}") from None
+    if not lines or lines[0].split()[1:] != list(names):
+        raise WaveError(f"{path} does not hold {list(names)}")
+    times, columns = [], [[] for _ in names]
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(names) + 1:
+            raise WaveError(f"{path} line {number}: {len(fields)} columns")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise WaveError(f"{path} line {number}: {line.strip()[:40]!r}") from None
+        if times and values[0] < times[-1]:
+            raise WaveError(f"{path} line {number}: time runs backwards")
+        times.append(values[0])
+        for column, value in zip(columns, values[1:]):
+            column.append(value)
+    if len(times) < 2:
+        raise WaveError(f"{path} holds fewer than two time points")
+    return times, dict(zip(names, columns))
+
+
+def value_at(times, values, time):
+    """Linear interpolation; time must lie inside the wave."""
+    if not times[0] <= time <= times[-1]:
+        raise WaveError(f"{time:.4e} s lies outside the wave ({times[0]:.4e} to {times[-1]:.4e} s)")
+    index = bisect.bisect_left(times, time)
+    if times[index] == time:
+        return values[index]
+    t0, t1 = times[index - 1], times[index]
+    return values[index - 1] + (values[index] - values[index - 1]) * (time - t0) / (t1 - t0)
+
+
+def integral(times, values, start, end):
+    """Trapezoidal integral from start to end, with both ends interpolated."""
+    inside = [(t, v) for t, v in zip(times, values) if start < t < end]
+    points = [(start, value_at(times, values, start)), *inside, (end, value_at(times, values, end))]
+    return sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+
+
+def average(times, values, start, end):
+    if end <= start:
+        raise WaveError(f"empty window {start:.4e} to {end:.4e} s")
+    return integral(times, values, start, end) / (end - start)
+
+
+def settled_at(times, voltage, start, end, slope=SETTLED_SLOPE, span=SLOPE_SPAN):
+    """The earliest time from which the voltage's slope over every span up to end stays below
+    slope, stepping a span at a time; None where it never settles before end."""
+    count = int((end - start) / span + 1e-9)
+    if count < 1:
+        raise WaveError(f"{start:.4e} to {end:.4e} s is shorter than one {span:.1e} s span")
+    edges = [end - k * span for k in range(count, -1, -1)]
+    levels = [value_at(times, voltage, edge) for edge in edges]
+    found = None
+    for index in range(count - 1, -1, -1):
+        if abs(levels[index + 1] - levels[index]) / span >= slope:
+            break
+        found = edges[index]
+    return found
+
+
+def worst_window(times, values, start, end, width=WINDOW):
+    """The largest average over consecutive windows of width, laid back from end, so the
+    window that straddles start is left out; returns (average, window start)."""
+    count = int((end - start) / width + 1e-9)
+    if count < 1:
+        raise WaveError(f"{start:.4e} to {end:.4e} s holds no {width:.1e} s window")
+    found = [(average(times, values, end - (k + 1) * width, end - k * width), end - (k + 1) * width)
+             for k in range(count)]
+    return max(found)
+
+
+def wake_breakpoints(edges):
+    """Corners every WAKE_STEP through WAKE_WINDOW after PD falls and after the first CLK edges
+    of the wake, on a source of their own. The first setting stopped there at ff_hot, while VDDP
+    charges and the logic leaves reset (5.4 ns after PD fell with 1 ns corners from the first
+    edge on, 1.6 ns after the second edge with 5 us of power-down); these edges start no access,
+    so the shared access breakpoints miss them."""
+    times = sorted(macro.window_times(edges, WAKE_WINDOW, WAKE_STEP))
+    points = " ".join(f"{time:.5e} {index % 2}" for index, time in enumerate(times))
+    return [f"Vwake wake_break 0 pwl(0 0 {points})", "Rwake wake_break 0 1k"]
+
+
 def expected_cells():
     cells = pattern.initial_cells()
     for bit in range(4):
@@ -103,21 +211,28 @@ def expected_cells():
 def main():
     env = ngspice.environment()
     found = codes.emulate(env["dir"])
-    w, edge, pd_on, reads = waves(env["vdd"], found)
+    w, edge, pd_on, pd_off, reads = waves(env["vdd"], found)
+    wake = plan(found.ready_cycles)[3]
+    wake_edges = (wake, wake + 1)
     start = pattern.initial_cells()
     stop = edge(reads[-1] + 1) + 2e-9
     logic = gates.write_subcircuit(env["dir"])
     lines = macro.head(env, "AGOLA standby", w, start) + logic_lines(logic)
-    lines.append(f".meas tran q_standby integ i(VDD) from={pd_on + SETTLE:.4e} to={pd_on + PD_LENGTH - 0.3e-6:.4e}")
     for index, k in enumerate(reads):
         for bit in range(4):
             lines.append(f".meas tran r{index}_{bit} find v(Q{bit}) at={edge(k) + PERIOD - 2e-9:.4e}")
     for port in LOGIC_OUTPUTS:
         lines.append(f".meas tran out_{port} find v(logic_{port}) at={pd_on - 1e-9:.4e}")
     lines += macro.cell_measures(stop - 1e-9)
-    lines += macro.saves([f"v(logic_{port})" for port in LOGIC_OUTPUTS])
+    lines += macro.saves([f"v(logic_{port})" for port in LOGIC_OUTPUTS] + ["v(VDDP)"])
+    lines += wake_breakpoints([pd_off] + [edge(wake_cycle) for wake_cycle in wake_edges])
+
+    # Supply current and VDDP for the settled window and the plot. The block ends with quit
+    # because in batch mode a deck with .meas lines and a control block's run is simulated twice.
+    lines += [".control", "run", "set wr_singlescale", "set wr_vecnames", f"wrdata {WAVE} i(VDD) v(VDDP)",
+              "rusage all", "quit", ".endc"]
     log = ngspice.run_either(macro.decks(lines, stop, w), env["dir"], "standby", minutes=150)
-    names = ["q_standby"] + macro.cell_names() + [f"r{i}_{b}" for i in range(len(reads)) for b in range(4)]
+    names = macro.cell_names() + [f"r{i}_{b}" for i in range(len(reads)) for b in range(4)]
     values = ngspice.measures(log, names + [f"out_{port}" for port in LOGIC_OUTPUTS])
 
     # The logic starts from 0 V on every node (uic) and is cleared by RSTL_N, which is low from
@@ -139,9 +254,21 @@ def main():
         wrong_reads += sum((values[f"r{index}_{bit}"] > env["vdd"] / 2) != bool(word >> bit & 1) for bit in range(4))
     print(f"cells_lost = {lost}")
     print(f"read_fails = {wrong_reads}")
+    times, wave = read_wave(env["dir"] / WAVE, ["i(VDD)", "v(VDDP)"])
+    current = [-value for value in wave["i(VDD)"]]
+    settled = settled_at(times, wave["v(VDDP)"], pd_on, pd_off)
+    if settled is None or pd_off - settled < LEAST_SETTLED:
+        when = "never" if settled is None else f"{(settled - pd_on) * 1e6:.2f} us after PD"
+        raise ngspice.SimulationError(f"VDDP settled {when} in {(pd_off - pd_on) * 1e6:.2f} us of power-down, "
+                                      f"leaving under {LEAST_SETTLED * 1e6:g} us to average")
+    worst, worst_start = worst_window(times, current, settled, pd_off)
+    print(f"vddp_settle_us = {(settled - pd_on) * 1e6:.3f}")
+    print(f"vddp_settled_v = {value_at(times, wave['v(VDDP)'], settled):.4f}")
+    print(f"i_decay_ua = {average(times, current, pd_on, settled) * 1e6:.4f}")
+    print(f"standby: worst {WINDOW * 1e9:g} ns window starts {(worst_start - pd_on) * 1e6:.2f} us after PD")
     if lost == 0 and wrong_reads == 0:
-        current = -values["q_standby"] / (PD_LENGTH - 0.3e-6 - SETTLE)
-        print(f"i_standby_ua = {current * 1e6:.4f}")
+        print(f"i_standby_ua = {average(times, current, settled, pd_off) * 1e6:.4f}")
+        print(f"i_standby_worst_ua = {worst * 1e6:.4f}")
     print(f"cpu_s = {ngspice.accounting(log)['seconds']:.1f}")
 
 

@@ -3,8 +3,8 @@ current_design agola_startup
 
 create_clock -name clk -period 62.5 [get_ports clk]
 
-# Each ring clocks its own counter. The fastest ring runs at about 100 MHz (fast, 85 C, 0.84 V),
-# so 5 ns bounds both counters with margin.
+# Each ring clocks its own counter. The fastest ring runs at about 94 MHz (fast, 0 C, 0.84 V;
+# 94 edges in the 1 us window), so 5 ns bounds both counters with margin.
 create_clock -name ro_n -period 5.0 [get_ports ro_n]
 create_clock -name ro_p -period 5.0 [get_ports ro_p]
 

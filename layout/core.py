@@ -330,7 +330,8 @@ def nblgen():
     c.pmos(0.9, 0.13, 1, "CLAMP", "NBL_C1", "cl_p")
     c.end_well("VDD")
     c.ptap()
-    c.nmos(4.8, 0.13, 8, "NBL", "CLAMP", "VSS")
+    # 1.2 um fingers keep the row's length, since the NMOS row has room for 2 um
+    c.nmos(9.6, 0.13, 8, "NBL", "CLAMP", "VSS")
     c.ptap()
 
     # 2:1 bank, 2x halves either side of the 1x unit, dummies at the ends

@@ -53,15 +53,57 @@ Xboost BST_EN BST_C0 BST_C1 BST_HOLD VDDA VDD VDDP VSS boost
 * process monitor
 Xmonitor RO_EN RO_N RO_P VDDP VSS monitor
 
-* estimated wire loads until drawn
+* estimated wire loads until drawn, by span: a wordline's 8 fF over the array's 16 columns
+* gives 2 fF a column group, 8 fF across the four groups and along the array's 16 rows
 Xw_nbl NBL VSS cparasitic c=15f
-Xw_vdda VDDA VSS cparasitic c=40f
 Xw_well VDDA VSS cparasitic c=50f
 Xw_wlen WLEN VSS cparasitic c=10f
 Xw_pre PRE_N VSS cparasitic c=20f
 Xw_sae SAE VSS cparasitic c=8f
 Xw_we1 WE1 VSS cparasitic c=8f
 Xw_vddp VDDP VSS cparasitic c=30f
+
+* control to the assists and the four groups
+Xw_we2 WE2 VSS cparasitic c=8f
+Xw_bst_en BST_EN VSS cparasitic c=8f
+Xw_wsel0 WSEL0 VSS cparasitic c=8f
+Xw_wsel_n0 WSEL_N0 VSS cparasitic c=8f
+Xw_rsel_n0 RSEL_N0 VSS cparasitic c=8f
+Xw_wsel1 WSEL1 VSS cparasitic c=8f
+Xw_wsel_n1 WSEL_N1 VSS cparasitic c=8f
+Xw_rsel_n1 RSEL_N1 VSS cparasitic c=8f
+Xw_wsel2 WSEL2 VSS cparasitic c=8f
+Xw_wsel_n2 WSEL_N2 VSS cparasitic c=8f
+Xw_rsel_n2 RSEL_N2 VSS cparasitic c=8f
+Xw_wsel3 WSEL3 VSS cparasitic c=8f
+Xw_wsel_n3 WSEL_N3 VSS cparasitic c=8f
+Xw_rsel_n3 RSEL_N3 VSS cparasitic c=8f
+Xw_dl0 DL0 VSS cparasitic c=8f
+Xw_dl1 DL1 VSS cparasitic c=8f
+Xw_dl2 DL2 VSS cparasitic c=8f
+Xw_dl3 DL3 VSS cparasitic c=8f
+
+* power block to the wordline drivers along the array, and to the control and the assists
+Xw_wlclamp WLCLAMP VSS cparasitic c=8f
+Xw_rstc_n RSTC_N VSS cparasitic c=4f
+Xw_nbl_hold NBL_HOLD VSS cparasitic c=8f
+Xw_bst_hold BST_HOLD VSS cparasitic c=8f
+
+* sense outputs to the output stage, across up to four groups
+Xw_qi0 QI0 VSS cparasitic c=8f
+Xw_qi1 QI1 VSS cparasitic c=8f
+Xw_qi2 QI2 VSS cparasitic c=8f
+Xw_qi3 QI3 VSS cparasitic c=8f
+
+* latched address to the predecoders beside the control
+Xw_ar0 AR0 VSS cparasitic c=4f
+Xw_ar1 AR1 VSS cparasitic c=4f
+Xw_ar2 AR2 VSS cparasitic c=4f
+Xw_ar3 AR3 VSS cparasitic c=4f
+Xw_ar4 AR4 VSS cparasitic c=4f
+Xw_ar5 AR5 VSS cparasitic c=4f
+
+* predecoded lines along the wordline drivers and the column groups
 Xw_pa0 PA0 VSS cparasitic c=4f
 Xw_pb0 PB0 VSS cparasitic c=4f
 Xw_col0 COL0 VSS cparasitic c=3f

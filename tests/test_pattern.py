@@ -133,7 +133,7 @@ def test_cell_levels_is_q_minus_qb():
 def test_run_either_moves_on_only_after_a_stiff_stop(tmp_path, monkeypatch):
     ran = []
 
-    def fake_run(deck, folder, name, minutes=60, macro=False, cancel=None):
+    def fake_run(deck, folder, name, minutes=60, macro=False, cancel=None, raw=None):
         ran.append(deck)
         if deck == "first":
             raise ngspice.SimulationError(f"{name}.sp: doAnalyses: TRAN:  Timestep too small; time = 3e-06")
@@ -146,7 +146,7 @@ def test_run_either_moves_on_only_after_a_stiff_stop(tmp_path, monkeypatch):
     assert ngspice.run_either(["first", "first", "second"], tmp_path, "w") == "second"
     assert ran == ["first", "first", "second"]
 
-    def other(deck, folder, name, minutes=60, macro=False, cancel=None):
+    def other(deck, folder, name, minutes=60, macro=False, cancel=None, raw=None):
         raise ngspice.SimulationError("x.sp: Error: unknown subckt")
 
     monkeypatch.setattr(ngspice, "run", other)
@@ -363,7 +363,7 @@ def test_a_set_cancel_event_ends_a_slot_wait_and_a_running_deck(tmp_path, monkey
 def test_a_cancelled_run_is_not_retried_on_another_setting(tmp_path, monkeypatch):
     ran = []
 
-    def cancelled(deck, folder, name, minutes=60, macro=False, cancel=None):
+    def cancelled(deck, folder, name, minutes=60, macro=False, cancel=None, raw=None):
         ran.append(deck)
         raise ngspice.Cancelled(f"{name}.sp was given up while it ran")
 
@@ -392,3 +392,18 @@ def test_the_first_setting_keeps_its_access_window_to_36_ns_below_the_rail_only(
     on_rail, below = corners(0.76), corners(0.7)
     assert 96500 in on_rail and 97500 not in on_rail and 108500 not in on_rail
     assert {97500, 102500, 108500} <= below and 109500 not in below
+
+
+def test_the_access_window_follows_the_write_end_on_the_rail_and_never_shrinks_elsewhere():
+    def corners(vdd, end, setting=0):
+        deck = macro.decks(["* t"], 1e-6, one_read(vdd), end)[setting]
+        times = deck.split("pwl(")[1].split(")")[0].split()[2::2]
+        return {round(float(t) * 1e12) for t in times}
+    # the access edge is at 72.5 ns: a 30 ns write end closes the window at 102.5 ns, 19 ns at 91.5
+    assert 102500 in corners(0.76, 30e-9) and 103500 not in corners(0.76, 30e-9)
+    assert 91500 in corners(0.76, 19e-9) and 92500 not in corners(0.76, 19e-9)
+    # below the rail and in the fallbacks the 36 ns window stays, or the write end where later
+    assert 108500 in corners(0.7, 19e-9) and 109500 not in corners(0.7, 19e-9)
+    assert 112500 in corners(0.7, 40e-9) and 113500 not in corners(0.7, 40e-9)
+    assert 108500 in corners(0.76, 19e-9, setting=1)
+    assert 112500 in corners(0.76, 40e-9, setting=2)

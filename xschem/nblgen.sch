@@ -75,12 +75,13 @@ C {lab_pin.sym} 1240 240 0 0 {name=l38 lab=NBL_C1}
 C {lab_pin.sym} 1280 270 0 1 {name=l39 lab=cl_p}
 C {lab_pin.sym} 1280 240 0 1 {name=l40 lab=VDD}
 T {code 0 keeps the clamp on} 1200 290 0 0 0.18 0.18 {}
-C {devices/lvn.sym} 1580 240 0 0 {name=MNCLAMP w=4.8u l=0.13u ng=8 as=1.092p ad=0.912p ps=9.64u pd=7.84u spiceprefix=X}
+C {devices/lvn.sym} 1580 240 0 0 {name=MNCLAMP w=9.6u l=0.13u ng=8 as=2.184p ad=1.824p ps=15.64u pd=12.64u spiceprefix=X}
 C {lab_pin.sym} 1600 210 0 1 {name=l41 lab=NBL}
 C {lab_pin.sym} 1560 240 0 0 {name=l42 lab=CLAMP}
 C {lab_pin.sym} 1600 270 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1600 240 0 1 {name=l44 lab=VSS}
-T {clamp: sinks four bitlines at WE1 with a small bump} 1520 290 0 0 0.18 0.18 {}
+T {clamp: four drivers sink up to 135 uA into NBL in step 1 at ss_cold.
+At 9.6 um the line stays within 39 mV of VSS. At 4.8 um it rose 71 mV and step 1 missed 2 ns.} 1520 290 0 0 0.18 0.18 {}
 C {devices/lvn.sym} 1900 240 0 0 {name=MNFIRE0A w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u spiceprefix=X}
 C {lab_pin.sym} 1920 210 0 1 {name=l45 lab=FIRE0_N}
 C {lab_pin.sym} 1880 240 0 0 {name=l46 lab=WE2}

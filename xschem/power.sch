@@ -58,7 +58,7 @@ T {header: 70 um, 35 fingers; with the 0.3 um pass gates 40 um left 25 mV of acc
 C {devices/lvn.sym} 1900 0 0 0 {name=MNG1 w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u spiceprefix=X}
 C {lab_pin.sym} 1920 -30 0 1 {name=l21 lab=VGOOD_N}
 C {lab_pin.sym} 1880 0 0 0 {name=l22 lab=VDDP}
-C {lab_pin.sym} 1920 30 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 1920 30 0 1 {name=l23 lab=VGOOD_s0}
 C {lab_pin.sym} 1920 0 0 1 {name=l24 lab=VSS}
 T {VDDP sense: strong NMOS puts the trip near 0.3 V} 1840 50 0 0 0.18 0.18 {}
 C {devices/lvp.sym} 300 240 0 0 {name=MPG1 w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u spiceprefix=X}
@@ -587,3 +587,15 @@ C {sg13g2_pr/cap_cmim.sym} 1260 4200 0 0 {name=CD3 model=cap_cmim w=22.4e-6 l=22
 C {lab_pin.sym} 1260 4170 0 1 {name=l371 lab=VDDP}
 C {lab_pin.sym} 1260 4230 0 1 {name=l372 lab=VSS}
 T {VDDP decoupling: a quarter of 3 pF, cmim over the periphery, so no silicon area and no leak} 1200 4250 0 0 0.18 0.18 {}
+C {devices/lvn.sym} 300 4440 0 0 {name=MNG2 w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u spiceprefix=X}
+C {lab_pin.sym} 320 4410 0 1 {name=l373 lab=VGOOD_s0}
+C {lab_pin.sym} 280 4440 0 0 {name=l374 lab=PDB}
+C {lab_pin.sym} 320 4470 0 1 {name=l375 lab=VSS}
+C {lab_pin.sym} 320 4440 0 1 {name=l376 lab=VSS}
+T {VDDP sense off in power-down, so no through current while VDDP decays; as wide as MNG1, the trip moves under 2 mV} 240 4490 0 0 0.18 0.18 {}
+C {devices/lvp.sym} 620 4440 0 0 {name=MPG2 w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u spiceprefix=X}
+C {lab_pin.sym} 640 4410 0 1 {name=l377 lab=VGOOD_N}
+C {lab_pin.sym} 600 4440 0 0 {name=l378 lab=PDB}
+C {lab_pin.sym} 640 4470 0 1 {name=l379 lab=VDD}
+C {lab_pin.sym} 640 4440 0 1 {name=l380 lab=VDD}
+T {VDDP not good in power-down; holds against the off stack's leakage only, so minimum size} 560 4490 0 0 0.18 0.18 {}

@@ -7,11 +7,26 @@ wide one (at tt, Vgs = Vds = 0.76 V, 19.0 uA for 0.15 um, 20.1 uA for 0.3 um, 40
 0.6 um), so a pull-down twice as wide as a 0.15 um pass gate gives a cell ratio of about 1.06,
 not 2.
 
-| Device | W/L (um) | Current (tt, 0.76 V) | Why |
-|---|---|---|---|
-| MPD1, MPD2 (pull-down) | 0.6/0.13 | 40.1 uA | twice the pass gate, so a read keeps the low node well below the other inverter's trip point |
-| MPG1, MPG2 (pass gate) | 0.3/0.13 | 20.1 uA | twice the pull-up, so a write wins at sf_cold; 0.3 um rather than 0.15 um for less mismatch |
-| MPU1, MPU2 (pull-up) | 0.15/0.13 | 9.6 uA | half the pass gate |
+| Device | W/L (um) | tt, 27 C | sf_cold, 0 C | fs_hot, 85 C | Why |
+|---|---|---|---|---|---|
+| MPD1, MPD2 (pull-down) | 0.6/0.13 | 40.1 uA | 30.3 uA | 53.8 uA | twice the pass gate at fs_hot, so a read keeps the low node well below the other inverter's trip point |
+| MPG1, MPG2 (pass gate) | 0.3/0.13 | 20.1 uA | 14.8 uA | 27.4 uA | above the pull-up at sf_cold, so a write can win, and 0.3 um rather than 0.15 um for less mismatch |
+| MPU1, MPU2 (pull-up) | 0.15/0.13 | 9.6 uA | 12.5 uA | 7.5 uA | minimum width |
+| MPU1, MPU2 on VDDA with boost code 2 | 0.15/0.13 | 14.9 uA (+83 mV) | 18.1 uA (+77 mV) | 11.3 uA (+76 mV) | a die given boost code 2 has this VDDA while BST_EN is high |
+
+Each current is the saturation current of one device alone at Vgs = Vds = 0.76 V, with the
+schematic's sizes and junction areas and the kit's corner libraries (an ngspice operating point
+per corner, 2026-12-24). The last row raises the pull-up's source to VDDA, 0.76 V plus the
+code-2 boost level that the margin model gives at that corner and temperature (`make
+code-table`, tt drawn between its 0 and 85 C fits), with Vgs = Vds = VDDA.
+
+Each ratio matters at its own corner. The read ratio is checked at fs_hot, where the row
+half-select read margin is taken (row_hs_rsnm). There the pull-down carries 1.96 times the
+pass gate, much as at tt. The write ratio is checked at sf_cold, with slow NMOS and fast PMOS
+at 0 C, where the pass gate carries only 1.18 times the pull-up (2.1 times at tt). On the
+code-2 boosted VDDA the pull-up's 18.1 uA even exceeds the pass gate's 14.8 uA. Saturation
+currents only explain the sizes. Whether the cell writes is shown by the static write margin
+(cell_wm) and the nbl_write bench below.
 
 ## Choosing the cell
 
@@ -19,7 +34,7 @@ Three cells were compared, each on a copy of the tree with only `xschem/bitcell.
 changed. Every figure is mean - 3 sigma over fixed-seed mismatch samples (seeds 1 to 30),
 from the schematic, with the assist codes from the code emulation of each sample.
 
-| Cell | PD / PG / PU (um) | Ratios in current | RSNM fs_hot, boost | HSNM sf_cold, 85 C | HSNM ss_cold, 85 C | WM sf_cold, NBL code | WM sf_cold, code 0 | Leakage ff_hot |
+| Cell | PD / PG / PU (um) | Ratios in current (tt) | RSNM fs_hot, boost | HSNM sf_cold, 85 C | HSNM ss_cold, 85 C | WM sf_cold, NBL code | WM sf_cold, code 0 | Leakage ff_hot |
 |---|---|---|---|---|---|---|---|---|
 | A (first cut) | 0.3 / 0.15 / 0.15 | 1.06, 0.51 | 145.1 (181.8, 12.2) | 278.6 | 295.7 | 203.2 | 38.2 | 1.33 nA |
 | B | 0.3 / 0.3 / 0.15 | 1.0, 0.48 | 150.7 (181.5, 10.3) | not run | not run | 209.8 | 56.4 | 1.31 nA |

@@ -70,9 +70,10 @@ at their corner, supply and temperature. The phases bench (benches/phases.py) ru
 with its decoders, a wordline driver and bit 0's column group through a write and a read, and
 `make code-table` gathers it at the five corners, 0.70 to 0.84 V and 0, 27 and 85 C into
 model/data/phases.csv, which the sampled benches read. The model bench runs the control
-itself at each of its supplies. BST_EN leads the write wordline by 2.9 ns (ff_hot) to 5.8 ns
+itself at each of its supplies. BST_EN leads the write wordline by 2.8 ns (ff_hot) to 5.6 ns
 (ss_cold) at 0.76 V, so the boost has settled before any cell opens, and WE2 follows the
-wordline by 2.7 to 3.7 ns.
+wordline by 2.5 to 4.6 ns (phase table of 2026-12-24, with the wire loads of the macro's
+long nets).
 
 The NBL level is taken from a write of four bits on one line with the extracted generator and
 write drivers. The coupled pulse reaches its deepest point about a nanosecond after WE2 and
@@ -287,6 +288,19 @@ The start-up logic runs from VDDP, so it is off in power-down and calibrates aga
 wake. CLK may keep running in power-down; the periphery it reaches is unpowered. VDDP carries
 a 3 pF decoupling capacitor, and its header is 70 um wide.
 
+In power-down VDDP decays to a floor of about 40 mV, which it reaches about 3.2 us after PD at
+ff_hot, 0.84 V, 85 C. The VDDP-good detector's sense stage is cut off by PD, so it draws
+nothing while VDDP passes its trip. Standby current is the mean supply current from the time
+VDDP has settled (its slope below 10 mV/us over four CLK periods, found in each run) to PD's
+fall; the bench also prints the worst 250 ns window of that span.
+
+![Supply current and VDDP from PD to wake, ff_hot, 0.84 V, 85 C](standby_current.png)
+
+The plot is made by `python3 benches/standby_plot.py RUN_FOLDER` (it needs matplotlib) from the
+run of `signoff sim signoff/agola.toml standby --corner ff_hot` of 22:37 UTC on 2026-12-24
+(schematic periphery, extracted core, synthesised start-up logic on VDDP): 0.7319 uA over the
+decay, 0.6129 uA settled, worst window 0.6133 uA.
+
 ## Drawn core
 
 Three leaf cells are drawn so far: the NBL generator, the boost and one column's write driver.
@@ -310,15 +324,20 @@ NBL generator the four drawn write drivers, also extracted.
 
 | Row | Cell | Corner | Limit | Extracted | Schematic |
 |---|---|---|---|---|---|
-| nbl_depth: NBL below VSS after WE2, code 3, four written cells fighting | nblgen | sf_cold | at least 144 mV | 161.6 mV | 181.0 mV |
-| boost_step: VDDA above VDD 2 to 5 ns after BST_EN, code 3, 256 cells and 40 fF | boost | fs_hot | at least 108 mV | 119.6 mV | 122.7 mV |
-| write_step1: WE1 to the low bitline at 10% of VDD, both data values | writedriver | ss_cold | at most 2 ns | 1.646 ns | 1.261 ns |
+| nbl_depth: NBL below VSS after WE2, code 3, four written cells fighting | nblgen | sf_cold | at least 144 mV | 172.5 mV | 181.0 mV |
+| boost_step: lowest VDDA above VDD while the write wordline is up, code 3, 256 cells, n-well and wire | boost | fs_hot | at least 108 mV | 112.8 mV | 122.7 mV |
+| write_step1: WE1 to the low bitline at 10% of VDD, both data values, on the loaded NBL line at code 0 | writedriver, nblgen | ss_cold | at most 2 ns | 1.917 ns | 1.261 ns |
 
 The limits come from the architecture's budgets: the code-3 depth of 180 mV and step of 135 mV,
 each within 20%, and half of the 3.8 ns from wordline rise to WE2 at ss_cold for step 1. The
-extracted figures are from `signoff run signoff/core.toml` started at 08:30 UTC on
-2026-12-23, and the schematic ones from `signoff sim signoff/core.toml BENCH --corner CORNER --schematic` on
-the same benches and day. The extraction adds 52 fF of wiring in the write driver, 82 fF in
+extracted figures are from a `signoff run` of the core on 2026-12-24 with the 9.6 um clamp and
+the loaded write bench, and the schematic ones from `signoff sim signoff/core.toml BENCH
+--corner CORNER --schematic` on 2026-12-23, before the benches took the control's phases and
+the whole NBL line (the schematic step 1 is from the old one-driver bench). The NBL and write
+benches build the same line: the NBL generator, the four drawn write drivers with their
+columns, and WE1, WL and WE2 at the control's phases. Step 1 runs with the generator at code
+0, where its clamp, 9.6 um in eight fingers, sinks up to 135 uA from the four drivers at
+ss_cold and lets the line rise 39 mV. The extraction adds 52 fF of wiring in the write driver, 82 fF in
 the NBL generator and 181 fF in the boost (signoff's pex figures). It costs the write driver
 0.39 ns of its step 1 and the NBL line about 19 mV of depth.
 

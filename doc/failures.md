@@ -373,6 +373,33 @@ gave them; all come from schematic simulations unless a note says otherwise.
   hand-set table), stopped on the first setting about 0.29 us in, at the CLK driver, and were
   given up, since below the rail only the first setting is tried. tt, ff_hot and fs_hot at
   0.7 V read 0 fails. Not fixed: the row is a stretch row (pending, pattern_0v70_stops).
+- **A pattern run repeated its reset in every segment, and a stop still cost a rerun.** Each of
+  the eight segments ran four reset cycles before its first access (about 240 of its 2,400
+  points), and in the clean-clone CI run of 16:24 UTC on 2026-12-24 one fs_hot, 0.76 V segment
+  needed the second setting while the 0.7 V runs at tt and ss_cold stopped in segment 24 (0.356
+  and 0.614 us in, at the CLK driver's inner node) and were given up. Three attempts, each read
+  from `signoff sim signoff/agola.toml pattern` on a loaded machine (schematic periphery,
+  extracted core, 2026-12-24):
+  1. One reset run a corner, from reset to 15.6 ns into the idle READY cycle, writes its last
+     point as a binary raw file, and the segments after the first start from that state with
+     their own cell states (agola/snapshot.py); the pattern runs as four segments of sixteen
+     accesses. At tt, 0.76 V the run took 66,534 Newton iterations against 74,977 for eight
+     segments (-11%), with 0 fails and the same 24 ns windows. ff_hot and sf_cold (0.76 V)
+     finished on the first setting; ss_cold, 0.76 V stopped in segment 32, 28.8 ns
+     after a write's edge, past the 24 ns window (WE1 falls at 25.0 ns there), and fs_hot,
+     0.76 V in segment 48, 16.5 ns after a read's edge, inside the window.
+  2. The first setting's 1 ns window runs to 6 ns after WE1 falls at the bench's corner,
+     supply and temperature (control phase table: 19.5 ns at ff_hot, 24.0 at tt, 31.0 at
+     ss_cold, 0.76 V), and below the rail to that or 36 ns, whichever is later. ss_cold,
+     0.76 V then finished on the first setting, and so did tt at 0.8 V and all five 0.7 V runs
+     (0 fails), among them tt and ss_cold, which had stopped before. fs_hot, 0.76 V still stopped in
+     segment 48, now 9.5 ns after its first read's edge, and finished on the second setting.
+  3. On that fs_hot segment's deck by hand: half-nanosecond corners through the whole 24 ns
+     window. It finished (18,849 iterations, against 15,521 to 16,109 for the other segments
+     on the first setting and 22,184 for the second setting), but the half steps would cost
+     about a fifth more on every segment, more than the one rerun, so they were not taken.
+  Kept: attempts 1 and 2. The stops remain chaotic, so one segment in a run may still need
+  the second setting (pending, first_setting).
 
 ## Margin model and code table
 
@@ -571,6 +598,21 @@ gave them; all come from schematic simulations unless a note says otherwise.
   signoff/core.toml` started at 08:30 UTC on 2026-12-23, DRC clean, LVS matched). With the
   new write drivers, whose larger pass devices load the line, 4.0 um NBL units gave 153.0 mV,
   too little margin for the macro benches.
+- **Write step 1 was timed on a lighter NBL line than the macro's.** The write bench held the
+  line with a bare 4.8 um clamp and one driver, and raised WSEL early and WL with WE1 (1.646 ns
+  at ss_cold). With the extracted NBL generator at code 0, the four drawn drivers with their
+  columns, and WE1, WL and WE2 at the control's own phases, step 1 took 2.135 ns against the 2.0
+  ns row, and the line rose 71 mV above VSS while the bitlines fell. Extra clamp width added to
+  the extracted generator in copies of the new deck gave 2.005 ns (+2.4 um), 1.941 ns (+4.8 um)
+  and 1.904 ns (+7.2 um), in 0.6 um fingers. Fix: the write bench loads the line as the NBL
+  bench does (one run, bits 0 and 1 writing 0 and bits 2 and 3 writing 1, about 30 s of CPU),
+  and the clamp is twice as wide. Attempt, read with `signoff sim` on the extraction on
+  2026-12-24 (write at ss_cold, nbl at sf_cold):
+  1. Clamp 9.6 um in eight 1.2 um fingers, in the same footprint: step 1 in 1.917 ns (1.897 ns
+     for D = 1), up to 135 uA through the clamp with a 39 mV bump, NBL depth 172.5 mV against
+     171.1 mV with the 4.8 um clamp. DRC clean and LVS matched, with boost_step at 112.8 mV
+     (fs_hot), in a whole `signoff run` of the core with nblgen listed in the write bench's
+     cells.
 
 ## Control and power
 
@@ -632,3 +674,37 @@ gave them; all come from schematic simulations unless a note says otherwise.
   boost_code_inverted got the same treatment and is still not caught (106.8 mV, VDDA 752 mV;
   103.0 mV over 100 samples in the clean-clone CI run of 23:52 UTC on 2026-12-23), so it
   stays a listed miss.
+- **The standby figure depended on its window.** The VDDP-good detector was an inverter on VDD
+  with VDDP as its input, so it conducted while VDDP decayed through its trip, and the bench
+  averaged a fixed 2.5 to 3.7 us after PD. In the standby run at ff_hot, 0.84 V of 21:13 UTC on
+  2026-12-24 (schematic periphery, extracted core) the supply current rose to 1.38 uA (250 ns
+  mean) between 0.5 and 0.8 us after PD, against 0.61 uA settled, and VDDP reached its floor of
+  39 mV only 3.2 us after PD. Fix: the detector's sense stage is cut in power-down (an NMOS in series, gated
+  by PDB, with a minimum PMOS that holds VGOOD_N high), and the bench averages from the time
+  VDDP settles in each run to PD's fall. The decay now shows no bump (0.61 uA in every 250 ns
+  window after the first), and the settled mean is 0.614 uA against 0.614 uA before.
+- **A settle test on 100 ns spans never settled.** CLK runs through power-down and puts a ripple
+  of about 5 mV on VDDP, which read as 50 to 60 mV/us over 100 ns spans against a 10 mV/us
+  bound. Fix: spans and averaging windows of four CLK periods, laid back from PD's fall, so
+  every span edge sits at the same clock phase; VDDP then settles 3.2 us after PD.
+- **Four microseconds of power-down left under 1 us settled.** VDDP reaches its floor 3.2 us
+  after PD at ff_hot, 0.84 V. Tried: 6 us of power-down, which left 2.8 us to average but
+  stopped on the first setting (next note). Fix: 4 us of power-down, and the bench needs at least
+  0.5 us of settled time, which leaves two whole 250 ns windows to compare.
+- **The standby deck was simulated twice.** A deck with `.meas` lines and a control block that
+  calls `run` is simulated again by ngspice in batch mode once the block ends (two "Doing
+  analysis" lines in the log, and twice the iterations in the accounting), so the run of
+  21:13 UTC took 1,756 s for two runs of 6,610 rows each. Fix: the block ends with `rusage
+  all` and `quit`, which print the accounting and skip the second run.
+- **With 5 and 6 us of power-down, the standby deck stopped on its first setting.** Each stop
+  was "timestep too small" at ff_hot, 0.84 V (schematic periphery with the gated detector,
+  extracted core). With 6 us the stops were at 7.720 us, 1.5 ns after the second CLK edge of
+  the wake (no extra breakpoints); at 7.630 us, 5.4 ns after PD fell (1 ns corners from the
+  first wake edge); and at 9.355 us, in the reads after the wake (0.5 ns corners from PD's fall
+  through 36 ns after each of the first two wake edges). With 5 us it stopped at 6.720 us,
+  1.6 ns after the second wake edge. The second setting stopped at 1.470 us, before
+  power-down, in every run. Fix: back to 4 us of power-down, with the gated detector and the
+  wake breakpoints. `signoff sim signoff/agola.toml standby --corner ff_hot`, 22:37 UTC on
+  2026-12-24, finished on its first setting: 0.6129 uA averaged from 3.216 us after PD (VDDP
+  settled at 38.9 mV) to PD's fall, worst 250 ns window 0.6133 uA, 0 cells lost, 0 read
+  fails, 921.9 CPU s.
