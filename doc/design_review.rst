@@ -178,7 +178,9 @@ extracted.
        hold until every wordline is low.
      - Bench pd_midaccess at fs_hot, 0.76 V: PD and RST_N each mid-read and mid-write, a
        half-selected cell with one pull-down 3 sigma weak. Row pd_midaccess, 0 cells disturbed;
-       the wordline is low 3.20 to 3.27 ns before the boost drops (0.8 mV at the drop).
+       the wordline is low 3.20 to 3.27 ns before the boost drops (0.8 mV at the drop); in the
+       clean-clone CI run of 23:00 UTC on 2026-12-24, with the 70 um header and the wire loads,
+       3.550 ns or more.
    * - R15 (VDDP droop)
      - VDDP drooped 53 mV at each access (tt, 0.76 V) with only a 30 fF wire estimate on it.
      - medium
@@ -188,7 +190,9 @@ extracted.
        0.76 V, schematic periphery and extracted core: 16.2 mV (run of 2026-12-23, 08:29 UTC;
        59.7 mV before the fix, 18.4 mV with 40 um and the first-cut cell). reset_to_ready was
        unchanged at tt, ss_cold and ff_hot (1.374 us) with the 40 um header, and the standby
-       bench woke through the new VDDP load; neither has run with 70 um.
+       bench woke through the new VDDP load. With 70 um both have run since: in the clean-clone
+       CI run of 23:00 UTC on 2026-12-24 the droop read 16.4 mV, reset_to_ready 1.374 us at
+       every corner, and standby 0.613 uA.
    * - R12
      - No binding row exercises the negative bitline: nominal cells flip before WE2 fires, so
        its worth shows only on weak cells under mismatch, which no bench ran.
@@ -353,4 +357,20 @@ without wire loads (R23), and the cost of CI (R25).
        model files with it, table unchanged at 0/0).
      - The pattern, standby and mid-access benches on the loaded macro, and every block bench
        that reads the phase table.
+   * - R25
+     - CI cost 502 CPU minutes, 320 of them in the eleven pattern runs; segments reran after
+       stops at sf_cold and ff_hot, 0.76 V, the 0.7 V runs at ss_cold and sf_cold stopped and
+       were given up, and the standby run needed three settings.
+     - high
+     - One reset run a corner and four segments, the later three started from the reset run's
+       snapshot at READY; the first setting's breakpoint window runs to 6 ns past the
+       corner's write end; the standby run kept to 4 us of power-down, where it finishes on
+       its first setting; `.ci/run` prints its CPU line whatever the tests give, and the README
+       gives each bench's CPU. Three attempts on the stops are in the design notes.
+     - Clean-clone CI run of 23:00 UTC on 2026-12-24 (commit cd2c0be): every pattern run
+       finished with 0 fails, the five 0.7 V runs on the first setting, and only one segment
+       each at ff_hot and fs_hot, 0.76 V needed the second; the eleven runs printed 324.4 CPU
+       minutes (24.9 to 28.2 at 0.76 V), standby 955 CPU s on its first setting; the whole
+       run 5,874 s and 532.6 CPU minutes. The 360 and 240 CPU-minute aims are still missed
+       (pending, ci_time, pattern_cpu and first_setting).
 

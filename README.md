@@ -35,102 +35,125 @@ fast-NMOS dies. Everything is sg13_lv MOS and cap_cmim from the kit.
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` started at 16:24 UTC on
-2026-12-24 (commit c8bdef4, empty HOME, eight cores), read from its bench logs
-(build/signoff/agola/spec) and its verdicts, except pd_midaccess and vddp_droop. Their bench
-measured the boost's fall, which code 0 never gives, and stopped in that run; it now runs boost
-code 3 whatever the table gives, and its figures come from `signoff sim signoff/agola.toml
-pd_midaccess --corner fs_hot` on the mended bench at 17:35 UTC. The pattern and mid-access rows simulate
-the drawn core (nblgen, boost, writedriver) from its extraction and every other block from its
-schematic with estimated wire loads; of the sampled rows, rsnm's boost and the NBL generator,
-boost and write drivers of hsnm, wm and nbl_write are extracted, the rest schematic. The block
-benches take their edges from the control's own phases (datasheet, Assist codes). The margin
-model's figures come from the model bench, which fits the model to block runs at the same
-corner (extracted generator and boost, schematic cell and control). `signoff/pending` lists
-every row and part that is still open.
+The figures below come from the clean-clone run of `.ci/run` started at 23:00 UTC on
+2026-12-24 (commit cd2c0be, empty HOME, eight cores), read from its bench logs
+(build/signoff/agola/spec) and its verdicts. That run failed on one row, model_current at
+ff_hot (19.1 mV against 15 mV): part of the committed model files had been generated while the
+NBL clamp was still 4.8 um, and a wider clamp leaks more from the NBL line at ff_hot, 85 C. The
+model files were generated again on the final circuit (`make code-table`'s model runs and
+collect, 00:16 UTC on 2026-12-25; the table is unchanged at 0/0), see model_current below. The
+pattern and mid-access rows simulate the drawn core (nblgen, boost, writedriver) from its
+extraction and every other block from its schematic with estimated wire loads; of the sampled
+rows, rsnm's boost and the NBL generator, boost and write drivers of hsnm, wm and nbl_write are
+extracted, the rest schematic. The block benches take their edges from the control's own
+phases (datasheet, Assist codes). `signoff/pending` lists every row and part that is still
+open.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
 | pattern (fails) | 0 bits | 0 at tt, ss_cold, ff_hot, sf_cold and fs_hot | 0.76 V, extracted core |
 | pattern_tt (fails) | 0 bits | 0 | tt, 0.76 V, extracted core |
-| read_access | at most 12 ns | 5.056 ns (tt 3.834, ff_hot 3.187, sf_cold 3.705, fs_hot 4.065) | ss_cold, 0.76 V, extracted core |
-| row_hs_rsnm | at least 60 mV | 107.5 mV (mean 133.7, sigma 8.72, 100 samples), boost code 0 | fs_hot, 0.76 V, extracted boost, schematic cell |
+| read_access | at most 12 ns | 5.143 ns (tt 3.899, ff_hot 3.224, sf_cold 3.760, fs_hot 4.133) | ss_cold, 0.76 V, extracted core |
+| row_hs_rsnm | at least 60 mV | 107.5 mV (mean - 3 sigma of 100 samples), boost code 0 | fs_hot, 0.76 V, extracted boost, schematic cell |
 | col_hs_hsnm | at least 60 mV | 255.7 mV at fs_hot, the worst of the five corners (60 samples each), NBL code 0 | 85 C, 0.76 V, extracted NBL generator and write drivers, schematic cell |
-| reset_to_ready | at most 2 us | 1.374 us at every corner (1.3737 to 1.3739), with the generated table's codes | all five, schematic |
-| standby | at most 2 uA | 0.612 uA with the synthesised start-up logic on VDDP, 0 cells lost, 0 read fails, CLK running through power-down | ff_hot, 0.84 V, extracted core |
-| energy | at most 2 pJ | 0.667 pJ (access 3.436 ns) | tt, 0.8 V, extracted core |
-| model_wm | at most 20 mV | 2.0 mV (model 152.6, transistors 154.6 mV, codes 0/0) | tt, model against schematic cell |
+| reset_to_ready | at most 2 us | 1.374 us at every corner (1.3737 to 1.3739) | all five, schematic |
+| standby | at most 2 uA | 0.6129 uA averaged once VDDP has settled (3.216 us after PD), worst 250 ns window 0.6133 uA, 0 cells lost, 0 read fails, CLK running | ff_hot, 0.84 V, extracted core, synthesised logic |
+| energy | at most 2 pJ | 0.708 pJ (access 3.482 ns) | tt, 0.8 V, extracted core |
+| model_wm | at most 20 mV | 2.0 mV | tt, model against schematic cell |
 | logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknowns, against the generated and the fixed table | RTL |
 | flow_violations | 0 | 0 (routing DRC, antennas, the kit's KLayout DRC, Liberty limits) | routed, 164 cells |
 | flow_setup_slack, flow_hold_slack | at least 0 ns | setup 3.324 ns, hold 0.124 ns | the kit's slow and fast Liberty, 5% derate |
-| pattern_0v70 (stretch) | 0 bits | 0 at ff_hot, sf_cold and fs_hot (access 3.598, 4.524, 4.847 ns); not measured at tt and ss_cold, where the runs stopped (pending, pattern_0v70_stops) | 0.7 V, extracted core |
+| pattern_0v70 (stretch) | 0 bits | 0 at all five corners (access 4.694 tt, 6.781 ss_cold, 3.636 ff_hot, 4.608 sf_cold, 4.920 ns fs_hot) | 0.7 V, extracted core |
 | vmin_gain (stretch) | at least 100 mV | 0 at tt, ss_cold, sf_cold and fs_hot (codes 0/0); not measured at ff_hot, where both Vmins lie at the cell runs' 450 mV floor (pending, vmin_gain_stretch) | model |
-| pd_midaccess (project) | 0 cells | 0, every wordline low 3.472 ns or more before the boost drops, boost code 3 (signoff sim after the CI run, 272.6 CPU s) | fs_hot, 0.76 V, extracted core |
-| vddp_droop (project) | at most 20 mV | 16.0 mV (same run) | fs_hot, 0.76 V, extracted core |
-| cell_wm (project) | at least 0 mV | 42.5 mV (mean 84.5, sigma 14.0, 30 samples), codes 0/0 | sf_cold, 0.76 V, extracted NBL generator, boost and write driver, schematic cell |
+| pd_midaccess (project) | 0 cells | 0; every wordline low 3.550 ns or more before the boost drops, boost code 3 | fs_hot, 0.76 V, extracted core |
+| vddp_droop (project) | at most 20 mV | 16.4 mV | fs_hot, 0.76 V, extracted core |
+| cell_wm (project) | at least 0 mV | 42.5 mV (30 samples), codes 0/0 | sf_cold, 0.76 V, extracted NBL generator, boost and write driver, schematic cell |
 | model_wm_sampled (project) | within 20 mV | 7.7 mV (model's mean write margin above the sampled mean, 30 samples) | sf_cold, 0.76 V, model against schematic cell |
 | nbl_write (project) | 0 cells | 0 over 25 samples; the calibrated NBL code is 0 (pending, nbl_worth) | sf_cold, 0.76 V, extracted NBL generator, boost and write driver, schematic cell |
 | read_mc (project) | 0 reads | 0 over 60 samples | ss_cold, 0.76 V, schematic cell and sense amplifier |
-| counters (project) | 0 edges | 0 missed at every corner (7 to 15 edges a ring in 200 ns) | 0.76 V, synthesised counters and monitor rings on transistors |
-| counters_whole_window (project) | 0 edges | 0 missed (90 and 94 edges in 1 us) | ff_hot, 0.84 V, 0 C, same |
+| counters (project) | 0 edges | 0 missed at every corner | 0.76 V, synthesised counters and monitor rings on transistors |
+| counters_whole_window (project) | 0 edges | 0 missed | ff_hot, 0.84 V, 0 C, same |
 | flow_gates, flow_gate_reset (project) | 0, 0 | 0 failures, 0 unknowns | routed netlist with the generated table, synthesised netlist with the fixed table, zero delay |
-| model_current (project) | at most 15 mV | 5.1 mV at tt (27 C, between the committed 0 and 85 C files); 0 at the other corners | model |
+| model_current (project) | at most 15 mV | missed in that run: 19.1 mV at ff_hot (NBL code 2 at 0.84 V), 2.5 to 8.3 mV at the others; with the model files generated again on the final circuit, 7.2 mV at tt (27 C, between the 0 and 85 C files) and 0 at the other corners (`signoff sim signoff/agola.toml model` at the five corners, 00:30 UTC on 2026-12-25) | model |
 | model_rings_current (project) | at most 1 count | 0 at every corner | code emulation against model/data/rings.csv |
 | model_code_slack (project) | at least 0 mV | 38.8 mV at sf_cold, the least of the five | model |
 
-The margin model, refitted from assist levels taken with the control's own phases, finds that no
-die needs assist between 0.76 and 0.84 V, so the generated table gives NBL code 0 and boost code 0
-to every count pair; the datasheet (Assist codes) gives, for each corner, the supply below which
-each assist starts to be needed (669 mV for the NBL of the sf die at 0 C, the highest). Of the
-planted faults, window_short, skew_swapped, skew_stuck and speed_strict (logic bench) and
-nbl_unit_1x (model_current) are aimed at this configuration; with boost code 0 everywhere the two
-boost faults are aimed at the drawn core's boost_step row.
-
-The drawn core has its own configuration, signoff/core.toml (datasheet, Drawn core): DRC 0
-errors, LVS matched and extracted for all three cells, NBL depth, boost step and write step 1
-all met on the extraction (NBL depth 171.1 mV, boost step 112.8 mV with the control's phases
-and the array's n-well, write step 1 at most 1.646 ns), and the three core faults caught;
-SIGNOFF PASS core in the same CI run. agola read SIGNOFF FAIL there, on the two mid-access rows
-alone, which the mended bench meets (above); all five of its faults were caught.
+The margin model finds that no die needs assist between 0.76 and 0.84 V, so the generated table
+gives NBL code 0 and boost code 0 to every count pair; the datasheet (Assist codes) gives, for
+each corner, the supply below which each assist starts to be needed. Of the planted faults,
+window_short, skew_swapped, skew_stuck and speed_strict (logic bench) and nbl_unit_1x
+(model_current) are aimed at this configuration; with boost code 0 everywhere the two boost
+faults are aimed at the drawn core's boost_step row. In the CI run above the four logic faults
+were caught; nbl_unit_1x could not be judged, since model_current failed without it too. The
+drawn core read SIGNOFF PASS core there (DRC, LVS and extraction of all three cells, nbl_depth,
+boost_step and write_step1 met, its three faults caught), and agola read SIGNOFF FAIL on
+model_current alone.
 
 ### Run cost
 
-A pattern run is eight segments of eight accesses, each started from the cell states that the
-accesses before it leave and run side by side; a read segment that follows a read runs that
-read first so that every toggling read is timed. Every ngspice run made through the bench
-library takes one of a core's lock-file slots, short runs first. The bench prints its CPU
-minutes and how many segments needed a second integration setting. In the CI run above:
+A pattern run is a reset run and four segments of sixteen accesses (the writes, the reads, the
+inverse writes, the inverse reads), run side by side. The first segment starts from reset, so
+the hold-over of an access latched at the READY edge stays covered. The reset run goes from
+reset to a quarter period into the idle READY cycle and writes its last point as a binary raw
+file; the other three segments start there (agola/snapshot.py), each with the cell states that
+the accesses before it leave, so no segment repeats the reset cycles. The first integration
+setting puts a breakpoint every nanosecond through each access until 6 ns after WE1 falls at
+the bench's corner, supply and temperature (control phase table), and at least 36 ns below the
+rail. Every ngspice run made through the bench library takes one of a core's lock-file slots,
+short runs first. The bench prints its CPU minutes and how many runs needed a second setting.
+In the CI run above:
 
-| Pattern run | CPU minutes printed | Segments rerun |
+| Pattern run | CPU minutes printed | Runs on a second setting |
 |---|---|---|
-| tt, 0.76 V | 30.4 | 0 of 8 |
-| ss_cold, 0.76 V | 28.4 | 0 |
-| ff_hot, 0.76 V | 30.4 | 0 |
-| sf_cold, 0.76 V | 28.7 | 0 |
-| fs_hot, 0.76 V | 34.7 | 1 |
-| tt, 0.8 V | 35.5 | 0 |
-| tt, 0.7 V | not printed | stopped, 7 given up |
-| ss_cold, 0.7 V | not printed | stopped, 4 given up |
-| ff_hot, 0.7 V | 35.7 | 0 |
-| sf_cold, 0.7 V | 32.9 | 0 |
-| fs_hot, 0.7 V | 35.0 | 0 |
+| tt, 0.76 V | 24.9 | 0 of 5 |
+| ss_cold, 0.76 V | 28.2 | 0 |
+| ff_hot, 0.76 V | 26.2 | 1 |
+| sf_cold, 0.76 V | 26.8 | 0 |
+| fs_hot, 0.76 V | 27.1 | 1 |
+| tt, 0.8 V | 28.0 | 0 |
+| tt, 0.7 V | 32.6 | 0 |
+| ss_cold, 0.7 V | 34.3 | 0 |
+| ff_hot, 0.7 V | 30.1 | 0 |
+| sf_cold, 0.7 V | 34.4 | 0 |
+| fs_hot, 0.7 V | 31.8 | 0 |
 
-The 20 CPU-minute target of a pattern run is still missed (pending, pattern_cpu). The standby
-run, with the synthesised logic on VDDP, finished on its first setting (869.7 s of analysis).
-Of the other benches: the margin model takes about 5.4 CPU minutes a run (10 runs of
-`make code-table` in 54.0 CPU minutes, 16:01 UTC on 2026-12-24), against 3.2 before, since it
-now runs the control at each of its five supplies and the assist levels at the other end of the
-temperature range; the counters bench 59 to 72 CPU s a corner at 0.76 V and 338 s over the whole
-window at ff_hot (new row); the flow 203 CPU s; a core phases run about 13 CPU s. The two boost
-faults now run the drawn core's boost row (69 s for the three faults of signoff/core.toml)
-instead of 100 rsnm samples each.
+Every run finished with 0 fails, the five 0.7 V runs included, which had stopped at tt and
+ss_cold before. The eleven runs printed 324.4 CPU minutes, against 291.7 for the nine that
+finished in the run of 16:24 UTC (the 0.76 V runs went from 28.4 to 34.7 down to 24.9 to 28.2
+minutes; a tt, 0.76 V run takes 11% fewer Newton iterations than with eight segments). At ff_hot
+and fs_hot, 0.76 V one segment each stopped inside its breakpoint window and finished on the
+second setting (pending, first_setting). The standby run finished on its first setting in
+955.0 CPU s, and the mid-access run took 271.9 CPU s.
 
-The clean-clone run of 16:24 UTC ended at its test command, on the two mid-access rows above,
-after 5,519 s of wall time on eight cores, so it printed no CPU line. Its pattern runs printed
-291.7 CPU minutes for the nine that finished, about 20 fewer than in the run of 05:11 UTC, and
-the other benches move as above, so the whole of CI stays near the 514.5 CPU minutes of that
-run, over its 240 CPU-minute budget (pending, ci_time); on a machine of two cores it would take
-over 240 minutes, beyond the 120-minute limit.
+The CPU that ngspice itself accounted in each bench's logs of that run (the code emulation's
+ring runs, the counters bench, the flow, netlisting, extraction and Python are outside these
+figures):
+
+| Bench | Runs | ngspice CPU minutes |
+|---|---|---|
+| pattern | 11 (each a reset run and four segments, and the two reruns) | 329.4 |
+| hsnm | 300 samples | 27.4 |
+| standby | 1 | 16.1 |
+| rsnm | 100 samples | 10.5 |
+| ready | 5 | 5.9 |
+| nbl_write | 25 samples | 5.1 |
+| pd_midaccess | 1 | 4.7 |
+| model | 5 | 4.6 |
+| wm | 30 samples | 3.6 |
+| read_mc | 60 samples | 1.3 |
+| fault nbl_unit_1x (model at five corners) | 5 | 4.5 |
+
+Each sampled SNM and write sample also runs the code emulation's ring deck, about 7 CPU s
+(455 decks, about 53 CPU minutes in all).
+
+The whole run took 5,874 s of wall time and printed 532.6 CPU minutes (`.ci/run` now prints
+its CPU line whatever the tests give). Its last 25 minutes shared the machine with the model
+runs that regenerated the model files, which raises the CPU time of each iteration, so the
+figure is somewhat high. The thirteen whole-macro runs (the eleven pattern runs, standby and
+mid-access) alone took about 350 CPU minutes and the rest of CI about 180, so the 360
+CPU-minute target would need each whole-macro run near 14 CPU minutes, and the specification's
+240 under 5, against 25 to 34 for a pattern run now (pending, ci_time and pattern_cpu). On a machine of two cores CI would take over
+four hours, beyond its 120-minute limit.
 
 ## Set-up and tests
 

@@ -281,8 +281,8 @@ PD and RST_N end an access in a fixed order. The wordline clamp comes first and 
 wordline driver's pull-up, so every wordline is low within about a nanosecond. Four
 long-channel stages later the control block is reset, which ends the boost and the write
 step, and after that the start-up logic is reset and, for PD, the header turns off. The boost
-and the codes therefore hold until the wordlines are low (3.2 ns of margin at fs_hot, 0.76 V,
-from the pd_midaccess bench on the schematic).
+and the codes therefore hold until the wordlines are low (3.55 ns of margin at fs_hot, 0.76 V,
+from the pd_midaccess bench with the extracted core, CI run of 23:00 UTC on 2026-12-24).
 
 The start-up logic runs from VDDP, so it is off in power-down and calibrates again at every
 wake. CLK may keep running in power-down; the periphery it reaches is unpowered. VDDP carries
@@ -356,24 +356,24 @@ on 2026-12-23 with the generator and write drivers extracted.
 
 Each figure names its source: the margin model, the schematic, or the extracted layout of the
 drawn core (the NBL generator, the boost and the write drivers) with the rest of the macro on
-its schematic. All come from the clean-clone CI run started at 16:24 UTC on 2026-12-24
-(commit c8bdef4), with the table's codes 0/0 at every corner, unless the row says otherwise.
+its schematic. All come from the clean-clone CI run started at 23:00 UTC on 2026-12-24
+(commit cd2c0be), with the table's codes 0/0 at every corner, unless the row says otherwise.
 
 | Figure | Limit | Value | Corner | Source |
 |---|---|---|---|---|
 | Pattern fails, checkerboard and inverse on 16 words | 0 bits | 0 at every corner | 0.76 V | extracted core |
-| Pattern fails at 0.7 V (stretch) | 0 bits | 0 at ff_hot, sf_cold, fs_hot; tt and ss_cold stopped in simulation | 0.7 V | extracted core |
-| Read access, wordline rise to sense output | at most 12 ns | 5.056 ns | ss_cold, 0.76 V | extracted core |
+| Pattern fails at 0.7 V (stretch) | 0 bits | 0 at every corner | 0.7 V | extracted core |
+| Read access, wordline rise to sense output | at most 12 ns | 5.143 ns | ss_cold, 0.76 V | extracted core |
 | Row half-select read SNM, mean - 3 sigma, 100 samples | at least 60 mV | 107.5 mV (boost code 0) | fs_hot, 0.76 V | extracted boost, schematic cell |
 | Column half-select hold SNM, mean - 3 sigma, 60 samples | at least 60 mV | 255.7 mV (fs_hot, the worst) | every corner, 85 C, 0.76 V | extracted generator and drivers, schematic cell |
 | Reset to ready | at most 2 us | 1.374 us | every corner | schematic rings, RTL |
-| Standby current, power-down, data kept | at most 2 uA | 0.612 uA | ff_hot, 0.84 V, 85 C | extracted core, synthesised logic |
-| Energy per access, averaged over the pattern | at most 2 pJ | 0.667 pJ | tt, 0.8 V, 27 C | extracted core |
+| Standby current, power-down, data kept | at most 2 uA | 0.613 uA once VDDP has settled (worst 250 ns window 0.613 uA) | ff_hot, 0.84 V, 85 C | extracted core, synthesised logic |
+| Energy per access, averaged over the pattern | at most 2 pJ | 0.708 pJ | tt, 0.8 V, 27 C | extracted core |
 | Write margin at 0.76 V with codes 0/0, model against transistors | at most 20 mV apart | 152.6 against 154.6 mV | tt | model; schematic cell |
 | Vmin gain of the calibrated codes (stretch) | at least 100 mV | 0 (codes 0/0); not measured at ff_hot | every corner | model |
 | Static write margin under the calibrated codes, mean - 3 sigma, 30 samples | at least 0 mV | 42.5 mV | sf_cold, 0.76 V | extracted generator, boost and driver, schematic cell |
 | Model's mean write margin above the sampled mean, 30 samples | within 20 mV | 7.7 mV | sf_cold, 0.76 V | model; schematic cell |
 | Ring edges missed by the synthesised counters | 0 | 0 (0.76 V, every corner; 1 us at ff_hot, 0.84 V, 0 C) | every corner | schematic rings, synthesised cells |
 | Routed start-up logic: violations, setup and hold slack | 0, at least 0 ns | 0, 3.324 ns, 0.124 ns | the kit's slow and fast Liberty, 5% derate | OpenROAD |
-| PD and RST_N mid-access, cells disturbed; VDDP droop | 0; at most 20 mV | 0; 16.0 mV (boost code 3, `signoff sim` at 17:35 UTC) | fs_hot, 0.76 V | extracted core |
+| PD and RST_N mid-access, cells disturbed; VDDP droop | 0; at most 20 mV | 0; 16.4 mV (boost code 3) | fs_hot, 0.76 V | extracted core |
 | Cross-calibration pattern (doc/cross_calibration.md) | 0 bits | 0 for sf and ss woken at 0.84 V, 85 C and fs woken at 0 C, with the earlier table's codes | 0.76 V | extracted core, `make cross-calibration` on 2026-12-24 |

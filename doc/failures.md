@@ -393,7 +393,10 @@ gave them; all come from schematic simulations unless a note says otherwise.
      ss_cold, 0.76 V), and below the rail to that or 36 ns, whichever is later. ss_cold,
      0.76 V then finished on the first setting, and so did tt at 0.8 V and all five 0.7 V runs
      (0 fails), among them tt and ss_cold, which had stopped before. fs_hot, 0.76 V still stopped in
-     segment 48, now 9.5 ns after its first read's edge, and finished on the second setting.
+     segment 48, now 9.5 ns after its first read's edge, and ff_hot, 0.76 V, whose window now
+     ends at 20 ns, in segment 16, 7.2 ns after a read's edge; both inside their windows, and
+     both finished on the second setting. The clean-clone CI run of 23:00 UTC (commit cd2c0be)
+     gave the same: those two reruns, every other run on the first setting, 0 fails.
   3. On that fs_hot segment's deck by hand: half-nanosecond corners through the whole 24 ns
      window. It finished (18,849 iterations, against 15,521 to 16,109 for the other segments
      on the first setting and 22,184 for the second setting), but the half steps would cost
