@@ -58,7 +58,7 @@ open.
 | col_hs_hsnm | at least 60 mV | 255.7 mV at fs_hot, the worst of the five corners (60 samples each), NBL code 0 | 85 C, 0.76 V, extracted NBL generator and write drivers, schematic cell |
 | reset_to_ready | at most 2 us | 1.374 us at every corner (1.3737 to 1.3739) | all five, schematic |
 | standby | at most 2 uA | 0.6129 uA averaged once VDDP has settled (3.216 us after PD), worst 250 ns window 0.6133 uA, 0 cells lost, 0 read fails, CLK running | ff_hot, 0.84 V, extracted core, synthesised logic |
-| energy | at most 2 pJ | 0.708 pJ (access 3.482 ns) | tt, 0.8 V, extracted core |
+| energy | at most 2 pJ | 0.708 pJ without the start-up logic, which the pattern run does not simulate; its flops on VDDP stay clocked after READY and add their energy to every cycle (access 3.482 ns) | tt, 0.8 V, extracted core |
 | model_wm | at most 20 mV | 2.0 mV | tt, model against schematic cell |
 | logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknowns, against the generated and the fixed table | RTL |
 | flow_violations | 0 | 0 (routing DRC, antennas, the kit's KLayout DRC, Liberty limits) | routed, 164 cells |

@@ -12,7 +12,7 @@ not 2.
 | MPD1, MPD2 (pull-down) | 0.6/0.13 | 40.1 uA | 30.3 uA | 53.8 uA | twice the pass gate at fs_hot, so a read keeps the low node well below the other inverter's trip point |
 | MPG1, MPG2 (pass gate) | 0.3/0.13 | 20.1 uA | 14.8 uA | 27.4 uA | above the pull-up at sf_cold, so a write can win, and 0.3 um rather than 0.15 um for less mismatch |
 | MPU1, MPU2 (pull-up) | 0.15/0.13 | 9.6 uA | 12.5 uA | 7.5 uA | minimum width |
-| MPU1, MPU2 on VDDA with boost code 2 | 0.15/0.13 | 14.9 uA (+83 mV) | 18.1 uA (+77 mV) | 11.3 uA (+76 mV) | a die given boost code 2 has this VDDA while BST_EN is high |
+| MPU1, MPU2 on VDDA with boost code 2 | 0.15/0.13 | 14.9 uA (+83 mV) | 18.1 uA (+77 mV) | 11.3 uA (+76 mV) | a die given boost code 2 has this VDDA while BST_EN is high and no written cell flips |
 
 Each current is the saturation current of one device alone at Vgs = Vds = 0.76 V, with the
 schematic's sizes and junction areas and the kit's corner libraries (an ngspice operating point

@@ -62,8 +62,8 @@ returns one stage later.
 Each code sets a 2-bit depth. The NBL code selects units of a 1x and a 2x cmim bank that
 couple the low bitline below VSS when WE2 fires; code 0 keeps the clamp on. The boost code
 selects units of the boost bank that lift the array supply VDDA above VDD while any wordline
-is high; code 0 keeps the switch on. The boost is on for every access, so a write always runs
-on the boosted VDDA that its code gives.
+is high; code 0 keeps the switch on. The boost is on for every access, so a write runs on the
+boosted VDDA, which falls below its code's level once the written cells flip.
 
 The block benches that measure an assist level take their edges from the control's own phases
 at their corner, supply and temperature. The phases bench (benches/phases.py) runs the control
@@ -80,8 +80,10 @@ write drivers. The coupled pulse reaches its deepest point about a nanosecond af
 then decays as the written columns pull on the line (tt, 0.8 V, code 3: from -197 mV to -45 mV
 within a nanosecond), so the level that counts is the one the line still holds a cell's flip
 time after its deepest point. The boost step is the lowest VDDA while the wordline is high, with
-the whole array (256 cells, its n-well and wire) on VDDA. The table gives both at 0.76 V from
-the margin model's runs (`make code-table`, 2026-12-24, model bench at 0 and 85 C).
+the whole array (256 cells, its n-well and wire) on VDDA and no cell written (the open row's
+bitlines at VDD). The levels hold for a read; in a write that flips its cells VDDA falls lower.
+The table gives both at 0.76 V from the margin model's runs (`make code-table`, 2026-12-24,
+model bench at 0 and 85 C).
 
 | Code | NBL, tt 0 C | NBL, sf_cold | NBL, ss_cold | Boost, tt 85 C | Boost, ff_hot | Boost, fs_hot | Boost, ss_cold |
 |---|---|---|---|---|---|---|---|
@@ -325,8 +327,11 @@ NBL generator the four drawn write drivers, also extracted.
 | Row | Cell | Corner | Limit | Extracted | Schematic |
 |---|---|---|---|---|---|
 | nbl_depth: NBL below VSS after WE2, code 3, four written cells fighting | nblgen | sf_cold | at least 144 mV | 172.5 mV | 181.0 mV |
-| boost_step: lowest VDDA above VDD while the write wordline is up, code 3, 256 cells, n-well and wire | boost | fs_hot | at least 108 mV | 112.8 mV | 122.7 mV |
+| boost_step: lowest VDDA above VDD over the write's wordline window, every wordline low, code 3, 256 cells, n-well and wire | boost | fs_hot | at least 108 mV | 112.8 mV | 122.7 mV |
 | write_step1: WE1 to the low bitline at 10% of VDD, both data values, on the loaded NBL line at code 0 | writedriver, nblgen | ss_cold | at most 2 ns | 1.917 ns | 1.261 ns |
+
+In a write of the macro that flips its cells, VDDA falls below boost_step's limit at fs_hot,
+code 3, while the wordline is up.
 
 The limits come from the architecture's budgets: the code-3 depth of 180 mV and step of 135 mV,
 each within 20%, and half of the 3.8 ns from wordline rise to WE2 at ss_cold for step 1. The
@@ -368,7 +373,7 @@ its schematic. All come from the clean-clone CI run started at 23:00 UTC on 2026
 | Column half-select hold SNM, mean - 3 sigma, 60 samples | at least 60 mV | 255.7 mV (fs_hot, the worst) | every corner, 85 C, 0.76 V | extracted generator and drivers, schematic cell |
 | Reset to ready | at most 2 us | 1.374 us | every corner | schematic rings, RTL |
 | Standby current, power-down, data kept | at most 2 uA | 0.613 uA once VDDP has settled (worst 250 ns window 0.613 uA) | ff_hot, 0.84 V, 85 C | extracted core, synthesised logic |
-| Energy per access, averaged over the pattern | at most 2 pJ | 0.708 pJ | tt, 0.8 V, 27 C | extracted core |
+| Energy per access, averaged over the pattern | at most 2 pJ | 0.708 pJ without the start-up logic, which the pattern run does not simulate; its flops on VDDP stay clocked after READY and add their energy to every cycle | tt, 0.8 V, 27 C | extracted core |
 | Write margin at 0.76 V with codes 0/0, model against transistors | at most 20 mV apart | 152.6 against 154.6 mV | tt | model; schematic cell |
 | Vmin gain of the calibrated codes (stretch) | at least 100 mV | 0 (codes 0/0); not measured at ff_hot | every corner | model |
 | Static write margin under the calibrated codes, mean - 3 sigma, 30 samples | at least 0 mV | 42.5 mV | sf_cold, 0.76 V | extracted generator, boost and driver, schematic cell |
