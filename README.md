@@ -35,13 +35,15 @@ fast-NMOS dies. Everything is sg13_lv MOS and cap_cmim from the kit.
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` started at 23:00 UTC on
-2026-12-24 (commit cd2c0be, empty HOME, eight cores), read from its bench logs
-(build/signoff/agola/spec) and its verdicts. That run failed on one row, model_current at
-ff_hot (19.1 mV against 15 mV): part of the committed model files had been generated while the
-NBL clamp was still 4.8 um, and a wider clamp leaks more from the NBL line at ff_hot, 85 C. The
-model files were generated again on the final circuit (`make code-table`'s model runs and
-collect, 00:16 UTC on 2026-12-25; the table is unchanged at 0/0), see model_current below. The
+The figures below come from the clean-clone run of `.ci/run` started at 12:37 UTC on
+2026-12-25 (commit 968a328, empty HOME, eight cores), read from its bench logs
+(build/signoff/agola/spec) and its verdicts: every row passed, and both sign-off runs ended
+SIGNOFF PASS. Its circuit and benches are those of the run of 23:00 UTC on 2026-12-24 (commit
+cd2c0be), and its row figures equal that run's but for model_current, which that run missed
+at ff_hot (19.1 mV against 15 mV): part of the committed model files had been generated while
+the NBL clamp was still 4.8 um, and a wider clamp leaks more from the NBL line at ff_hot, 85 C.
+The model files were generated again on the final circuit (`make code-table`'s model runs and
+collect, 00:16 UTC on 2026-12-25; the table is unchanged at 0/0). The
 pattern and mid-access rows simulate the drawn core (nblgen, boost, writedriver) from its
 extraction and every other block from its schematic with estimated wire loads; of the sampled
 rows, rsnm's boost and the NBL generator, boost and write drivers of hsnm, wm and nbl_write are
@@ -74,7 +76,7 @@ open.
 | counters (project) | 0 edges | 0 missed at every corner | 0.76 V, synthesised counters and monitor rings on transistors |
 | counters_whole_window (project) | 0 edges | 0 missed | ff_hot, 0.84 V, 0 C, same |
 | flow_gates, flow_gate_reset (project) | 0, 0 | 0 failures, 0 unknowns | routed netlist with the generated table, synthesised netlist with the fixed table, zero delay |
-| model_current (project) | at most 15 mV | missed in that run: 19.1 mV at ff_hot (NBL code 2 at 0.84 V), 2.5 to 8.3 mV at the others; with the model files generated again on the final circuit, 7.2 mV at tt (27 C, between the 0 and 85 C files) and 0 at the other corners (`signoff sim signoff/agola.toml model` at the five corners, 00:30 UTC on 2026-12-25) | model |
+| model_current (project) | at most 15 mV | 7.2 mV at tt (27 C, between the 0 and 85 C files) and 0 at the other corners, with the model files generated on the final circuit | model |
 | model_rings_current (project) | at most 1 count | 0 at every corner | code emulation against model/data/rings.csv |
 | model_code_slack (project) | at least 0 mV | 38.8 mV at sf_cold, the least of the five | model |
 
@@ -83,11 +85,10 @@ gives NBL code 0 and boost code 0 to every count pair; the datasheet (Assist cod
 each corner, the supply below which each assist starts to be needed. Of the planted faults,
 window_short, skew_swapped, skew_stuck and speed_strict (logic bench) and nbl_unit_1x
 (model_current) are aimed at this configuration; with boost code 0 everywhere the two boost
-faults are aimed at the drawn core's boost_step row. In the CI run above the four logic faults
-were caught; nbl_unit_1x could not be judged, since model_current failed without it too. The
-drawn core read SIGNOFF PASS core there (DRC, LVS and extraction of all three cells, nbl_depth,
-boost_step and write_step1 met, its three faults caught), and agola read SIGNOFF FAIL on
-model_current alone.
+faults are aimed at the drawn core's boost_step row. In the CI run above all five were caught
+(nbl_unit_1x by model_current, 41.8 to 45.2 mV at the five corners against 15 mV). The drawn
+core read SIGNOFF PASS core there (DRC, LVS and extraction of all three cells, nbl_depth,
+boost_step and write_step1 met, its three faults caught), and agola read SIGNOFF PASS agola.
 
 ### Run cost
 
@@ -105,27 +106,27 @@ In the CI run above:
 
 | Pattern run | CPU minutes printed | Runs on a second setting |
 |---|---|---|
-| tt, 0.76 V | 24.9 | 0 of 5 |
-| ss_cold, 0.76 V | 28.2 | 0 |
-| ff_hot, 0.76 V | 26.2 | 1 |
-| sf_cold, 0.76 V | 26.8 | 0 |
-| fs_hot, 0.76 V | 27.1 | 1 |
-| tt, 0.8 V | 28.0 | 0 |
-| tt, 0.7 V | 32.6 | 0 |
-| ss_cold, 0.7 V | 34.3 | 0 |
-| ff_hot, 0.7 V | 30.1 | 0 |
-| sf_cold, 0.7 V | 34.4 | 0 |
-| fs_hot, 0.7 V | 31.8 | 0 |
+| tt, 0.76 V | 28.4 | 0 of 5 |
+| ss_cold, 0.76 V | 28.5 | 0 |
+| ff_hot, 0.76 V | 26.9 | 1 |
+| sf_cold, 0.76 V | 27.7 | 0 |
+| fs_hot, 0.76 V | 29.5 | 1 |
+| tt, 0.8 V | 22.4 | 0 |
+| tt, 0.7 V | 25.0 | 0 |
+| ss_cold, 0.7 V | 29.2 | 0 |
+| ff_hot, 0.7 V | 25.4 | 0 |
+| sf_cold, 0.7 V | 26.7 | 0 |
+| fs_hot, 0.7 V | 26.5 | 0 |
 
-Every run finished with 0 fails, the five 0.7 V runs included, which had stopped at tt and
-ss_cold before. The eleven runs printed 324.4 CPU minutes, against 291.7 for the nine that
-finished in the run of 16:24 UTC (the 0.76 V runs went from 28.4 to 34.7 down to 24.9 to 28.2
-minutes; a tt, 0.76 V run takes 11% fewer Newton iterations than with eight segments). At ff_hot
-and fs_hot, 0.76 V one segment each stopped inside its breakpoint window and finished on the
-second setting (pending, first_setting). The standby run finished on its first setting in
-955.0 CPU s, and the mid-access run took 271.9 CPU s.
+Every run finished with 0 fails. The eleven runs printed 296.2 CPU minutes, against 324.4 for
+the same decks in the run of 23:00 UTC on 2026-12-24, whose last 25 minutes shared the machine
+with model runs (there 24.9 to 28.2 minutes at 0.76 V, 28.0 at tt, 0.8 V and 30.1 to 34.4 at
+0.7 V). At ff_hot and fs_hot, 0.76 V one segment each stopped inside its breakpoint window and
+finished on the second setting (pending, first_setting), as in that run. The standby run
+finished on its first setting in 757.1 CPU s, and the mid-access run took 228.5 CPU s.
 
-The CPU that ngspice itself accounted in each bench's logs of that run (the code emulation's
+The CPU that ngspice itself accounted in each bench's logs of the run of 23:00 UTC on
+2026-12-24 (the code emulation's
 ring runs, the counters bench, the flow, netlisting, extraction and Python are outside these
 figures):
 
@@ -146,14 +147,14 @@ figures):
 Each sampled SNM and write sample also runs the code emulation's ring deck, about 7 CPU s
 (455 decks, about 53 CPU minutes in all).
 
-The whole run took 5,874 s of wall time and printed 532.6 CPU minutes (`.ci/run` now prints
-its CPU line whatever the tests give). Its last 25 minutes shared the machine with the model
-runs that regenerated the model files, which raises the CPU time of each iteration, so the
-figure is somewhat high. The thirteen whole-macro runs (the eleven pattern runs, standby and
-mid-access) alone took about 350 CPU minutes and the rest of CI about 180, so the 360
-CPU-minute target would need each whole-macro run near 14 CPU minutes, and the specification's
-240 under 5, against 25 to 34 for a pattern run now (pending, ci_time and pattern_cpu). On a machine of two cores CI would take over
-four hours, beyond its 120-minute limit.
+The whole run of 12:37 UTC on 2026-12-25 took 4,795 s of wall time and printed 465.5 CPU
+minutes (the run of 23:00 UTC on 2026-12-24: 5,874 s and 532.6, its end shared with model
+runs). CI does not fit its 240 CPU-minute budget, nor the 360 CPU-minute target. The thirteen
+whole-macro runs (the eleven pattern runs, standby and mid-access) printed about 313 CPU minutes
+and the rest of CI took about 153, so 360 would need each whole-macro run near 16 CPU minutes,
+and the specification's 240 under 7, against 22 to 30 for a pattern run now (pending, ci_time
+and pattern_cpu). On a machine of two cores CI would take nearly four hours, beyond its
+120-minute limit.
 
 ## Set-up and tests
 
